@@ -1,0 +1,34 @@
+# Shared by scripts/flow and scripts/test. Sourced, never run.
+
+export OMP_NUM_THREADS=1
+export TMPDIR=${TMPDIR:-/tmp}
+jobs=$(nproc)
+
+# Children's CPU seconds so far, from the shell's own accounting
+children_cpu() {
+  times | awk 'NR == 2 {
+    split($1, u, "m"); split($2, s, "m");
+    printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }'
+}
+
+# phase NAME COMMAND...: runs a step and prints its wall and CPU time
+phase() {
+  local name=$1
+  shift
+  local cpu_before start status=0
+  cpu_before=$(children_cpu)
+  start=$(date +%s)
+  echo "=== $name"
+  "$@" || status=$?
+  local cpu_after
+  cpu_after=$(children_cpu)
+  printf 'phase %-22s %6d s wall %8.1f s CPU%s\n' "$name" $(( $(date +%s) - start )) \
+    "$(awk -v a="$cpu_after" -v b="$cpu_before" 'BEGIN {print a - b}')" \
+    "$( (( status == 0 )) || echo "  FAILED ($status)")"
+  return $status
+}
+
+build() {
+  cmake -S . -B build -DCMAKE_BUILD_TYPE=Release >build/cmake.out 2>&1 || { cat build/cmake.out; return 1; }
+  cmake --build build -j "$jobs"
+}

@@ -1,0 +1,543 @@
+#include "cell/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <set>
+#include <fstream>
+#include <nlohmann/json.hpp>
+
+#include "cell/config.h"
+#include "cell/deck_point.h"
+#include "cell/points.h"
+#include "cell/side_state.h"
+#include "cell/stimulus.h"
+#include "common/error.h"
+#include "common/kit.h"
+#include "liberty/reader.h"
+#include "measure/waveform.h"
+#include "model/table.h"
+#include "report/gate.h"
+#include "netlist/netlist.h"
+#include "report/pending.h"
+#include "spice/deck.h"
+#include "spice/sweep.h"
+
+namespace dd::cell {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+using spice::format_number;
+
+namespace {
+
+struct Context {
+  Kit kit;
+  DeckSettings settings;
+  liberty::ShippedLibrary shipped;
+  spice::SweepOptions sweep;
+};
+
+// One transient kind of one arc: the arc, the output pin that it loads, and its grid
+struct ArcJob {
+  const CellConfig* cell = nullptr;
+  const ArcConfig* arc = nullptr;
+  std::string output;
+  std::string subckt;
+  std::string pins;
+  std::vector<double> index_1;  // library units
+  std::vector<double> index_2;
+  std::string template_name;
+  std::vector<Levels> states;
+  SideChoice choice;
+  std::vector<std::vector<Figures>> probe;  // [state][probe]
+  std::map<std::pair<double, double>, std::vector<Figures>> sims;  // grid points, by run state
+  std::set<std::pair<double, double>> centre_seen;
+  std::vector<TablePoint> centres;
+  std::vector<std::vector<Figures>> centre_figures;
+  std::vector<double> added_1, added_2;
+  std::vector<TablePoint> validation;
+  std::vector<std::vector<Figures>> validation_figures;
+  std::string label() const { return cell->name + " " + arc->related + " to " + output; }
+};
+
+void print_phase(const std::string& phase, const spice::SweepStats& stats) {
+  std::printf("phase %-22s %5d points %5d runs %8.1f s CPU\n", phase.c_str(), stats.points, stats.runs,
+              stats.cpu_seconds);
+  std::fflush(stdout);
+}
+
+std::string pin_order(const netlist::Subckt& subckt) {
+  std::string pins;
+  for (const auto& port : subckt.ports) pins += (pins.empty() ? "" : " ") + node(port);
+  return pins;
+}
+
+std::string join_lines(const std::vector<std::string>& lines) {
+  std::string text;
+  for (const auto& line : lines) text += line + "\n";
+  if (!text.empty()) text.pop_back();
+  return text;
+}
+
+spice::Point make_point(const Context& context, const ArcJob& job, const Stimulus& stimulus, const std::string& title,
+                        double transition, double load, const std::string& label) {
+  return deck_point(context.settings, job.cell->name, job.subckt, job.pins, stimulus, title, transition, load, label);
+}
+
+void find_grid(const Context& context, ArcJob& job) {
+  auto cell = context.shipped.cells.find(job.cell->name);
+  if (cell == context.shipped.cells.end())
+    throw Error("the shipped library " + context.settings.corner.liberty + " has no cell " + job.cell->name);
+  std::string type = job.arc->timing_type;
+  for (const auto& table : cell->second.tables) {
+    std::string shipped_type = table.timing_type.empty() ? "combinational" : table.timing_type;
+    if (table.pin != job.output || table.related_pin != job.arc->related || shipped_type != type) continue;
+    if (table.table != "cell_rise" && table.table != "cell_fall") continue;
+    auto tmpl = context.shipped.header.templates.find(table.template_name);
+    if (tmpl == context.shipped.header.templates.end())
+      throw Error(job.label() + ": template " + table.template_name + " is not in the shipped header");
+    if (tmpl->second.variable_1 != "input_net_transition" || tmpl->second.variable_2 != "total_output_net_capacitance")
+      throw Error(job.label() + ": template " + table.template_name + " is not transition by load");
+    job.index_1 = table.index_1;
+    job.index_2 = table.index_2;
+    job.template_name = table.template_name;
+    return;
+  }
+  throw Error("the shipped library gives no " + type + " arc from " + job.arc->related + " to " + job.output + " of " +
+              job.cell->name);
+}
+
+std::vector<TablePoint> probe_points(const ArcJob& job) {
+  size_t last_1 = job.index_1.size() - 1, last_2 = job.index_2.size() - 1;
+  return {{job.index_1[0], job.index_2[0]},
+          {job.index_1[0], job.index_2[last_2]},
+          {job.index_1[last_1], job.index_2[0]},
+          {job.index_1[last_1], job.index_2[last_2]},
+          {job.index_1[last_1 / 2], job.index_2[last_2 / 2]}};
+}
+
+std::string title_of(const ArcJob& job, const Levels& state, const std::string& corner) {
+  return job.cell->name + " " + job.arc->related + " to " + job.output + ", side state " + state_name(state) + ", " +
+         corner;
+}
+
+json figures_json(const Figures& figures) { return json(figures); }
+
+
+std::pair<double, double> key_of(const TablePoint& point) { return {point.transition, point.load}; }
+
+struct Request {
+  ArcJob* job;
+  TablePoint point;
+  std::string kind;
+};
+
+// Every run state of each request's arc at its point; figures[request][state]
+std::vector<std::vector<Figures>> run_requests(Context& context, const std::vector<Request>& requests,
+                                               const std::string& phase, spice::SweepStats* stats) {
+  std::vector<spice::Point> points;
+  std::vector<std::pair<size_t, size_t>> owner;  // request, state
+  for (size_t n = 0; n < requests.size(); ++n) {
+    const ArcJob& job = *requests[n].job;
+    for (size_t s = 0; s < job.choice.run.size(); ++s) {
+      const Levels& state = job.states[job.choice.run[s]];
+      Stimulus stimulus = arc_stimulus(*job.cell, *job.arc, job.output, state, context.settings.stimulus.start);
+      char where[96];
+      std::snprintf(where, sizeof where, " %s at %.5g ns, %.5g pF", requests[n].kind.c_str(), requests[n].point.transition,
+                    requests[n].point.load);
+      points.push_back(make_point(context, job, stimulus, title_of(job, state, context.settings.corner.name),
+                                  requests[n].point.transition, requests[n].point.load,
+                                  job.label() + " " + state_name(state) + where));
+      owner.emplace_back(n, s);
+    }
+  }
+  // points of one deck stay together, so each worker loads a deck once
+  std::vector<size_t> order(points.size());
+  for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return points[a].fixed.at("TITLE") < points[b].fixed.at("TITLE"); });
+  std::vector<spice::Point> sorted;
+  for (size_t i : order) sorted.push_back(points[i]);
+  context.sweep.phase = phase;
+  auto results = spice::run_sweep(sorted, context.sweep, stats);
+
+  std::vector<std::vector<Figures>> figures(requests.size());
+  for (auto& item : figures) item.resize(0);
+  std::vector<std::vector<std::pair<size_t, Figures>>> by_state(requests.size());
+  for (size_t i = 0; i < order.size(); ++i) by_state[owner[order[i]].first].emplace_back(owner[order[i]].second, results[i]);
+  for (size_t n = 0; n < requests.size(); ++n) {
+    std::sort(by_state[n].begin(), by_state[n].end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+    for (auto& item : by_state[n]) figures[n].push_back(item.second);
+  }
+  return figures;
+}
+
+// Table of one figure (such as Q.rise.delay) on the job's present grid
+std::vector<std::vector<double>> table_values(const ArcJob& job, const std::string& key) {
+  std::vector<std::vector<double>> values(job.index_1.size(), std::vector<double>(job.index_2.size()));
+  for (size_t i = 0; i < job.index_1.size(); ++i)
+    for (size_t j = 0; j < job.index_2.size(); ++j) values[i][j] = slowest(job.sims.at({job.index_1[i], job.index_2[j]})).at(key);
+  return values;
+}
+
+double second_difference(const std::vector<double>& x, const std::vector<double>& f, size_t s) {
+  double left = (f[s + 1] - f[s]) / (x[s + 1] - x[s]);
+  double right = (f[s + 2] - f[s + 1]) / (x[s + 2] - x[s + 1]);
+  return 2 * (right - left) / (x[s + 2] - x[s]);
+}
+
+double rounded_midpoint(double low, double high) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g", 0.5 * (low + high));
+  double mid = std::stod(text);
+  return (mid > low && mid < high) ? mid : 0.0;
+}
+
+// The midpoints to add, on index_1 and index_2 (zero where none), for a centre that misses
+std::pair<double, double> split_axes(const ArcJob& job, const TablePoint& centre, const Figures& simulated,
+                                     const report::Limits& limits, double fraction) {
+  size_t i = std::upper_bound(job.index_1.begin(), job.index_1.end(), centre.transition) - job.index_1.begin() - 1;
+  size_t j = std::upper_bound(job.index_2.begin(), job.index_2.end(), centre.load) - job.index_2.begin() - 1;
+  double worst = 0, along_1 = 0, along_2 = 0;
+  for (const auto& [key, value] : simulated) {
+    auto values = table_values(job, key);
+    double model = model::bilinear(job.index_1, job.index_2, values, centre.transition, centre.load);
+    double allowed = std::max(limits.pct / 100 * std::fabs(value), limits.seconds);
+    double ratio = std::fabs(model - value) / allowed;
+    if (ratio <= worst) continue;
+    worst = ratio;
+
+    // curvature on each axis from the nearest three grid lines, at both sides of the cell
+    size_t n1 = job.index_1.size(), n2 = job.index_2.size();
+    size_t s1 = i + 2 < n1 ? i : i - 1, s2 = j + 2 < n2 ? j : j - 1;
+    double h1 = job.index_1[i + 1] - job.index_1[i], h2 = job.index_2[j + 1] - job.index_2[j];
+    along_1 = along_2 = 0;
+    for (size_t side : {j, j + 1}) {
+      std::vector<double> column;
+      for (size_t k = 0; k < n1; ++k) column.push_back(values[k][side]);
+      along_1 = std::max(along_1, h1 * h1 / 8 * std::fabs(second_difference(job.index_1, column, s1)));
+    }
+    for (size_t side : {i, i + 1})
+      along_2 = std::max(along_2, h2 * h2 / 8 * std::fabs(second_difference(job.index_2, values[side], s2)));
+  }
+  if (worst <= fraction) return {0.0, 0.0};
+  double mid_1 = rounded_midpoint(job.index_1[i], job.index_1[i + 1]);
+  double mid_2 = rounded_midpoint(job.index_2[j], job.index_2[j + 1]);
+  if (along_1 >= 0.5 * along_2 && along_2 >= 0.5 * along_1) return {mid_1, mid_2};
+  return along_1 > along_2 ? std::make_pair(mid_1, 0.0) : std::make_pair(0.0, mid_2);
+}
+
+}  // namespace
+
+void characterise(const CharacteriseOptions& options) {
+  Context context;
+  context.kit = Kit::from_environment();
+  context.settings = load_settings(options.config_dir, options.corner);
+  context.shipped = liberty::read_shipped(context.kit.stdcell_liberty(context.settings.corner.liberty));
+  context.sweep.workers = options.workers;
+  context.sweep.cache_dir = options.cache_dir;
+  context.sweep.run_root = options.run_root;
+  context.sweep.corner = options.corner;
+
+  auto cells = read_cells(options.config_dir / "cells.toml");
+  auto pending_rows = report::read_pending(options.pending);
+  auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
+
+  // NETLISTS AND ARCS
+  std::vector<ArcJob> jobs;
+  std::map<std::string, netlist::Subckt> subckts;
+  for (const auto& name : options.cells) {
+    const CellConfig& cell = find_cell(cells, name);
+    netlist::Subckt spice = netlist::read_spice_subckt(context.kit.stdcell_spice(), name);
+    netlist::Subckt cdl = netlist::read_cdl_subckt(context.kit.stdcell_cdl(), name);
+    netlist::check_agree(spice, cdl);
+    subckts[name] = spice;
+    for (const auto& arc : cell.arcs) {
+      for (const auto& output : arc.outputs) {
+        ArcJob job;
+        job.cell = &cell;
+        job.arc = &arc;
+        job.output = output;
+        job.subckt = join_lines(spice.lines);
+        job.pins = pin_order(spice);
+        find_grid(context, job);
+        job.states = arc.free.empty() ? std::vector<Levels>{Levels{}} : side_states(arc.free);
+        jobs.push_back(job);
+      }
+    }
+  }
+
+  // SIDE-STATE PROBES
+  {
+    std::vector<spice::Point> points;
+    for (auto& job : jobs) {
+      if (job.states.size() < 2) continue;
+      for (const auto& state : job.states) {
+        Stimulus stimulus = arc_stimulus(*job.cell, *job.arc, job.output, state, context.settings.stimulus.start);
+        for (const auto& probe : probe_points(job))
+          points.push_back(make_point(context, job, stimulus, title_of(job, state, options.corner), probe.transition,
+                                      probe.load, job.label() + " probe " + state_name(state)));
+      }
+    }
+    spice::SweepStats stats;
+    context.sweep.phase = "side-state probes";
+    auto results = spice::run_sweep(points, context.sweep, &stats);
+    print_phase("side-state probes", stats);
+    size_t next = 0;
+    for (auto& job : jobs) {
+      if (job.states.size() < 2) {
+        job.choice.groups = {{0}};
+        job.choice.run = {0};
+        job.choice.single = true;
+        continue;
+      }
+      job.probe.assign(job.states.size(), {});
+      for (size_t s = 0; s < job.states.size(); ++s)
+        for (size_t p = 0; p < 5; ++p) job.probe[s].push_back(results[next++]);
+      job.choice = pick_side_states(job.probe, context.settings.stimulus.side_state_band,
+                                    context.settings.stimulus.side_state_floor);
+    }
+  }
+
+  // GRID
+  report::Limits limits = report::read_limits(options.limits);
+  std::vector<Request> requests;
+  for (auto& job : jobs)
+    for (double x1 : job.index_1)
+      for (double x2 : job.index_2) requests.push_back({&job, {x1, x2}, "grid"});
+  spice::SweepStats grid_stats;
+  auto figures = run_requests(context, requests, "cell grids", &grid_stats);
+  for (size_t n = 0; n < requests.size(); ++n) requests[n].job->sims[key_of(requests[n].point)] = figures[n];
+  print_phase("cell grids", grid_stats);
+
+  // GRID REFINEMENT
+  // The centre of every grid cell is simulated. Where bilinear interpolation misses it by more than
+  // the refinement share of the bound, the cell is split on the axis whose curvature explains more
+  // of the error, keeping every shipped index point.
+  spice::SweepStats refine_stats;
+  for (int round = 0; round < context.settings.stimulus.refine_rounds; ++round) {
+    std::vector<Request> centres;
+    for (auto& job : jobs)
+      for (size_t i = 0; i + 1 < job.index_1.size(); ++i)
+        for (size_t j = 0; j + 1 < job.index_2.size(); ++j) {
+          TablePoint centre{0.5 * (job.index_1[i] + job.index_1[i + 1]), 0.5 * (job.index_2[j] + job.index_2[j + 1])};
+          if (job.centre_seen.insert(key_of(centre)).second) centres.push_back({&job, centre, "centre"});
+        }
+    if (centres.empty()) break;
+    auto centre_figures = run_requests(context, centres, "grid refinement", &refine_stats);
+
+    std::map<ArcJob*, std::pair<std::set<double>, std::set<double>>> additions;
+    for (size_t n = 0; n < centres.size(); ++n) {
+      ArcJob& job = *centres[n].job;
+      job.centres.push_back(centres[n].point);
+      job.centre_figures.push_back(centre_figures[n]);
+      auto split = split_axes(job, centres[n].point, slowest(centre_figures[n]), limits,
+                              context.settings.stimulus.refine_fraction);
+      if (split.first > 0) additions[&job].first.insert(split.first);
+      if (split.second > 0) additions[&job].second.insert(split.second);
+    }
+    if (additions.empty()) break;
+
+    std::vector<Request> new_points;
+    for (auto& [job, added] : additions) {
+      for (double x1 : added.first) {
+        job->index_1.push_back(x1);
+        job->added_1.push_back(x1);
+      }
+      for (double x2 : added.second) {
+        job->index_2.push_back(x2);
+        job->added_2.push_back(x2);
+      }
+      std::sort(job->index_1.begin(), job->index_1.end());
+      std::sort(job->index_2.begin(), job->index_2.end());
+      for (double x1 : job->index_1)
+        for (double x2 : job->index_2)
+          if (!job->sims.count(key_of({x1, x2}))) new_points.push_back({job, {x1, x2}, "grid"});
+    }
+    auto new_figures = run_requests(context, new_points, "grid refinement", &refine_stats);
+    for (size_t n = 0; n < new_points.size(); ++n) new_points[n].job->sims[key_of(new_points[n].point)] = new_figures[n];
+  }
+  print_phase("grid refinement", refine_stats);
+
+  // VALIDATION POINTS
+  std::vector<Request> validation;
+  for (auto& job : jobs) {
+    std::string stream = job.cell->name + "/" + options.corner + "/" + job.arc->related + "-" + job.output;
+    job.validation = validation_points(job.index_1, job.index_2, context.settings.stimulus.validation_points,
+                                       context.settings.stimulus.validation_seed, stream, context.settings.stimulus.interval_margin,
+                                       context.settings.stimulus.last_interval_points);
+    for (const auto& arc : left_out)
+      if (arc.method == "nldm" && arc.corner == options.corner && arc.cell == job.cell->name &&
+          arc.related == job.arc->related && arc.output == job.output)
+        for (const auto& point : arc.points) job.validation.push_back(point);
+    for (const auto& point : job.validation) validation.push_back({&job, point, "validation"});
+  }
+  spice::SweepStats validation_stats;
+  auto validation_figures = run_requests(context, validation, "cell validation points", &validation_stats);
+  for (size_t n = 0; n < validation.size(); ++n) validation[n].job->validation_figures.push_back(validation_figures[n]);
+  print_phase("cell validation points", validation_stats);
+
+  // PIN CAPACITANCE
+  struct CapacitanceJob {
+    std::string cell, pin;
+    std::vector<Levels> states;
+  };
+  std::vector<CapacitanceJob> capacitance_jobs;
+  std::vector<spice::Point> capacitance_points;
+  for (const auto& name : options.cells) {
+    const CellConfig& cell = find_cell(cells, name);
+    const ArcJob* first = nullptr;
+    for (const auto& job : jobs)
+      if (job.cell->name == name && !first) first = &job;
+    if (!first) throw Error(name + " has no arc, so no grid gives the capacitance transition");
+    double transition = first->index_1.at(static_cast<size_t>(context.settings.stimulus.capacitance_transition_index));
+    for (const auto& pin : cell.inputs) {
+      std::vector<std::string> others;
+      for (const auto& other : cell.inputs)
+        if (other != pin) others.push_back(other);
+      CapacitanceJob cap{name, pin, side_states(others)};
+      ArcJob job;
+      job.cell = &cell;
+      job.subckt = join_lines(subckts.at(name).lines);
+      job.pins = pin_order(subckts.at(name));
+      for (const auto& state : cap.states) {
+        Stimulus stimulus = capacitance_stimulus(cell, pin, state, context.settings.stimulus.capacitance_settle, context.settings.stimulus.start);
+        capacitance_points.push_back(make_point(context, job, stimulus,
+                                                name + " capacitance of " + pin + ", " + state_name(state) + ", " + options.corner,
+                                                transition, 0.0, name + " capacitance of " + pin + " " + state_name(state)));
+      }
+      capacitance_jobs.push_back(cap);
+    }
+  }
+  spice::SweepStats capacitance_stats;
+  context.sweep.phase = "pin capacitance";
+  auto capacitance_results = spice::run_sweep(capacitance_points, context.sweep, &capacitance_stats);
+  print_phase("pin capacitance", capacitance_stats);
+
+  // WRITE
+  fs::path folder = options.out_dir / options.corner;
+  fs::create_directories(folder);
+  size_t next_capacitance = 0;
+  for (const auto& name : options.cells) {
+    json out;
+    out["cell"] = name;
+    out["corner"] = options.corner;
+    out["vdd"] = context.settings.corner.vdd;
+    out["temperature"] = context.settings.corner.temperature;
+    out["area_um2"] = netlist::lef_area(context.kit.stdcell_lef(), name);
+    out["units"] = {{"time", "s"}, {"capacitance", "F"}, {"index_1", "library time unit"},
+                    {"index_2", "library capacitance unit"}};
+    out["arcs"] = json::array();
+    for (const auto& job : jobs) {
+      if (job.cell->name != name) continue;
+      json arc;
+      arc["related"] = job.arc->related;
+      arc["output"] = job.output;
+      arc["timing_type"] = job.arc->timing_type;
+      arc["timing_sense"] = job.arc->timing_sense;
+      arc["when"] = job.arc->when;
+      arc["template"] = job.template_name;
+
+      json side;
+      side["free"] = job.arc->free;
+      side["states"] = json::array();
+      for (const auto& state : job.states) side["states"].push_back(state_name(state));
+      side["groups"] = json::array();
+      for (const auto& group : job.choice.groups) {
+        json names = json::array();
+        for (size_t s : group) names.push_back(state_name(job.states[s]));
+        side["groups"].push_back(names);
+      }
+      side["run"] = json::array();
+      for (size_t s : job.choice.run) side["run"].push_back(state_name(job.states[s]));
+      side["rule"] = job.states.size() < 2 ? "no free side pin"
+                     : job.choice.single   ? "one state is slowest at all five probes"
+                                           : "no state is slowest at all five probes, so every listed state runs at every point";
+      if (!job.probe.empty()) {
+        side["probes"] = json::array();
+        for (const auto& point : probe_points(job)) side["probes"].push_back({point.transition, point.load});
+        side["probe_figures"] = json::array();
+        for (const auto& by_probe : job.probe) {
+          json row = json::array();
+          for (const auto& figures : by_probe) row.push_back(figures_json(figures));
+          side["probe_figures"].push_back(row);
+        }
+      }
+      arc["side_states"] = side;
+
+      // slowest state at every point, edge by edge
+      json tables;
+      json chosen = json::array();
+      for (double x1 : job.index_1)
+        for (double x2 : job.index_2) {
+          std::map<std::string, size_t> which;
+          slowest(job.sims.at({x1, x2}), &which);
+          json names;
+          for (const auto& [edge, s] : which) names[edge] = state_name(job.states[job.choice.run[s]]);
+          chosen.push_back(names);
+        }
+      for (const char* edge : {"rise", "fall"}) {
+        std::string key = job.output + "." + edge;
+        if (!job.sims.begin()->second.front().count(key + ".delay")) continue;
+        tables[edge] = {{"delay", table_values(job, key + ".delay")}, {"slew", table_values(job, key + ".slew")}};
+      }
+      arc["index_1"] = job.index_1;
+      arc["index_2"] = job.index_2;
+      arc["added_index_1"] = job.added_1;
+      arc["added_index_2"] = job.added_2;
+      arc["tables"] = tables;
+      arc["grid_state"] = chosen;
+
+      auto points_json = [&](const std::vector<TablePoint>& points, const std::vector<std::vector<Figures>>& by_point,
+                             const std::string& source, size_t drawn) {
+        json list = json::array();
+        for (size_t v = 0; v < points.size(); ++v) {
+          Figures figures = slowest(by_point[v]);
+          json item = {{"transition", points[v].transition}, {"load", points[v].load}};
+          for (const char* edge : {"rise", "fall"}) {
+            std::string key = job.output + "." + edge;
+            if (figures.count(key + ".delay"))
+              item[edge] = {{"delay", figures.at(key + ".delay")}, {"slew", figures.at(key + ".slew")}};
+          }
+          item["source"] = v < drawn ? source : "pending row";
+          list.push_back(item);
+        }
+        return list;
+      };
+      json validation = points_json(job.validation, job.validation_figures, "drawn",
+                                    static_cast<size_t>(context.settings.stimulus.validation_points));
+      arc["centres"] = points_json(job.centres, job.centre_figures, "centre", job.centres.size());
+      arc["validation"] = validation;
+      out["arcs"].push_back(arc);
+    }
+
+    json capacitance;
+    for (const auto& cap : capacitance_jobs) {
+      if (cap.cell != name) continue;
+      json per_state = json::array();
+      double rise = 0, fall = 0;
+      for (const auto& state : cap.states) {
+        const auto& result = capacitance_results[next_capacitance++];
+        double r = result.at(cap.pin + ".rise.capacitance");
+        double f = result.at(cap.pin + ".fall.capacitance");
+        rise += r / static_cast<double>(cap.states.size());
+        fall += f / static_cast<double>(cap.states.size());
+        per_state.push_back({{"state", state_name(state)}, {"rise", r}, {"fall", f}});
+      }
+      capacitance[cap.pin] = {{"rise", rise}, {"fall", fall}, {"states", per_state}};
+    }
+    out["capacitance"] = capacitance;
+
+    fs::path path = folder / (name + ".json");
+    fs::path temporary = path;
+    temporary += ".tmp";
+    std::ofstream file(temporary);
+    file << out.dump(1) << "\n";
+    if (!file) throw Error("cannot write " + temporary.string());
+    file.close();
+    fs::rename(temporary, path);
+    std::printf("wrote %s\n", path.c_str());
+  }
+}
+
+}  // namespace dd::cell

@@ -1,0 +1,25 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace dd::cell {
+
+struct CharacteriseOptions {
+  std::vector<std::string> cells;
+  std::string corner = "tt";
+  std::filesystem::path config_dir = "config";
+  std::filesystem::path pending = "signoff/pending";
+  std::filesystem::path limits = "signoff/nldm.limits.toml";  // the bound that grid refinement aims at
+  std::filesystem::path out_dir = "build/data/nldm";  // CORNER/CELL.json below it
+  std::filesystem::path cache_dir = "build/cache";
+  std::filesystem::path run_root = "build/run";
+  int workers = 0;
+};
+
+// Runs the side-state probes, the NLDM grids, the validation points and the pin capacitances of
+// the cells, and writes one JSON file a cell with every measured figure in seconds and farads.
+void characterise(const CharacteriseOptions& options);
+
+}  // namespace dd::cell

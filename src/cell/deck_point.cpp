@@ -1,0 +1,67 @@
+#include "cell/deck_point.h"
+
+#include "common/error.h"
+#include "common/kit.h"
+#include "liberty/reader.h"
+#include "spice/deck.h"
+
+namespace dd::cell {
+
+using spice::format_number;
+
+DeckSettings load_settings(const std::filesystem::path& config_dir, const std::string& corner) {
+  auto corners = read_corners(config_dir / "corners.toml");
+  if (!corners.count(corner)) throw Error("corner " + corner + " is not in " + (config_dir / "corners.toml").string());
+  DeckSettings settings;
+  settings.corner = corners.at(corner);
+  settings.stimulus = read_stimulus(config_dir / "characterisation.toml");
+  auto shipped = liberty::read_shipped(Kit::from_environment().stdcell_liberty(settings.corner.liberty));
+  settings.thresholds = measure::Thresholds::from_header(shipped.header);
+  settings.time_unit = shipped.header.time_unit;
+  settings.capacitance_unit = shipped.header.capacitance_unit;
+  return settings;
+}
+
+nlohmann::json thresholds_to_json(const measure::Thresholds& t) {
+  return {{"input_rise", t.input_rise},           {"input_fall", t.input_fall},
+          {"output_rise", t.output_rise},         {"output_fall", t.output_fall},
+          {"slew_lower_rise", t.slew_lower_rise}, {"slew_upper_rise", t.slew_upper_rise},
+          {"slew_lower_fall", t.slew_lower_fall}, {"slew_upper_fall", t.slew_upper_fall},
+          {"derate", t.derate}};
+}
+
+spice::Point deck_point(const DeckSettings& settings, const std::string& cell, const std::string& subckt,
+                        const std::string& pins, const Stimulus& stimulus, const std::string& title, double transition,
+                        double load, const std::string& label) {
+  spice::Point point;
+  point.deck = "decks/arc.sp";
+  point.fixed = {
+      {"TITLE", title},
+      {"CORNER", settings.corner.section},
+      {"SUBCKT", subckt},
+      {"VDD", format_number(settings.corner.vdd)},
+      {"RISE_RAMP_FACTOR", format_number(settings.thresholds.full_ramp(1.0, measure::Edge::rise))},
+      {"FALL_RAMP_FACTOR", format_number(settings.thresholds.full_ramp(1.0, measure::Edge::fall))},
+      {"SHARP", format_number(settings.stimulus.sharp)},
+      {"SETTLE", format_number(settings.stimulus.settle)},
+      {"SETTLE_PER_FARAD", format_number(settings.stimulus.settle_per_farad)},
+      {"TIMES", stimulus.times},
+      {"TEMPERATURE", format_number(settings.corner.temperature)},
+      {"SOURCES", stimulus.sources},
+      {"PINS", pins},
+      {"CELL", cell},
+      {"LOADS", stimulus.loads},
+      {"SAVES", stimulus.saves},
+      {"RELTOL", format_number(settings.stimulus.reltol)},
+      {"TRTOL", format_number(settings.stimulus.trtol)},
+      {"MAXSTEP", format_number(settings.stimulus.max_step)},
+  };
+  point.parameters = {{"TR", transition * settings.time_unit}, {"CL", load * settings.capacitance_unit}};
+  point.request = {{"vdd", settings.corner.vdd},
+                   {"thresholds", thresholds_to_json(settings.thresholds)},
+                   {"measures", stimulus.measures}};
+  point.label = label;
+  return point;
+}
+
+}  // namespace dd::cell

@@ -1,0 +1,165 @@
+#include "cell/nldm_library.h"
+
+#include <cstdio>
+#include <fstream>
+
+#include "common/error.h"
+#include "common/kit.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+
+namespace dd::cell {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+json read_json(const fs::path& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read " + path.string() + "; run drivedelay characterise first");
+  try {
+    return json::parse(in);
+  } catch (const json::exception& error) {
+    throw Error(path.string() + ": " + error.what());
+  }
+}
+
+bool listed(const std::vector<report::LeftOutArc>& left_out, const std::string& corner, const std::string& cell,
+            const std::string& related, const std::string& output) {
+  for (const auto& arc : left_out)
+    if (arc.method == "nldm" && arc.corner == corner && arc.cell == cell && arc.related == related && arc.output == output)
+      return true;
+  return false;
+}
+
+liberty::Table table_of(const json& arc, const json& values, double scale) {
+  liberty::Table table;
+  table.template_name = arc.at("template");
+  table.index_1 = arc.at("index_1").get<std::vector<double>>();
+  table.index_2 = arc.at("index_2").get<std::vector<double>>();
+  for (const auto& row : values) {
+    std::vector<double> line;
+    for (const auto& value : row) line.push_back(value.get<double>() / scale);
+    table.values.push_back(line);
+  }
+  return table;
+}
+
+}  // namespace
+
+liberty::Cell nldm_cell(const json& data, const CellConfig& config, const liberty::Header& header,
+                        const std::vector<report::LeftOutArc>& left_out, bool* whole) {
+  liberty::Cell cell;
+  cell.name = config.name;
+  cell.area = data.at("area_um2");
+  std::string corner = data.at("corner");
+  *whole = true;
+
+  // SIDE STATES
+  for (const auto& arc : data.at("arcs")) {
+    const json& side = arc.at("side_states");
+    if (side.at("free").empty()) continue;
+    std::string runs;
+    for (const auto& name : side.at("run")) runs += (runs.empty() ? "" : "; ") + name.get<std::string>();
+    cell.comments.push_back(arc.at("related").get<std::string>() + " to " + arc.at("output").get<std::string>() +
+                            ": side states " + runs + " (" + side.at("rule").get<std::string>() + ")");
+  }
+
+  // INPUTS
+  double last_transition = 0;
+  double last_load = 0;
+  for (const auto& arc : data.at("arcs")) {
+    last_transition = std::max(last_transition, arc.at("index_1").back().get<double>());
+    last_load = std::max(last_load, arc.at("index_2").back().get<double>());
+  }
+  for (const auto& name : config.inputs) {
+    liberty::Pin pin;
+    pin.name = name;
+    pin.direction = "input";
+    pin.clock = std::find(config.clocks.begin(), config.clocks.end(), name) != config.clocks.end();
+    auto type = config.nextstate_type.find(name);
+    if (type != config.nextstate_type.end()) pin.nextstate_type = type->second;
+    const json& capacitance = data.at("capacitance").at(name);
+    pin.rise_capacitance = capacitance.at("rise").get<double>() / header.capacitance_unit;
+    pin.fall_capacitance = capacitance.at("fall").get<double>() / header.capacitance_unit;
+    pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+    pin.max_transition = last_transition;
+    cell.pins.push_back(pin);
+  }
+
+  // OUTPUTS AND ARCS
+  for (const auto& [name, function] : config.outputs) {
+    liberty::Pin pin;
+    pin.name = name;
+    pin.direction = "output";
+    pin.function = function;
+    pin.max_capacitance = last_load;
+    for (const auto& arc : data.at("arcs")) {
+      if (arc.at("output") != name) continue;
+      std::string related = arc.at("related");
+      if (listed(left_out, corner, config.name, related, name)) {
+        if (std::find(config.clocks.begin(), config.clocks.end(), related) != config.clocks.end()) *whole = false;
+        continue;
+      }
+      liberty::TimingGroup timing;
+      timing.related_pin = related;
+      timing.timing_type = arc.at("timing_type");
+      timing.timing_sense = arc.at("timing_sense");
+      timing.when = arc.value("when", "");
+      for (const auto& [edge, tables] : arc.at("tables").items()) {
+        timing.tables["cell_" + edge] = table_of(arc, tables.at("delay"), header.time_unit);
+        timing.tables[edge + "_transition"] = table_of(arc, tables.at("slew"), header.time_unit);
+      }
+      pin.timing.push_back(timing);
+    }
+    cell.pins.push_back(pin);
+  }
+
+  liberty::StateGroup state;
+  state.kind = config.state.group;
+  state.variable_1 = config.state.variable_1;
+  state.variable_2 = config.state.variable_2;
+  state.attributes = config.state.attributes;
+  cell.state.push_back(state);
+  return cell;
+}
+
+std::vector<std::string> write_nldm_libraries(const LibraryOptions& options) {
+  Kit kit = Kit::from_environment();
+  auto corners = read_corners(options.config_dir / "corners.toml");
+  if (!corners.count(options.corner)) throw Error("corner " + options.corner + " is not in config/corners.toml");
+  const CornerConfig& corner = corners.at(options.corner);
+  liberty::ShippedLibrary shipped = liberty::read_shipped(kit.stdcell_liberty(corner.liberty));
+  auto configs = read_cells(options.config_dir / "cells.toml");
+  auto left_out = report::left_out_arcs(report::read_pending(options.pending), options.pending.string());
+
+  fs::path folder = options.lib_dir / options.corner;
+  fs::create_directories(folder);
+  std::vector<std::string> written;
+  for (const auto& name : options.cells) {
+    fs::path data_path = options.data_dir / options.corner / (name + ".json");
+    json data = read_json(data_path);
+    bool whole = true;
+    liberty::Cell cell = nldm_cell(data, find_cell(configs, name), shipped.header, left_out, &whole);
+    fs::path path = folder / (name + ".lib");
+    if (!whole) {
+      fs::remove(path);
+      std::printf("left out %s: a clock arc is on the pending list\n", name.c_str());
+      continue;
+    }
+    liberty::WriteOptions write;
+    write.library_name = name + "_nldm_" + options.corner;
+    write.vdd = corner.vdd;
+    write.generated_by = {"Generated by drivedelay: " + options.command,
+                          "from " + data_path.string() + " and config/cells.toml, config/corners.toml, "
+                          "config/characterisation.toml; header and index grids of " + corner.liberty,
+                          "Method nldm: every value is an ngspice run of the kit netlist at a grid point"};
+    liberty::write_library_file(path, shipped.header, cell, write);
+    written.push_back(name);
+    std::printf("wrote %s\n", path.c_str());
+  }
+  return written;
+}
+
+}  // namespace dd::cell

@@ -1,0 +1,41 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "cell/points.h"
+
+namespace dd::report {
+
+struct PendingRow {
+  std::string key;
+  std::string reason;
+  int line = 0;
+};
+
+// signoff/pending: one row a line, the key and then its reason. Blank lines are skipped; a row
+// without a reason is an error, and so is a missing file.
+std::vector<PendingRow> read_pending(const std::filesystem::path& path);
+std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source);
+
+// A timing arc left out of a written library, named as left-out:METHOD/CORNER/CELL/RELATED-OUTPUT.
+// Its reason gives the measured worst error as "worst N.N %" and may add points that signoff found,
+// each as "at T ns, L pF", which the gate then simulates too.
+struct LeftOutArc {
+  std::string method, corner, cell, related, output;
+  double worst_pct = 0;
+  std::vector<cell::TablePoint> points;
+  int line = 0;
+};
+
+std::vector<LeftOutArc> left_out_arcs(const std::vector<PendingRow>& rows, const std::string& source);
+
+std::string arc_key(const std::string& method, const std::string& corner, const std::string& cell,
+                    const std::string& related, const std::string& output);
+
+// Rows may not name an accuracy check: no part of a key between colons and slashes may be signoff's
+// arcs or reference, or one of our own gates. Returns the offending rows.
+std::vector<PendingRow> rows_naming_accuracy_checks(const std::vector<PendingRow>& rows);
+
+}  // namespace dd::report

@@ -1,0 +1,416 @@
+#include "spice/sweep.h"
+
+#include <poll.h>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "common/error.h"
+#include "measure/waveform.h"
+#include "spice/cache.h"
+#include "spice/deck.h"
+#include "spice/session.h"
+
+namespace dd::spice {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+const DeckTemplate& deck_template(const std::string& path) {
+  static std::map<std::string, DeckTemplate> loaded;
+  auto found = loaded.find(path);
+  if (found == loaded.end()) found = loaded.emplace(path, DeckTemplate::from_file(path)).first;
+  return found->second;
+}
+
+std::map<std::string, std::string> all_values(const Point& point) {
+  std::map<std::string, std::string> values = point.fixed;
+  for (const auto& [name, value] : point.parameters) {
+    if (!std::isfinite(value)) throw Error(point.label + ": parameter " + name + " is not a number");
+    values[name] = format_number(value);
+  }
+  return values;
+}
+
+std::string load_key(const Point& point) { return point.deck + "\n" + json(point.fixed).dump(); }
+
+json point_to_json(const Point& point) {
+  return json{{"deck", point.deck}, {"fixed", point.fixed}, {"parameters", point.parameters},
+              {"request", point.request}, {"label", point.label}};
+}
+
+Point point_from_json(const json& item) {
+  Point point;
+  point.deck = item.at("deck").get<std::string>();
+  point.fixed = item.at("fixed").get<std::map<std::string, std::string>>();
+  point.parameters = item.at("parameters").get<std::map<std::string, double>>();
+  point.request = item.at("request");
+  point.label = item.at("label").get<std::string>();
+  return point;
+}
+
+measure::Thresholds thresholds_from(const json& request) {
+  measure::Thresholds t;
+  const json& item = request.at("thresholds");
+  t.input_rise = item.at("input_rise");
+  t.input_fall = item.at("input_fall");
+  t.output_rise = item.at("output_rise");
+  t.output_fall = item.at("output_fall");
+  t.slew_lower_rise = item.at("slew_lower_rise");
+  t.slew_upper_rise = item.at("slew_upper_rise");
+  t.slew_lower_fall = item.at("slew_lower_fall");
+  t.slew_upper_fall = item.at("slew_upper_fall");
+  t.derate = item.at("derate");
+  return t;
+}
+
+measure::Waveform waveform(const std::map<std::string, std::vector<double>>& vectors, const std::string& name) {
+  auto found = vectors.find(name);
+  if (found == vectors.end()) throw Error("vector " + name + " was not read");
+  return {vectors.at("time"), found->second};
+}
+
+void print_progress(const std::string& phase, int done, int total, bool final) {
+  static int last_tenth = -1;
+  bool terminal = isatty(STDERR_FILENO);
+  int tenth = total > 0 ? done * 10 / total : 10;
+  if (terminal) {
+    std::fprintf(stderr, "\r%s: %d/%d runs%s", phase.c_str(), done, total, final ? "\n" : "");
+  } else if (final || tenth != last_tenth) {
+    std::fprintf(stderr, "%s: %d/%d runs\n", phase.c_str(), done, total);
+  }
+  last_tenth = final ? -1 : tenth;
+  std::fflush(stderr);
+}
+
+}  // namespace
+
+fs::path self_executable() { return fs::read_symlink("/proc/self/exe"); }
+
+std::string render_point(const Point& point) {
+  const DeckTemplate& deck = deck_template(point.deck);
+  for (const auto& [name, value] : point.parameters)
+    if (!deck.parameters().count(name))
+      throw Error(point.deck + ": {" + name + "} is stepped but sets no .param of its own name");
+  return deck.render(all_values(point));
+}
+
+std::vector<std::string> requested_vectors(const json& request) {
+  std::vector<std::string> names{"time"};
+  auto add = [&](const std::string& name) {
+    if (std::find(names.begin(), names.end(), name) == names.end()) names.push_back(name);
+  };
+  for (const auto& measure : request.at("measures")) {
+    std::string kind = measure.at("kind");
+    add(measure.at("input"));
+    if (kind == "arc") add(measure.at("output"));
+    else if (kind == "charge") add(measure.at("current"));
+  }
+  return names;
+}
+
+Result measure_run(const json& request, const std::map<std::string, std::vector<double>>& vectors,
+                   const std::string& label) {
+  Result result;
+  double vdd = request.at("vdd");
+  measure::Thresholds thresholds = thresholds_from(request);
+  for (const auto& item : request.at("measures")) {
+    std::string name = item.at("name");
+    std::string kind = item.at("kind");
+    std::string what = label + " " + name;
+    measure::Waveform input = waveform(vectors, item.at("input"));
+    measure::Edge input_edge = measure::parse_edge(item.at("input_edge"));
+    int occurrence = item.at("occurrence");
+    if (kind == "arc") {
+      measure::Waveform output = waveform(vectors, item.at("output"));
+      auto timing = measure::arc_timing(input, input_edge, occurrence, output,
+                                        measure::parse_edge(item.at("output_edge")), vdd, thresholds, what);
+      result[name + ".delay"] = timing.delay;
+      result[name + ".slew"] = timing.slew;
+    } else if (kind == "charge") {
+      measure::Waveform current = waveform(vectors, item.at("current"));
+      double settle = item.at("settle");
+      double end_level = input_edge == measure::Edge::rise ? 0.99 * vdd : 0.01 * vdd;
+      double end = measure::crossing(input, end_level, input_edge, 0.0, occurrence, what + " input end");
+      double start = measure::edge_start(input, input_edge, end, vdd, what);
+      // the window opens a little before the ramp, where the pin is still at its rail
+      double lead = 0.1 * (end - start);
+      result[name + ".capacitance"] = measure::charge_capacitance(current, start - lead, end + settle, vdd);
+    } else {
+      throw Error(what + ": unknown measure kind " + kind);
+    }
+  }
+  for (const auto& [name, value] : result)
+    if (!std::isfinite(value)) throw Error(label + ": " + name + " is not a number");
+  return result;
+}
+
+// WORKER
+
+int worker_main(const fs::path& jobs_file, int index, int workers, const fs::path& run_dir) {
+  std::ifstream in(jobs_file);
+  if (!in) {
+    std::fprintf(stderr, "worker %d: cannot read %s\n", index, jobs_file.c_str());
+    return 2;
+  }
+  json jobs = json::parse(in);
+  FILE* channel = fdopen(3, "w");
+  if (!channel) {
+    std::fprintf(stderr, "worker %d: descriptor 3 is not open; workers are started by drivedelay sweep\n", index);
+    return 2;
+  }
+
+  // templates are read before the session moves into its run folder
+  std::vector<std::pair<int, Point>> mine;
+  std::vector<std::string> keys;
+  for (size_t k = static_cast<size_t>(index); k < jobs.size(); k += static_cast<size_t>(workers)) {
+    mine.emplace_back(static_cast<int>(k), point_from_json(jobs[k]));
+    keys.push_back(jobs[k].value("key", ""));
+    deck_template(mine.back().second.deck);
+  }
+  fs::path cache_dir = jobs.empty() ? fs::path() : fs::path(jobs[0].value("cache_dir", ""));
+  CacheContext context;
+  std::unique_ptr<Cache> cache;
+
+  Kit kit = Kit::from_environment();
+  if (!cache_dir.empty()) {
+    context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};
+    context.spiceinit = kit.spiceinit();
+    context.corner = jobs[0].value("corner", "");
+    context.simulator = jobs[0].value("simulator", "");
+    cache = std::make_unique<Cache>(cache_dir, context);
+  }
+  fs::path absolute_run = fs::absolute(run_dir);
+  Session session(absolute_run, kit);
+
+  std::string loaded;
+  for (size_t n = 0; n < mine.size(); ++n) {
+    const auto& [k, point] = mine[n];
+    std::fprintf(channel, "start %d\n", k);
+    std::fflush(channel);
+    try {
+      std::string key = load_key(point);
+      if (key != loaded) {
+        loaded.clear();
+        session.load(render_point(point));
+        loaded = key;
+      } else {
+        for (const auto& [name, value] : point.parameters) {
+          std::string lower = name;
+          for (char& c : lower) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+          session.alter_param(lower, value);
+        }
+        session.reset();
+      }
+      session.run();
+      auto vectors = session.vectors(requested_vectors(point.request));
+      session.destroy_plots();
+      Result result = measure_run(point.request, vectors, point.label);
+      if (cache && !keys[n].empty()) cache->store(keys[n], result, point.label);
+      std::fprintf(channel, "done %d %s\n", k, json(result).dump().c_str());
+    } catch (const std::exception& error) {
+      loaded.clear();
+      std::string message = error.what();
+      for (char& c : message)
+        if (c == '\n') c = '|';
+      std::fprintf(channel, "fail %d %s\n", k, message.c_str());
+    }
+    std::fflush(channel);
+  }
+  std::fclose(channel);
+  return 0;
+}
+
+// DRIVER
+
+std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats) {
+  std::vector<Result> results(points.size());
+  std::vector<bool> have(points.size(), false);
+
+  Kit kit = Kit::from_environment();
+  CacheContext context;
+  context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};
+  context.spiceinit = kit.spiceinit();
+  context.corner = options.corner;
+  context.simulator = "ngspice " + ngspice_version() + " num_threads=1";
+  std::unique_ptr<Cache> cache;
+  if (!options.cache_dir.empty()) cache = std::make_unique<Cache>(fs::absolute(options.cache_dir), context);
+
+  // CACHE LOOKUP
+  json jobs = json::array();
+  std::vector<size_t> job_point;
+  for (size_t i = 0; i < points.size(); ++i) {
+    Point point = points[i];
+    point.deck = fs::absolute(point.deck).string();
+    std::string text = render_point(point);
+    std::string key = cache ? cache->key(text, point.request.dump()) : "";
+    if (cache) {
+      auto hit = cache->find(key);
+      if (hit) {
+        results[i] = *hit;
+        have[i] = true;
+        continue;
+      }
+    }
+    json job = point_to_json(point);
+    job["key"] = key;
+    job["cache_dir"] = cache ? fs::absolute(options.cache_dir).string() : "";
+    job["corner"] = context.corner;
+    job["simulator"] = context.simulator;
+    jobs.push_back(job);
+    job_point.push_back(i);
+  }
+
+  int total = static_cast<int>(jobs.size());
+  if (stats) {
+    stats->points += static_cast<int>(points.size());
+    stats->runs += total;
+  }
+  if (total == 0) return results;
+
+  int workers = options.workers > 0 ? options.workers : static_cast<int>(std::max(1L, sysconf(_SC_NPROCESSORS_ONLN)));
+  workers = std::min(workers, total);
+
+  fs::create_directories(options.run_root);
+  fs::path jobs_file = fs::absolute(options.run_root) / ("jobs-" + std::to_string(getpid()) + ".json");
+  {
+    std::ofstream out(jobs_file);
+    out << jobs.dump();
+    if (!out) throw Error("cannot write " + jobs_file.string());
+  }
+
+  // START WORKERS
+  fs::path executable = options.executable.empty() ? self_executable() : fs::absolute(options.executable);
+  struct Worker {
+    pid_t pid = 0;
+    int fd = -1;
+    std::string buffer;
+    int current = -1;
+    bool open = true;
+  };
+  std::vector<Worker> pool(static_cast<size_t>(workers));
+  for (int w = 0; w < workers; ++w) {
+    int pipe_fds[2];
+    if (pipe(pipe_fds) != 0) throw Error("cannot open a pipe to a worker");
+    fs::path run_dir = fs::absolute(options.run_root) / ("w" + std::to_string(w));
+    std::vector<std::string> args{executable.string(), "worker", "--jobs", jobs_file.string(), "--index",
+                                  std::to_string(w), "--workers", std::to_string(workers), "--run-dir",
+                                  run_dir.string()};
+    pid_t pid = fork();
+    if (pid < 0) throw Error("cannot start a worker");
+    if (pid == 0) {
+      // results travel on descriptor 3, so whatever a library prints on stdout can't mix with them
+      dup2(pipe_fds[1], 3);
+      if (pipe_fds[0] != 3) close(pipe_fds[0]);
+      if (pipe_fds[1] != 3) close(pipe_fds[1]);
+      std::vector<char*> argv;
+      for (auto& arg : args) argv.push_back(arg.data());
+      argv.push_back(nullptr);
+      execv(argv[0], argv.data());
+      std::perror("execv");
+      _exit(127);
+    }
+    close(pipe_fds[1]);
+    pool[static_cast<size_t>(w)].pid = pid;
+    pool[static_cast<size_t>(w)].fd = pipe_fds[0];
+  }
+
+  // COLLECT
+  std::vector<std::string> failures;
+  int done = 0;
+  int open_workers = workers;
+  print_progress(options.phase, 0, total, false);
+  while (open_workers > 0) {
+    std::vector<pollfd> fds;
+    std::vector<size_t> owners;
+    for (size_t w = 0; w < pool.size(); ++w) {
+      if (!pool[w].open) continue;
+      fds.push_back({pool[w].fd, POLLIN, 0});
+      owners.push_back(w);
+    }
+    if (poll(fds.data(), fds.size(), -1) < 0) {
+      if (errno == EINTR) continue;
+      throw Error("poll on the workers failed");
+    }
+    for (size_t f = 0; f < fds.size(); ++f) {
+      if (!(fds[f].revents & (POLLIN | POLLHUP | POLLERR))) continue;
+      Worker& worker = pool[owners[f]];
+      char chunk[65536];
+      ssize_t count = read(worker.fd, chunk, sizeof chunk);
+      if (count <= 0) {
+        close(worker.fd);
+        worker.open = false;
+        --open_workers;
+        continue;
+      }
+      worker.buffer.append(chunk, static_cast<size_t>(count));
+      size_t newline;
+      while ((newline = worker.buffer.find('\n')) != std::string::npos) {
+        std::string line = worker.buffer.substr(0, newline);
+        worker.buffer.erase(0, newline + 1);
+        std::istringstream words(line);
+        std::string tag;
+        int k = -1;
+        words >> tag >> k;
+        if (k < 0 || k >= total) continue;
+        std::string rest;
+        std::getline(words, rest);
+        if (tag == "start") {
+          worker.current = k;
+        } else if (tag == "done") {
+          size_t i = job_point[static_cast<size_t>(k)];
+          results[i] = json::parse(rest).get<Result>();
+          have[i] = true;
+          worker.current = -1;
+          print_progress(options.phase, ++done, total, false);
+        } else if (tag == "fail") {
+          failures.push_back(jobs[static_cast<size_t>(k)]["deck"].get<std::string>() + ", " +
+                             jobs[static_cast<size_t>(k)]["label"].get<std::string>() + ":" + rest);
+          worker.current = -1;
+          ++done;
+        }
+      }
+    }
+  }
+  print_progress(options.phase, done, total, true);
+
+  // REAP
+  for (auto& worker : pool) {
+    int status = 0;
+    rusage usage{};
+    wait4(worker.pid, &status, 0, &usage);
+    if (stats)
+      stats->cpu_seconds += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+                            usage.ru_stime.tv_usec * 1e-6;
+    bool clean = WIFEXITED(status) && WEXITSTATUS(status) == 0;
+    if (!clean) {
+      std::string where = worker.current >= 0
+                              ? jobs[static_cast<size_t>(worker.current)]["deck"].get<std::string>() + ", " +
+                                    jobs[static_cast<size_t>(worker.current)]["label"].get<std::string>()
+                              : std::string("no point in progress");
+      failures.push_back("a worker ended with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) +
+                         " during " + where);
+    }
+  }
+  fs::remove(jobs_file);
+
+  for (size_t i = 0; i < points.size(); ++i)
+    if (!have[i] && failures.empty()) failures.push_back(points[i].label + ": no result came back");
+  if (!failures.empty()) {
+    std::string message = std::to_string(failures.size()) + " of " + std::to_string(total) + " runs failed:";
+    for (size_t n = 0; n < failures.size() && n < 20; ++n) message += "\n  " + failures[n];
+    throw Error(message);
+  }
+  return results;
+}
+
+}  // namespace dd::spice

@@ -1,0 +1,4 @@
+* cache key test deck
+.lib corner.lib typical
+.include top.inc
+.end

@@ -1,0 +1,2 @@
+* nested model file
+.param vth0=0.35

@@ -1,0 +1,2 @@
+* included beside the deck
+.param w=1u

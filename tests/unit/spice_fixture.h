@@ -1,0 +1,45 @@
+#pragma once
+
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <unistd.h>
+
+#include "common/kit.h"
+#include "netlist/netlist.h"
+#include "spice/session.h"
+
+namespace dd::test {
+
+// One ngspice session serves every test of the process, since libngspice allows one.
+inline spice::Session& session() {
+  static spice::Session instance(std::filesystem::absolute("build/test/session-" + std::to_string(getpid())),
+                                 Kit::from_environment(), true);
+  return instance;
+}
+
+inline std::string subckt_text(const std::string& cell) {
+  Kit kit = Kit::from_environment();
+  std::string text;
+  for (const auto& line : netlist::read_spice_subckt(kit.stdcell_spice(), cell).lines) text += line + "\n";
+  return text;
+}
+
+inline std::string read_text(const std::filesystem::path& path) {
+  std::ifstream in(path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+inline long resident_kib() {
+  std::ifstream status("/proc/self/status");
+  std::string line;
+  while (std::getline(status, line))
+    if (line.rfind("VmRSS:", 0) == 0) return std::stol(line.substr(6));
+  return -1;
+}
+
+}  // namespace dd::test

@@ -1,0 +1,38 @@
+# drivedelay
+
+drivedelay is reference data on how well closed-form delay models hold up against look-up tables on real sequential cells. It characterises IHP SG13G2 flip-flops, latches and a clock gate with libngspice, writes Liberty for each model method, and reports the measured error at points that no table or fit has seen. The table method (NLDM) is built for sg13g2_dfrbp_1 and sg13g2_dlhq_1; the closed-form methods and the other cells stand in `signoff/pending` until they are built.
+
+## Set-up and use
+
+On a fresh machine with the tools below, two commands do all set-up:
+
+```
+scripts/flow    # the main job: characterise, write Liberty, judge at unseen points
+scripts/test    # every unit test, gate and sign-off run; this is what CI runs
+```
+
+Both install the missing Debian packages first (`scripts/setup`). The main job leaves one library a cell in `build/lib/nldm/tt/CELL.lib` and the measured figures in `build/data/nldm/tt/CELL.json`.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| libngspice 45 and ngspice | every simulation, through the shared-library API |
+| the kit ihp-sg13g2 in `$PDK_ROOT` | netlists, device models, the shipped Liberty header and grids |
+| OpenSTA (`sta`) | timing of the small designs, SDF |
+| Yosys | mapping of the small designs onto the written libraries |
+| `signoff` | the project's sign-off of every written library |
+
+`signoff run signoff/nldm.toml` judges the written NLDM libraries. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, and that is not a sign-off. Open items stand in `signoff/pending`, which CI prints on every run.
+
+## Commands
+
+| command | does |
+|---|---|
+| `drivedelay characterise [--cells A,B]` | side-state probes, NLDM grids with refinement, validation points, pin capacitance |
+| `drivedelay lib --method nldm` | one Liberty library a cell |
+| `drivedelay gate --method nldm` | unseen-point gate and pending-list gate |
+| `drivedelay paths` | STA arrivals of the small designs against transistor-level runs |
+| `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached |
+
+Cells default to the CI sample in `config/ci.toml`. Speed and memory are measured in benchmarks, never in timed tests.
