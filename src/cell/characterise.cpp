@@ -3,13 +3,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <set>
 #include <fstream>
 #include <nlohmann/json.hpp>
+#include <set>
 
 #include "cell/config.h"
 #include "cell/deck_point.h"
 #include "cell/points.h"
+#include "cell/refine.h"
 #include "cell/side_state.h"
 #include "cell/stimulus.h"
 #include "common/error.h"
@@ -17,8 +18,8 @@
 #include "liberty/reader.h"
 #include "measure/waveform.h"
 #include "model/table.h"
-#include "report/gate.h"
 #include "netlist/netlist.h"
+#include "report/gate.h"
 #include "report/pending.h"
 #include "spice/deck.h"
 #include "spice/sweep.h"
@@ -180,51 +181,11 @@ std::vector<std::vector<double>> table_values(const ArcJob& job, const std::stri
   return values;
 }
 
-double second_difference(const std::vector<double>& x, const std::vector<double>& f, size_t s) {
-  double left = (f[s + 1] - f[s]) / (x[s + 1] - x[s]);
-  double right = (f[s + 2] - f[s + 1]) / (x[s + 2] - x[s + 1]);
-  return 2 * (right - left) / (x[s + 2] - x[s]);
-}
-
-double rounded_midpoint(double low, double high) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.4g", 0.5 * (low + high));
-  double mid = std::stod(text);
-  return (mid > low && mid < high) ? mid : 0.0;
-}
-
-// The midpoints to add, on index_1 and index_2 (zero where none), for a centre that misses
 std::pair<double, double> split_axes(const ArcJob& job, const TablePoint& centre, const Figures& simulated,
                                      const report::Limits& limits, double fraction) {
-  size_t i = std::upper_bound(job.index_1.begin(), job.index_1.end(), centre.transition) - job.index_1.begin() - 1;
-  size_t j = std::upper_bound(job.index_2.begin(), job.index_2.end(), centre.load) - job.index_2.begin() - 1;
-  double worst = 0, along_1 = 0, along_2 = 0;
-  for (const auto& [key, value] : simulated) {
-    auto values = table_values(job, key);
-    double model = model::bilinear(job.index_1, job.index_2, values, centre.transition, centre.load);
-    double allowed = std::max(limits.pct / 100 * std::fabs(value), limits.seconds);
-    double ratio = std::fabs(model - value) / allowed;
-    if (ratio <= worst) continue;
-    worst = ratio;
-
-    // curvature on each axis from the nearest three grid lines, at both sides of the cell
-    size_t n1 = job.index_1.size(), n2 = job.index_2.size();
-    size_t s1 = i + 2 < n1 ? i : i - 1, s2 = j + 2 < n2 ? j : j - 1;
-    double h1 = job.index_1[i + 1] - job.index_1[i], h2 = job.index_2[j + 1] - job.index_2[j];
-    along_1 = along_2 = 0;
-    for (size_t side : {j, j + 1}) {
-      std::vector<double> column;
-      for (size_t k = 0; k < n1; ++k) column.push_back(values[k][side]);
-      along_1 = std::max(along_1, h1 * h1 / 8 * std::fabs(second_difference(job.index_1, column, s1)));
-    }
-    for (size_t side : {i, i + 1})
-      along_2 = std::max(along_2, h2 * h2 / 8 * std::fabs(second_difference(job.index_2, values[side], s2)));
-  }
-  if (worst <= fraction) return {0.0, 0.0};
-  double mid_1 = rounded_midpoint(job.index_1[i], job.index_1[i + 1]);
-  double mid_2 = rounded_midpoint(job.index_2[j], job.index_2[j + 1]);
-  if (along_1 >= 0.5 * along_2 && along_2 >= 0.5 * along_1) return {mid_1, mid_2};
-  return along_1 > along_2 ? std::make_pair(mid_1, 0.0) : std::make_pair(0.0, mid_2);
+  std::map<std::string, std::vector<std::vector<double>>> tables;
+  for (const auto& [key, value] : simulated) tables[key] = table_values(job, key);
+  return cell_split(job.index_1, job.index_2, tables, centre, simulated, limits, fraction);
 }
 
 }  // namespace

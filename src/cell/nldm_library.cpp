@@ -1,5 +1,6 @@
 #include "cell/nldm_library.h"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 
@@ -7,6 +8,7 @@
 #include "common/kit.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "spice/deck.h"
 
 namespace dd::cell {
 
@@ -52,7 +54,8 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
                         const std::vector<report::LeftOutArc>& left_out, bool* whole) {
   liberty::Cell cell;
   cell.name = config.name;
-  cell.area = data.at("area_um2");
+  // the LEF gives the area to four decimals, and a product of two doubles would print seventeen digits
+  cell.area = std::round(data.at("area_um2").get<double>() * 1e6) / 1e6;
   std::string corner = data.at("corner");
   *whole = true;
 
@@ -64,6 +67,20 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
     for (const auto& name : side.at("run")) runs += (runs.empty() ? "" : "; ") + name.get<std::string>();
     cell.comments.push_back(arc.at("related").get<std::string>() + " to " + arc.at("output").get<std::string>() +
                             ": side states " + runs + " (" + side.at("rule").get<std::string>() + ")");
+  }
+
+  // ADDED INDEX POINTS
+  for (const auto& arc : data.at("arcs")) {
+    std::string added;
+    for (const char* axis : {"added_index_1", "added_index_2"}) {
+      if (arc.value(axis, json::array()).empty()) continue;
+      std::string values;
+      for (const auto& value : arc.at(axis)) values += (values.empty() ? "" : ", ") + spice::format_number(value.get<double>());
+      added += std::string(added.empty() ? "" : "; ") + (axis[12] == '1' ? "index_1 " : "index_2 ") + values;
+    }
+    if (!added.empty())
+      cell.comments.push_back(arc.at("related").get<std::string>() + " to " + arc.at("output").get<std::string>() +
+                              ": points added to the shipped grid, " + added);
   }
 
   // INPUTS

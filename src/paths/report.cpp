@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/files.h"
 #include "paths/paths.h"
 
 namespace dd::paths {
@@ -15,14 +16,6 @@ namespace {
 const char* const paths_header = "group,start_pin,start_edge,start_time_ns,end_pin,end_edge,end_time_ns,arrival_ns";
 const char* const conditions_header = "port,direction,transition_ns,load_pf";
 const char* const clocks_header = "clock,port,period_ns,rise_ns,fall_ns";
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read " + path.string());
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
-}
 
 std::string where(const std::string& source, int line) { return source + ":" + std::to_string(line) + ": "; }
 

@@ -229,7 +229,7 @@ int run_gate(const GateOptions& options) {
       }
       Verdict verdict = judge_arc(key, samples, limits);
       verdicts.push_back(verdict);
-      std::printf("%-52s %-7s worst %6.2f %% %7.2f ps over %3d samples  %s\n", key.c_str(),
+      std::printf("%-44s %-5s worst %6.2f %% %7.2f ps over %3d samples  %s\n", key.substr(key.find(':') + 1).c_str(),
                   verdict.miss ? "MISS" : "pass", verdict.worst_pct, verdict.worst_ps, verdict.samples,
                   verdict.worst_where.c_str());
       report.push_back({{"key", key}, {"miss", verdict.miss}, {"worst_pct", verdict.worst_pct},

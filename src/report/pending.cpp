@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/files.h"
 
 namespace dd::report {
 
@@ -32,11 +33,7 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 }
 
 std::vector<PendingRow> read_pending(const std::filesystem::path& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read the pending list " + path.string());
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return parse_pending(buffer.str(), path.string());
+  return parse_pending(read_text(path), path.string());
 }
 
 std::string arc_key(const std::string& method, const std::string& corner, const std::string& cell,

@@ -16,20 +16,13 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/files.h"
 
 namespace dd::spice {
 
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string read_file(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read " + path.string());
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
-}
 
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -96,7 +89,7 @@ void follow(const std::string& text, const std::string& section, const fs::path&
     std::string visit = path.string() + "|" + lower(reference.section);
     if (!seen.insert(visit).second) continue;
     if (std::find(files.begin(), files.end(), path) == files.end()) files.push_back(path);
-    follow(read_file(path), reference.section, path.parent_path(), source_path, seen, files);
+    follow(read_text(path), reference.section, path.parent_path(), source_path, seen, files);
   }
 }
 
@@ -143,7 +136,7 @@ std::vector<fs::path> opened_files(const std::string& deck_text, const std::vect
 
 std::vector<fs::path> osdi_libraries(const fs::path& spiceinit) {
   std::vector<fs::path> libraries;
-  std::istringstream lines(read_file(spiceinit));
+  std::istringstream lines(read_text(spiceinit));
   std::string line;
   while (std::getline(lines, line)) {
     std::istringstream words(line);
@@ -158,10 +151,10 @@ std::vector<fs::path> osdi_libraries(const fs::path& spiceinit) {
 }
 
 Cache::Cache(const fs::path& folder, CacheContext context) : folder_(folder), context_(std::move(context)) {
-  std::string fixed = "spiceinit\n" + read_file(context_.spiceinit);
+  std::string fixed = "spiceinit\n" + read_text(context_.spiceinit);
   for (const auto& library : osdi_libraries(context_.spiceinit))
-    fixed += "osdi " + library.string() + "\n" + sha256_hex(read_file(library)) + "\n";
-  fixed += "libngspice " + sha256_hex(read_file(libngspice_path())) + "\n";
+    fixed += "osdi " + library.string() + "\n" + sha256_hex(read_text(library)) + "\n";
+  fixed += "libngspice " + sha256_hex(read_text(libngspice_path())) + "\n";
   fixed += "corner " + context_.corner + "\nsimulator " + context_.simulator + "\n";
   fixed_digest_ = sha256_hex(fixed);
 }
@@ -169,7 +162,7 @@ Cache::Cache(const fs::path& folder, CacheContext context) : folder_(folder), co
 std::string Cache::file_digest(const fs::path& path) const {
   auto found = digests_.find(path.string());
   if (found != digests_.end()) return found->second;
-  std::string digest = sha256_hex(read_file(path));
+  std::string digest = sha256_hex(read_text(path));
   digests_[path.string()] = digest;
   return digest;
 }
@@ -189,7 +182,7 @@ std::optional<std::map<std::string, double>> Cache::find(const std::string& key)
   if (!fs::exists(path)) return std::nullopt;
   nlohmann::json entry;
   try {
-    entry = nlohmann::json::parse(read_file(path));
+    entry = nlohmann::json::parse(read_text(path));
   } catch (const nlohmann::json::exception& error) {
     throw Error("cache entry " + path.string() + " is damaged (" + error.what() + "); remove it and run again");
   }

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/files.h"
 
 namespace dd::spice {
 
@@ -26,11 +27,7 @@ std::string format_number(double value) {
 }
 
 DeckTemplate DeckTemplate::from_file(const std::filesystem::path& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read deck template " + path.string());
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return from_text(buffer.str(), path.string());
+  return from_text(read_text(path), path.string());
 }
 
 DeckTemplate DeckTemplate::from_text(const std::string& text, const std::string& name) {

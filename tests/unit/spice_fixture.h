@@ -7,6 +7,7 @@
 #include <string>
 #include <unistd.h>
 
+#include "common/files.h"
 #include "common/kit.h"
 #include "netlist/netlist.h"
 #include "spice/session.h"
@@ -27,12 +28,7 @@ inline std::string subckt_text(const std::string& cell) {
   return text;
 }
 
-inline std::string read_text(const std::filesystem::path& path) {
-  std::ifstream in(path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
-}
+using dd::read_text;
 
 inline long resident_kib() {
   std::ifstream status("/proc/self/status");

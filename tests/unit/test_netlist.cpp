@@ -6,9 +6,13 @@
 #include <string>
 #include <vector>
 
+#include "helpers.h"
 #include "common/error.h"
 #include "common/kit.h"
 #include "netlist/netlist.h"
+
+using dd::test::contains;
+using dd::test::error_of;
 
 namespace {
 
@@ -20,18 +24,6 @@ const fs::path cases = fs::path(DD_SOURCE_DIR) / "tests/cases/netlist";
 
 // A missing $PDK_ROOT throws here, so kit tests fail rather than skip.
 dd::Kit kit() { return dd::Kit::from_environment(); }
-
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const dd::Error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no dd::Error was thrown";
-  return {};
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 const Device* find_device(const Subckt& subckt, const std::string& name) {
   const auto match = std::find_if(subckt.devices.begin(), subckt.devices.end(),

@@ -11,10 +11,14 @@
 #include <sstream>
 #include <string>
 
+#include "helpers.h"
 #include "common/error.h"
 #include "liberty/reader.h"
 #include "paths/design.h"
 #include "paths/paths.h"
+
+using dd::test::contains;
+using dd::test::error_of;
 
 namespace {
 
@@ -25,18 +29,6 @@ using namespace dd::paths;
 const fs::path source_dir = DD_SOURCE_DIR;
 const fs::path sdf_cases = source_dir / "tests/cases/sdf";
 const fs::path path_cases = source_dir / "tests/cases/paths";
-
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const dd::Error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no dd::Error was thrown";
-  return {};
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 std::string read_file(const fs::path& path) {
   std::ifstream in(path);

@@ -1,0 +1,197 @@
+Design review
+=============
+
+This table carries the findings of the review of the plan, the four cases of the second review, and
+what our own runs found while the NLDM method was built. Each row gives the failing case, its
+severity, the fix or the reason why there is none, the test or run that covers it, and whether that
+test exists yet. Severity follows the review: high breaks a result or a gate, medium costs accuracy
+or budget, low costs margin.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - A single net chain for both edges of an arc adds the clkpos stage of sg13g2_dfrbp_1 to CLK to Q rise
+       (about 26 ps, +14 % at 18.6 ps and 1 fF). dlhq_1, dllrq_1 and sdfbbp_1 split their edges the same way.
+     - high
+     - The decomposition derives the chain for each output edge from the device that conducts for that edge.
+     - A unit test on the dfrbp_1 stage table (the rise chain has no clkpos stage); the unseen-point gate on
+       each edge.
+     - no: the decomposition is not built (plan:decomposition)
+   * - 2
+     - Misses left out before the gate runs hide a planted fault, and the signoff cell list can name a cell
+       that is no longer written.
+     - high
+     - ``drivedelay gate`` judges every modelled arc, written or left out, and fails on an unlisted miss, a
+       stale row, and a signoff cell list that differs from the written files.
+     - Gate.UnlistedMissFails, Gate.StaleRowFails, Gate.CellListsMustBeEqual; the gate in every CI run.
+     - yes; the two planned faults are not built (plan:fault rows)
+   * - 3
+     - Negating an alpha whose C is near zero leaves a monomial, which stays convex, so the convexity fault
+       would pass.
+     - high
+     - The patch negates the alpha of the load factor of PrimFallA's dominant term, and the fault's build
+       checks that C / alpha lies inside the sampled load range.
+     - The fault alpha_wrong_sign_convexity.
+     - no: the fit is not built (plan:fit:gposy, plan:fault:alpha_wrong_sign_convexity)
+   * - 4
+     - A library that holds only a latch or only a clock gate can't map a design of flip-flops.
+     - medium
+     - One small design a cell kind, mapped from the union of the written files with no kit library.
+     - synth/map.sh fails on any Yosys internal cell left; CI maps dfrbp_register and dlhq_chain.
+     - yes for the register and the high latch; the scan register, the low latch and the clock gate come with
+       their cells
+   * - 5
+     - Stage variables fall outside the fit ranges (keeper stacks at 210 nm, a lumped sdfbbp_1 stack at
+       275 nm, the last stage at 300 fF plus its node).
+     - medium
+     - Ranges of 0.2 to 4 um and 0.5 to 330 fF, checked against ``drivedelay stages``; a stage outside its
+       range is an error.
+     - A unit test that evaluation outside the range fails; a CI check of every derived stage.
+     - no: primitives and stages are not built (plan:primitives, plan:decomposition)
+   * - 6
+     - Side states multiply the cell runs (102 transients a grid point for the six cells).
+     - high
+     - Five probes pick the states; states that agree within 0.1 % or 0.2 ps at all probes are grouped (case 2
+       below), and only the fewest groups that give the largest delay and slew of every edge at every probe
+       run on the grid. config/ci.toml names the fixed sample.
+     - SideState tests; CI prints each phase's runs and CPU time.
+     - yes
+   * - 7
+     - A maximum step of a tenth of the input transition costs 3.2 s a transient.
+     - medium
+     - A 5 ps maximum step with breakpoints at the ramp corners and a window timed from the transition and load.
+     - Sweep.CellDelayAtGridCornersAgainstOnePicosecondStep (delay within 0.5 % of a 1 ps run).
+     - yes
+   * - 8
+     - ngspice keeps every plot in shared mode, about 2.5 GB a worker over a grid.
+     - medium
+     - Decks save only the measured nodes and each plot is destroyed after reading.
+     - Session.ThousandTransientsKeepMemoryFlat.
+     - yes
+   * - 9
+     - A cache key over the corner library alone misses the nested model files and the OSDI code.
+     - medium
+     - The key covers every file ngspice opens, followed through .lib sections and .include, the .spiceinit,
+       its OSDI libraries and libngspice itself.
+     - Cache.KeyChangesWhenNestedModelFileChanges.
+     - yes
+   * - 10
+     - No stage error budget: stages at 5 % worst give about 7.1 % on an arc.
+     - medium
+     - Aims of 2.5 % worst in delay and 3.5 % in slew for each primitive.
+     - The primitive section of the report; the arc gate.
+     - no: primitives and the report are not built
+   * - 11
+     - 200 fit points are too few for a four-term model in six variables.
+     - low
+     - At least eight points per parameter of the largest model (500), 200 validation points.
+     - The report's point and parameter counts.
+     - no: primitives and the report are not built
+   * - 12
+     - The Elmore estimate has no transition term, so its arcs always miss.
+     - medium
+     - None. Elmore is the paper's baseline and stays in the report with its error; its rows hold back a
+       release.
+     - The report and the pending list.
+     - no: the Elmore estimate is not built (plan:fit:elmore)
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - R2.1
+     - A stage output can cross before its input does, so the stage delay is negative, which neither gposy nor
+       G0 can fit. InvFall with a 4 um NMOS, a 0.2 um PMOS, 0.5 fF and 2.6 ns gave -454 ps in one ngspice run
+       (the output crossed 0.6 V with the input at 0.48 V).
+     - high
+     - Not built yet. The primitives fit the time from the start of the input ramp to the output crossing, which
+       is positive and grows with transition; the stage sum subtracts the known half ramp; residuals are
+       weighted by the delay bound. The rule stands in the plan:primitives row.
+     - A primitive test at that point, once primitives exist.
+     - no (plan:case:negative-stage-delay)
+   * - R2.2
+     - States that differ only in blocked inputs give equal delays within simulator noise, no state wins all
+       five probes, and the full state sweep breaks the CI budget.
+     - high
+     - States within 0.1 % or 0.2 ps at every probe form one group, and only the fewest groups that cover the
+       largest figure at every probe run. On sg13g2_dfrbp_1, RESET_B to Q and Q_N group (CLK, D) into two groups
+       by CLK, and two states run instead of four.
+     - SideState.StatesWithinBandFormOneGroup, SideState.FloorGroupsFastSlews, SideState.JustPastBandSplitsGroups.
+     - yes
+   * - R2.3
+     - Once an arc is listed as a miss, the gate no longer sees it get worse, so a planted fault or a bug in a
+       listed arc passes.
+     - high
+     - A listed arc's measured worst error must match the figure in its row within 0.1 percentage point, or the
+       gate fails with "changed miss". The faults, once built, accept that message.
+     - Gate.ListedMissThatGrewFails.
+     - yes
+   * - R2.4
+     - An arc that passes the drawn validation points but misses a grid corner or a point between grid lines in
+       signoff can be neither written nor left out.
+     - high
+     - The gate judges the table as written at every grid point, at the centre of every grid cell and at the
+       drawn points. A row may name the point that signoff found ("at T ns, L pF"), which is then simulated
+       and judged too.
+     - Pending.RowsAndLeftOutArcs; the gate's samples in every CI run.
+     - yes
+
+Findings of our own runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - O1
+     - On the shipped 7x7 grid, bilinear interpolation missed the bound between the first two load points
+       (1 fF and 23.4 fF) on the slews of sg13g2_dfrbp_1: CLK to Q_N fall by 10.8 % and RESET_B to Q_N rise by
+       20 % at drawn points.
+     - high
+     - The centre of every grid cell is simulated, and a cell whose centre misses by more than 0.8 of the bound
+       is split on the axis with the larger curvature, keeping every shipped point. The added points stand in
+       each Liberty file's comment.
+     - The unseen-point gate over grid, centre and drawn points in every CI run.
+     - yes
+   * - O2
+     - Where several side states run, taking the slew of the state with the largest delay makes the slew table
+       jump where that state changes, and bilinear interpolation misses between such points (15 % on
+       RESET_B to Q_N).
+     - high
+     - Delay and slew are each the largest over the states that run.
+     - SideState.SlowestAtAPointInEitherOrder; the unseen-point gate.
+     - yes
+   * - O3
+     - At the grid's fastest corner, a 5 ps maximum step measures the 15 to 19 ps output slews of CLK to Q
+       1.9 % and 3.4 % above a 1 ps run at reltol 1e-4.
+     - medium
+     - reltol 1e-5 and trtol 1 bring the gap to 0.7 % and 1.2 % at about the same run time. The delay is within
+       0.01 %. The remaining slew gap is within the bound and stands as a pending row.
+     - Sweep.CellDelayAtGridCornersAgainstOnePicosecondStep prints every gap.
+     - yes (plan:step:fastest-slew)

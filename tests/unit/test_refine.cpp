@@ -1,0 +1,108 @@
+#include <gtest/gtest.h>
+
+#include <functional>
+
+#include "cell/refine.h"
+#include "common/error.h"
+#include "model/table.h"
+
+using namespace dd::cell;
+
+namespace {
+
+const std::vector<double> index_1{0, 1, 2, 3};
+const std::vector<double> index_2{0, 10, 20, 30};
+
+dd::report::Limits limits() {
+  dd::report::Limits l;
+  l.pct = 5;
+  l.seconds = 2e-12;
+  return l;
+}
+
+// a table of f on the grid, f in picoseconds
+std::vector<std::vector<double>> table(const std::function<double(double, double)>& f) {
+  std::vector<std::vector<double>> values;
+  for (double x : index_1) {
+    values.emplace_back();
+    for (double y : index_2) values.back().push_back(f(x, y) * 1e-12);
+  }
+  return values;
+}
+
+double curved_in_1(double x, double y) { return 100 * x * x + 10 * y; }
+double curved_in_2(double x, double y) { return 10 * x + y * y; }
+
+}  // namespace
+
+TEST(Refine, CurvatureOnTransitionSplitsTransition) {
+  // at (0.5, 5) the table gives 50 + 50 = 100 ps where f is 25 + 50 = 75 ps
+  Tables tables{{"Q.rise.delay", table(curved_in_1)}};
+  auto split = cell_split(index_1, index_2, tables, {0.5, 5}, {{"Q.rise.delay", 75e-12}}, limits(), 0.8);
+  EXPECT_EQ(split, std::make_pair(0.5, 0.0));
+}
+
+TEST(Refine, CurvatureOnLoadSplitsLoad) {
+  // at (0.5, 5): 5 + 50 = 55 ps from the table, 5 + 25 = 30 ps in f
+  Tables tables{{"Q.rise.delay", table(curved_in_2)}};
+  auto split = cell_split(index_1, index_2, tables, {0.5, 5}, {{"Q.rise.delay", 30e-12}}, limits(), 0.8);
+  EXPECT_EQ(split, std::make_pair(0.0, 5.0));
+}
+
+TEST(Refine, WorstFigureDecidesInEitherOrder) {
+  // delay curved in transition misses by 25 ps, slew curved in load by 2.5 ps
+  Tables tables{{"Q.rise.delay", table(curved_in_1)},
+                {"Q.rise.slew", table([](double x, double y) { return 10 * x + 0.1 * y * y + 100; })}};
+  std::map<std::string, double> simulated{{"Q.rise.delay", 75e-12}, {"Q.rise.slew", 102.5e-12}};
+  EXPECT_EQ(cell_split(index_1, index_2, tables, {0.5, 5}, simulated, limits(), 0.8), std::make_pair(0.5, 0.0));
+  // now the slew, curved in load, misses by 50 ps and the delay by 25 ps: 55 ps from the table, 5 ps simulated
+  tables["Q.rise.slew"] = table(curved_in_2);
+  simulated["Q.rise.slew"] = 5e-12;
+  EXPECT_EQ(cell_split(index_1, index_2, tables, {0.5, 5}, simulated, limits(), 0.8), std::make_pair(0.0, 5.0));
+}
+
+TEST(Refine, JustPastTheShareOfTheBound) {
+  // a plane, so the table gives exactly 110 ps at (0.5, 5); the bound there is 5 % of the simulated value
+  Tables tables{{"Q.fall.delay", table([](double x, double y) { return 100 + 10 * x + y; })}};
+  double past = 110e-12 / (1 - 0.05 * 0.81);   // missing by 0.81 of its bound
+  double short_of = 110e-12 / (1 - 0.05 * 0.79);
+  EXPECT_NE(cell_split(index_1, index_2, tables, {0.5, 5}, {{"Q.fall.delay", past}}, limits(), 0.8),
+            std::make_pair(0.0, 0.0));
+  EXPECT_EQ(cell_split(index_1, index_2, tables, {0.5, 5}, {{"Q.fall.delay", short_of}}, limits(), 0.8),
+            std::make_pair(0.0, 0.0));
+}
+
+TEST(Refine, MidpointsRoundToFourDigits) {
+  EXPECT_DOUBLE_EQ(rounded_midpoint(0.001, 0.0234), 0.0122);
+  EXPECT_DOUBLE_EQ(rounded_midpoint(0.0186, 0.0966), 0.0576);
+  EXPECT_EQ(rounded_midpoint(1.0, 1.00001), 0.0);
+}
+
+TEST(Refine, GarbledInputFails) {
+  Tables tables{{"Q.rise.delay", table(curved_in_1)}};
+  EXPECT_THROW(cell_split(index_1, index_2, tables, {3.5, 5}, {{"Q.rise.delay", 75e-12}}, limits(), 0.8), dd::Error);
+  EXPECT_THROW(cell_split(index_1, index_2, tables, {0.5, 5}, {{"Q.fall.delay", 75e-12}}, limits(), 0.8), dd::Error);
+  EXPECT_THROW(cell_split({0, 1}, index_2, tables, {0.5, 5}, {{"Q.rise.delay", 75e-12}}, limits(), 0.8), dd::Error);
+}
+
+TEST(Refine, AddedPointKeepsShippedPointsExact) {
+  // the shipped load axis with 0.0122 added, and values whose corners all differ: v = 1000 * t * c + 3 t + 50 c + 7
+  std::vector<double> transitions{0.0186, 0.0966, 0.174};
+  std::vector<double> loads{0.001, 0.0122, 0.0234, 0.039};
+  std::vector<std::vector<double>> values;
+  for (double t : transitions) {
+    values.emplace_back();
+    for (double c : loads) values.back().push_back(1000 * t * c + 3 * t + 50 * c + 7);
+  }
+  values[2][3] += 1;  // one corner off the surface
+  for (size_t i = 0; i < transitions.size(); ++i)
+    for (size_t j = 0; j < loads.size(); ++j)
+      EXPECT_DOUBLE_EQ(dd::model::bilinear(transitions, loads, values, transitions[i], loads[j]), values[i][j]);
+  // away from the lifted corner the surface is bilinear, so interpolation gives it exactly:
+  //   1000 * 0.05 * 0.02 + 3 * 0.05 + 50 * 0.02 + 7 = 1 + 0.15 + 1 + 7 = 9.15
+  EXPECT_NEAR(dd::model::bilinear(transitions, loads, values, 0.05, 0.02), 9.15, 1e-9);
+  // in the last interval of both axes the lifted corner adds its weight to the surface:
+  //   surface 1000 * 0.15 * 0.03 + 3 * 0.15 + 50 * 0.03 + 7 = 4.5 + 0.45 + 1.5 + 7 = 13.45
+  //   weight (0.15 - 0.0966) / (0.174 - 0.0966) * (0.03 - 0.0234) / (0.039 - 0.0234) = 0.689922 * 0.423077 = 0.291890
+  EXPECT_NEAR(dd::model::bilinear(transitions, loads, values, 0.15, 0.03), 13.741890, 1e-6);
+}

@@ -35,4 +35,4 @@ Both install the missing Debian packages first (`scripts/setup`). The main job l
 | `drivedelay paths` | STA arrivals of the small designs against transistor-level runs |
 | `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached |
 
-Cells default to the CI sample in `config/ci.toml`. Speed and memory are measured in benchmarks, never in timed tests.
+Cells default to the CI sample in `config/ci.toml`. Every phase prints its run count and CPU time; no test is timed.
