@@ -121,7 +121,8 @@ Cases of the second review
      - Exists
    * - R2.1
      - A stage output can cross before its input does, so the stage delay is negative, which neither gposy nor
-       G0 can fit. InvFall with a 4 um NMOS, a 0.2 um PMOS, 0.5 fF and 2.6 ns gave -454 ps in one ngspice run
+       G0 can fit. InvFall with a 4 um NMOS, a 0.2 um PMOS, 0.5 fF and 2.6 ns gave -454 ps in one ngspice run of
+       tests/cases/review/invfall_negative_delay.sp
        (the output crossed 0.6 V with the input at 0.48 V).
      - high
      - Not built yet. The primitives fit the time from the start of the input ramp to the output crossing, which
@@ -134,8 +135,8 @@ Cases of the second review
        five probes, and the full state sweep breaks the CI budget.
      - high
      - States within 0.1 % or 0.2 ps at every probe form one group, and only the fewest groups that cover the
-       largest figure at every probe run. On sg13g2_dfrbp_1, RESET_B to Q and Q_N group (CLK, D) into two groups
-       by CLK, and two states run instead of four.
+       largest delay and slew at every probe run. On sg13g2_dfrbp_1, the RESET_B arcs group (CLK, D) into two
+       groups by CLK, and two states run instead of four.
      - SideState.StatesWithinBandFormOneGroup, SideState.FloorGroupsFastSlews, SideState.JustPastBandSplitsGroups.
      - yes
    * - R2.3
@@ -191,7 +192,52 @@ Findings of our own runs
      - At the grid's fastest corner, a 5 ps maximum step measures the 15 to 19 ps output slews of CLK to Q
        1.9 % and 3.4 % above a 1 ps run at reltol 1e-4.
      - medium
-     - reltol 1e-5 and trtol 1 bring the gap to 0.7 % and 1.2 % at about the same run time. The delay is within
-       0.01 %. The remaining slew gap is within the bound and stands as a pending row.
-     - Sweep.CellDelayAtGridCornersAgainstOnePicosecondStep prints every gap.
-     - yes (plan:step:fastest-slew)
+     - reltol 1e-5 and trtol 1 bring the gap to 0.7 % and 1.2 % at about the same run time, and the delay to
+       within 0.01 %. The slew gap left is well inside the bound, so no row stands for it.
+     - Sweep.CellDelayAtGridCornersAgainstOnePicosecondStep holds delays to 0.5 % and these slews to 1.5 %,
+       which reltol 1e-4 would miss, and prints every gap.
+     - yes
+   * - O4
+     - With the other output unloaded, as the plan first had it, our tables of sg13g2_dfrbp_1 stood 3.6 % above
+       signoff's runs at grid points (CLK to Q rise at 96.6 ps and 23.4 fF: 280.3 ps against 270.5 ps) and 3.0 %
+       on RESET_B to Q, because signoff's bench loads Q and Q_N alike. The gap ate most of the bound, and a row
+       naming a point that signoff found could never be shown by our own runs, so the gate would call it stale.
+     - high
+     - Every output carries the point's load, as on the sign-off bench, and the outputs of one arc are measured
+       from one transient. Signoff's grid points now agree within 0.1 ps (270.5 ps against 270.5 ps), and the
+       dfrbp_1 runs dropped by a third.
+     - Stimulus.ClockToQCountsEdges checks the loads; the signoff arcs check in every CI run.
+     - yes
+   * - O5
+     - The charge of a pin's rising and falling edge is integrated until the cell has settled, so both edges
+       carry the same charge and rise_capacitance equals fall_capacitance within 0.1 %. A swapped edge can't show.
+     - low
+     - None. This is charge over swing as signoff measures it (CLK of dfrbp_1: 3.748 fF written, 3.748 fF in
+       signoff's run). The dynamic difference between the edges would need a window inside the ramp.
+     - Session.IdealCapacitorByChargeOverSwing; the signoff capacitance items.
+     - yes
+   * - O6
+     - The D capacitance of sg13g2_dfrbp_1 depends on RESET_B: 0.97 to 1.04 fF with reset asserted and 1.72 fF
+       without. We write the mean over the states, 1.361 fF, which signoff's run (0.965 to 1.031 fF, the
+       reset states) accepts at 1.32 of its factor of 1.35. The value in operation would fail it.
+     - medium
+     - The written rise_capacitance_range and fall_capacitance_range give the least and the most over the states,
+       so the operating value stays in the library. The margin of 1.32 against 1.35 is thin.
+     - The signoff capacitance items in every CI run.
+     - yes
+   * - O7
+     - Checking every grid cell's centre costs about as many runs as the shipped grid itself (235 grid runs and
+       294 refinement runs for the two cells), which the budget of the plan does not count.
+     - medium
+     - None yet. The centres are the points between grid lines that signoff simulates, and our gate judges every
+       one of them. For the six cells the phase must be counted in the budget, or screened by the curvature of
+       the grid first.
+     - CI prints the grid refinement phase with its runs and CPU time.
+     - yes
+   * - O8
+     - Cells split in the last refinement round were not checked at their own centres.
+     - low
+     - A final round checks the centres of the new cells without splitting them, and the gate judges those
+       centres too.
+     - The unseen-point gate's centre samples.
+     - yes

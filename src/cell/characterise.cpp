@@ -118,9 +118,9 @@ std::vector<TablePoint> probe_points(const ArcJob& job) {
           {job.index_1[last_1 / 2], job.index_2[last_2 / 2]}};
 }
 
+// The title leaves out the measured output, so the transients of the outputs of one arc share a deck
 std::string title_of(const ArcJob& job, const Levels& state, const std::string& corner) {
-  return job.cell->name + " " + job.arc->related + " to " + job.output + ", side state " + state_name(state) + ", " +
-         corner;
+  return job.cell->name + " from " + job.arc->related + ", side state " + state_name(state) + ", " + corner;
 }
 
 json figures_json(const Figures& figures) { return json(figures); }
@@ -153,19 +153,46 @@ std::vector<std::vector<Figures>> run_requests(Context& context, const std::vect
       owner.emplace_back(n, s);
     }
   }
+  // one run serves every request with the same deck and point, measuring all of their outputs
+  std::map<std::string, size_t> runs_by_deck;
+  std::vector<spice::Point> unique;
+  std::vector<size_t> run_of(points.size());
+  for (size_t i = 0; i < points.size(); ++i) {
+    std::string key = nlohmann::json(points[i].fixed).dump() + nlohmann::json(points[i].parameters).dump();
+    auto found = runs_by_deck.find(key);
+    if (found == runs_by_deck.end()) {
+      found = runs_by_deck.emplace(key, unique.size()).first;
+      unique.push_back(points[i]);
+    } else {
+      auto& measures = unique[found->second].request["measures"];
+      for (const auto& measure : points[i].request.at("measures"))
+        if (std::find(measures.begin(), measures.end(), measure) == measures.end()) measures.push_back(measure);
+    }
+    run_of[i] = found->second;
+  }
+
   // points of one deck stay together, so each worker loads a deck once
-  std::vector<size_t> order(points.size());
+  std::vector<size_t> order(unique.size());
   for (size_t i = 0; i < order.size(); ++i) order[i] = i;
-  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return points[a].fixed.at("TITLE") < points[b].fixed.at("TITLE"); });
+  std::stable_sort(order.begin(), order.end(),
+                   [&](size_t a, size_t b) { return unique[a].fixed.at("TITLE") < unique[b].fixed.at("TITLE"); });
   std::vector<spice::Point> sorted;
-  for (size_t i : order) sorted.push_back(points[i]);
+  for (size_t i : order) sorted.push_back(unique[i]);
   context.sweep.phase = phase;
-  auto results = spice::run_sweep(sorted, context.sweep, stats);
+  auto sorted_results = spice::run_sweep(sorted, context.sweep, stats);
+  std::vector<spice::Result> results(unique.size());
+  for (size_t i = 0; i < order.size(); ++i) results[order[i]] = sorted_results[i];
 
   std::vector<std::vector<Figures>> figures(requests.size());
-  for (auto& item : figures) item.resize(0);
   std::vector<std::vector<std::pair<size_t, Figures>>> by_state(requests.size());
-  for (size_t i = 0; i < order.size(); ++i) by_state[owner[order[i]].first].emplace_back(owner[order[i]].second, results[i]);
+  for (size_t i = 0; i < points.size(); ++i) {
+    // each request keeps the figures of its own output
+    Figures own;
+    std::string prefix = requests[owner[i].first].job->output + ".";
+    for (const auto& [name, value] : results[run_of[i]])
+      if (name.compare(0, prefix.size(), prefix) == 0) own[name] = value;
+    by_state[owner[i].first].emplace_back(owner[i].second, own);
+  }
   for (size_t n = 0; n < requests.size(); ++n) {
     std::sort(by_state[n].begin(), by_state[n].end(), [](const auto& a, const auto& b) { return a.first < b.first; });
     for (auto& item : by_state[n]) figures[n].push_back(item.second);
@@ -230,31 +257,28 @@ void characterise(const CharacteriseOptions& options) {
 
   // SIDE-STATE PROBES
   {
-    std::vector<spice::Point> points;
+    std::vector<Request> probes;
     for (auto& job : jobs) {
+      job.choice.run.clear();
+      for (size_t state = 0; state < job.states.size(); ++state) job.choice.run.push_back(state);
       if (job.states.size() < 2) continue;
-      for (const auto& state : job.states) {
-        Stimulus stimulus = arc_stimulus(*job.cell, *job.arc, job.output, state, context.settings.stimulus.start);
-        for (const auto& probe : probe_points(job))
-          points.push_back(make_point(context, job, stimulus, title_of(job, state, options.corner), probe.transition,
-                                      probe.load, job.label() + " probe " + state_name(state)));
-      }
+      for (const auto& probe : probe_points(job)) probes.push_back({&job, probe, "probe"});
     }
     spice::SweepStats stats;
-    context.sweep.phase = "side-state probes";
-    auto results = spice::run_sweep(points, context.sweep, &stats);
+    auto figures = run_requests(context, probes, "side-state probes", &stats);
     print_phase("side-state probes", stats);
-    size_t next = 0;
+    for (auto& job : jobs) {
+      job.probe.assign(job.states.size(), {});
+      job.choice.groups = {{0}};
+      job.choice.single = true;
+    }
+    for (size_t n = 0; n < probes.size(); ++n)
+      for (size_t state = 0; state < figures[n].size(); ++state) probes[n].job->probe[state].push_back(figures[n][state]);
     for (auto& job : jobs) {
       if (job.states.size() < 2) {
-        job.choice.groups = {{0}};
-        job.choice.run = {0};
-        job.choice.single = true;
+        job.probe.clear();
         continue;
       }
-      job.probe.assign(job.states.size(), {});
-      for (size_t s = 0; s < job.states.size(); ++s)
-        for (size_t p = 0; p < 5; ++p) job.probe[s].push_back(results[next++]);
       job.choice = pick_side_states(job.probe, context.settings.stimulus.side_state_band,
                                     context.settings.stimulus.side_state_floor);
     }
@@ -276,7 +300,8 @@ void characterise(const CharacteriseOptions& options) {
   // the refinement share of the bound, the cell is split on the axis whose curvature explains more
   // of the error, keeping every shipped index point.
   spice::SweepStats refine_stats;
-  for (int round = 0; round < context.settings.stimulus.refine_rounds; ++round) {
+  // the round after the last split only checks the centres of the new cells, for the gate
+  for (int round = 0; round <= context.settings.stimulus.refine_rounds; ++round) {
     std::vector<Request> centres;
     for (auto& job : jobs)
       for (size_t i = 0; i + 1 < job.index_1.size(); ++i)
@@ -286,12 +311,14 @@ void characterise(const CharacteriseOptions& options) {
         }
     if (centres.empty()) break;
     auto centre_figures = run_requests(context, centres, "grid refinement", &refine_stats);
+    bool last = round == context.settings.stimulus.refine_rounds;
 
     std::map<ArcJob*, std::pair<std::set<double>, std::set<double>>> additions;
     for (size_t n = 0; n < centres.size(); ++n) {
       ArcJob& job = *centres[n].job;
       job.centres.push_back(centres[n].point);
       job.centre_figures.push_back(centre_figures[n]);
+      if (last) continue;
       auto split = split_axes(job, centres[n].point, slowest(centre_figures[n]), limits,
                               context.settings.stimulus.refine_fraction);
       if (split.first > 0) additions[&job].first.insert(split.first);
@@ -412,8 +439,9 @@ void characterise(const CharacteriseOptions& options) {
       side["run"] = json::array();
       for (size_t s : job.choice.run) side["run"].push_back(state_name(job.states[s]));
       side["rule"] = job.states.size() < 2 ? "no free side pin"
-                     : job.choice.single   ? "one state is slowest at all five probes"
-                                           : "no state is slowest at all five probes, so every listed state runs at every point";
+                     : job.choice.single
+                         ? "one state gives the largest delay and slew at all five probes"
+                         : "the fewest state groups that give the largest delay and slew at every probe run at every point";
       if (!job.probe.empty()) {
         side["probes"] = json::array();
         for (const auto& point : probe_points(job)) side["probes"].push_back({point.transition, point.load});

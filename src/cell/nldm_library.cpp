@@ -101,6 +101,16 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
     pin.rise_capacitance = capacitance.at("rise").get<double>() / header.capacitance_unit;
     pin.fall_capacitance = capacitance.at("fall").get<double>() / header.capacitance_unit;
     pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+    auto range = [&](const char* edge) {
+      double least = INFINITY, most = 0;
+      for (const auto& state : capacitance.at("states")) {
+        least = std::min(least, state.at(edge).get<double>());
+        most = std::max(most, state.at(edge).get<double>());
+      }
+      return std::make_pair(least / header.capacitance_unit, most / header.capacitance_unit);
+    };
+    pin.rise_capacitance_range = range("rise");
+    pin.fall_capacitance_range = range("fall");
     pin.max_transition = last_transition;
     cell.pins.push_back(pin);
   }

@@ -201,8 +201,13 @@ Stimulus arc_stimulus(const CellConfig& cell, const ArcConfig& arc, const std::s
     }
   }
   if (stimulus.measures.empty()) throw Error(where + ": no step measures " + output);
-  stimulus.saves = "v(" + node(arc.related) + ") v(" + node(output) + ")";
-  stimulus.loads = "CLOAD " + node(output) + " 0 {cl}";
+  // every output carries the point's load, as the sign-off bench loads them, so the transients of
+  // the outputs of one arc are the same deck
+  stimulus.saves = "v(" + node(arc.related) + ")";
+  for (const auto& [pin, function] : cell.outputs) {
+    stimulus.saves += " v(" + node(pin) + ")";
+    stimulus.loads += (stimulus.loads.empty() ? "" : "\n") + std::string("CLOAD_") + node(pin) + " " + node(pin) + " 0 {cl}";
+  }
   return stimulus;
 }
 

@@ -34,8 +34,8 @@ struct Stimulus {
   nlohmann::json measures = nlohmann::json::array();
 };
 
-// The transient of one arc for one output pin. The related pin's measured edges take the point's
-// transition; every other edge is sharp.
+// The transient of one arc, measured at one output pin. The related pin's measured edges take the
+// point's transition; every other edge is sharp. Every output carries the point's load.
 Stimulus arc_stimulus(const CellConfig& cell, const ArcConfig& arc, const std::string& output, const Levels& side,
                       double start_time);
 

@@ -102,6 +102,8 @@ struct Pin {
   double max_transition = 0;  // inputs, library units; 0 leaves it out
   double max_capacitance = 0;  // outputs, library units; 0 leaves it out
   std::vector<TimingGroup> timing;
+  std::pair<double, double> rise_capacitance_range{0, 0};  // least and most over states; zero leaves it out
+  std::pair<double, double> fall_capacitance_range{0, 0};
 };
 
 // ff or latch group, with its attributes in the order given

@@ -192,6 +192,12 @@ void write_pin(std::ostream& out, const Header& header, const Pin& pin) {
     out << "      capacitance : " << table_number(pin.capacitance) << ";\n";
     out << "      rise_capacitance : " << table_number(pin.rise_capacitance) << ";\n";
     out << "      fall_capacitance : " << table_number(pin.fall_capacitance) << ";\n";
+    if (pin.rise_capacitance_range.second != 0)
+      out << "      rise_capacitance_range (" << table_number(pin.rise_capacitance_range.first) << ", "
+          << table_number(pin.rise_capacitance_range.second) << ");\n";
+    if (pin.fall_capacitance_range.second != 0)
+      out << "      fall_capacitance_range (" << table_number(pin.fall_capacitance_range.first) << ", "
+          << table_number(pin.fall_capacitance_range.second) << ");\n";
   }
   if (pin.max_transition != 0) out << "      max_transition : " << exact(pin.max_transition) << ";\n";
   if (pin.max_capacitance != 0) out << "      max_capacitance : " << exact(pin.max_capacitance) << ";\n";

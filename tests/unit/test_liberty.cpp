@@ -631,6 +631,20 @@ TEST(LibertyWriter, TextHasPowerPinsTimingAndState) {
   EXPECT_LT(text.find("cell_rise (DELAY_2x3)"), text.find("cell_fall (DELAY_2x3)"));
 }
 
+TEST(LibertyWriter, CapacitanceRangesOnlyWhereGiven) {
+  Written made = tiny_flop();
+  std::string plain = write_library(made.header, made.cell, made.options);
+  EXPECT_FALSE(holds(plain, "capacitance_range")) << plain;
+  for (auto& pin : made.cell.pins)
+    if (pin.name == "D") {
+      pin.rise_capacitance_range = {0.000966, 0.00172};
+      pin.fall_capacitance_range = {0.001037, 0.001721};
+    }
+  std::string text = write_library(made.header, made.cell, made.options);
+  EXPECT_TRUE(holds(text, "rise_capacitance_range (0.000966, 0.00172);")) << text;
+  EXPECT_TRUE(holds(text, "fall_capacitance_range (0.001037, 0.001721);")) << text;
+}
+
 TEST(LibertyWriter, FileReplacesOldOneAndLeavesNoTemporary) {
   Written made = tiny_flop();
   fs::path path = scratch("tiny_dfrtp.lib");

@@ -106,6 +106,7 @@ TEST(Session, InverterDelayAgainstOneStepRun) {
   text.replace(text.find("0 5p"), 4, "0 1p");
   test::session().load(text);
   spice::Result fine = run_loaded(point);
+  // this deck keeps reltol 1e-4, so its 8 to 12 ps slews are held only to the bound of the specification
   for (const auto& [name, value] : fine) {
     if (name.find(".delay") != std::string::npos) EXPECT_NEAR(coarse.at(name), value, 0.005 * value) << name;
     else EXPECT_NEAR(coarse.at(name), value, std::max(0.05 * value, 2e-12)) << name;

@@ -47,7 +47,8 @@ TEST(Stimulus, ClockToQCountsEdges) {
             std::string::npos)
       << stimulus.sources;
   EXPECT_NE(stimulus.times.find(".param t4={t3+ramp_rise+settle}"), std::string::npos) << stimulus.times;
-  EXPECT_EQ(stimulus.loads, "CLOAD q 0 {cl}");
+  // both outputs carry the load, as on the sign-off bench
+  EXPECT_EQ(stimulus.loads, "CLOAD_q q 0 {cl}\nCLOAD_q_n q_n 0 {cl}");
 }
 
 TEST(Stimulus, SideStateFillsFreePins) {

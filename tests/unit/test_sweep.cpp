@@ -115,12 +115,10 @@ TEST(Sweep, CellDelayAtGridCornersAgainstOnePicosecondStep) {
       double gap = results[k].at(name) - value;
       std::printf("%s at corner %zu: 5 ps step %.3f ps, 1 ps step %.3f ps, gap %.2f %%\n", name.c_str(), k / 2,
                   results[k].at(name) * 1e12, value * 1e12, 100 * gap / value);
-      if (name.find(".delay") != std::string::npos) {
-        EXPECT_NEAR(results[k].at(name), value, 0.005 * std::fabs(value)) << name << " at corner " << k / 2;
-      } else {
-        // slews are held to the specification's bound; the gap at the fastest corner is listed in signoff/pending
-        EXPECT_NEAR(results[k].at(name), value, std::max(0.05 * std::fabs(value), 2e-12)) << name << " at corner " << k / 2;
-      }
+      // delays to 0.5 %; the 15 to 19 ps slews of the fastest corner to 1.5 %, which reltol 1e-5 and
+      // trtol 1 reach and reltol 1e-4 (1.9 % and 3.4 %) does not
+      double share = name.find(".delay") != std::string::npos ? 0.005 : 0.015;
+      EXPECT_NEAR(results[k].at(name), value, share * std::fabs(value)) << name << " at corner " << k / 2;
     }
   }
 }
