@@ -1,8 +1,9 @@
 # Shared by scripts/flow and scripts/test. Sourced, never run.
 
+# nproc counts OMP_NUM_THREADS as a limit, so the cores are counted before it is set
+jobs=$(nproc)
 export OMP_NUM_THREADS=1
 export TMPDIR=${TMPDIR:-/tmp}
-jobs=$(nproc)
 
 # Children's CPU seconds so far, from the shell's own accounting, into cpu_now. It must run in this
 # shell, since a command substitution would count only its own children.

@@ -1,6 +1,7 @@
 #include "spice/sweep.h"
 
 #include <poll.h>
+#include <sched.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -95,6 +96,13 @@ void print_progress(const std::string& phase, int done, int total, bool final) {
 }  // namespace
 
 fs::path self_executable() { return fs::read_symlink("/proc/self/exe"); }
+
+int usable_cores() {
+  cpu_set_t set;
+  CPU_ZERO(&set);
+  if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
+  return static_cast<int>(std::max(1L, sysconf(_SC_NPROCESSORS_ONLN)));
+}
 
 std::string render_point(const Point& point) {
   const DeckTemplate& deck = deck_template(point.deck);
@@ -277,7 +285,7 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   }
   if (total == 0) return results;
 
-  int workers = options.workers > 0 ? options.workers : static_cast<int>(std::max(1L, sysconf(_SC_NPROCESSORS_ONLN)));
+  int workers = options.workers > 0 ? options.workers : usable_cores();
   workers = std::min(workers, total);
 
   fs::create_directories(options.run_root);

@@ -57,6 +57,9 @@ Result measure_run(const nlohmann::json& request, const std::map<std::string, st
                    const std::string& label);
 std::vector<std::string> requested_vectors(const nlohmann::json& request);
 
+// Cores that this process may run on
+int usable_cores();
+
 // Path of the running binary, which the driver starts again as its workers.
 std::filesystem::path self_executable();
 
