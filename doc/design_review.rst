@@ -205,7 +205,8 @@ Findings of our own runs
      - high
      - Every output carries the point's load, as on the sign-off bench, and the outputs of one arc are measured
        from one transient. Signoff's grid points now agree within 0.1 ps (270.5 ps against 270.5 ps), and the
-       dfrbp_1 runs dropped by a third.
+       dfrbp_1 runs dropped by a third. In dfrbp_register, where Q_N is open, STA now sits 3.75 % below the
+       transistor-level run on CLK to Q rise, inside the 10 % of the path gate.
      - Stimulus.ClockToQCountsEdges checks the loads; the signoff arcs check in every CI run.
      - yes
    * - O5
