@@ -10,6 +10,7 @@
 #include <string_view>
 
 #include "common/error.h"
+#include "common/files.h"
 
 namespace dd::liberty {
 
@@ -381,14 +382,6 @@ const Group& library_group(const Group& root, const std::string& source) {
   if (!library) throw Error(source + ": no library group");
   if (library->names.size() != 1) fail(source, library->line, "library group needs exactly one name");
   return *library;
-}
-
-std::string read_text(const std::filesystem::path& path) {
-  std::ifstream stream(path, std::ios::binary);
-  if (!stream) throw Error("cannot open the library " + path.string());
-  std::ostringstream text;
-  text << stream.rdbuf();
-  return text.str();
 }
 
 // NUMBERS AND UNITS
