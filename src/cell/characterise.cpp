@@ -123,8 +123,6 @@ std::string title_of(const ArcJob& job, const Levels& state, const std::string& 
   return job.cell->name + " from " + job.arc->related + ", side state " + state_name(state) + ", " + corner;
 }
 
-json figures_json(const Figures& figures) { return json(figures); }
-
 
 std::pair<double, double> key_of(const TablePoint& point) { return {point.transition, point.load}; }
 
@@ -267,16 +265,15 @@ void characterise(const CharacteriseOptions& options) {
     spice::SweepStats stats;
     auto figures = run_requests(context, probes, "side-state probes", &stats);
     print_phase("side-state probes", stats);
-    for (auto& job : jobs) {
-      job.probe.assign(job.states.size(), {});
-      job.choice.groups = {{0}};
-      job.choice.single = true;
+    for (size_t n = 0; n < probes.size(); ++n) {
+      auto& probe = probes[n].job->probe;
+      probe.resize(figures[n].size());
+      for (size_t state = 0; state < figures[n].size(); ++state) probe[state].push_back(figures[n][state]);
     }
-    for (size_t n = 0; n < probes.size(); ++n)
-      for (size_t state = 0; state < figures[n].size(); ++state) probes[n].job->probe[state].push_back(figures[n][state]);
     for (auto& job : jobs) {
       if (job.states.size() < 2) {
-        job.probe.clear();
+        job.choice.groups = {{0}};
+        job.choice.single = true;
         continue;
       }
       job.choice = pick_side_states(job.probe, context.settings.stimulus.side_state_band,
@@ -448,7 +445,7 @@ void characterise(const CharacteriseOptions& options) {
         side["probe_figures"] = json::array();
         for (const auto& by_probe : job.probe) {
           json row = json::array();
-          for (const auto& figures : by_probe) row.push_back(figures_json(figures));
+          for (const auto& figures : by_probe) row.push_back(json(figures));
           side["probe_figures"].push_back(row);
         }
       }

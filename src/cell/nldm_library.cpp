@@ -72,11 +72,12 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
   // ADDED INDEX POINTS
   for (const auto& arc : data.at("arcs")) {
     std::string added;
-    for (const char* axis : {"added_index_1", "added_index_2"}) {
-      if (arc.value(axis, json::array()).empty()) continue;
+    for (const char* axis : {"index_1", "index_2"}) {
+      std::string key = std::string("added_") + axis;
+      if (arc.value(key, json::array()).empty()) continue;
       std::string values;
-      for (const auto& value : arc.at(axis)) values += (values.empty() ? "" : ", ") + spice::format_number(value.get<double>());
-      added += std::string(added.empty() ? "" : "; ") + (axis[12] == '1' ? "index_1 " : "index_2 ") + values;
+      for (const auto& value : arc.at(key)) values += (values.empty() ? "" : ", ") + spice::format_number(value.get<double>());
+      added += (added.empty() ? "" : "; ") + std::string(axis) + " " + values;
     }
     if (!added.empty())
       cell.comments.push_back(arc.at("related").get<std::string>() + " to " + arc.at("output").get<std::string>() +

@@ -336,7 +336,7 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   std::vector<std::string> failures;
   int done = 0;
   int open_workers = workers;
-  print_progress(options.phase, 0, total, false);
+  if (options.progress) print_progress(options.phase, 0, total, false);
   while (open_workers > 0) {
     std::vector<pollfd> fds;
     std::vector<size_t> owners;
@@ -379,7 +379,8 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
           results[i] = json::parse(rest).get<Result>();
           have[i] = true;
           worker.current = -1;
-          print_progress(options.phase, ++done, total, false);
+          ++done;
+          if (options.progress) print_progress(options.phase, done, total, false);
         } else if (tag == "fail") {
           failures.push_back(jobs[static_cast<size_t>(k)]["deck"].get<std::string>() + ", " +
                              jobs[static_cast<size_t>(k)]["label"].get<std::string>() + ":" + rest);
@@ -389,7 +390,7 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
       }
     }
   }
-  print_progress(options.phase, done, total, true);
+  if (options.progress) print_progress(options.phase, done, total, true);
 
   // REAP
   for (auto& worker : pool) {
