@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -104,6 +105,25 @@ std::string expand_environment(std::string text) {
   return text;
 }
 
+std::set<std::string> names_of(const std::map<std::string, double>& values) {
+  std::set<std::string> names;
+  for (const auto& [name, value] : values) names.insert(name);
+  return names;
+}
+
+std::string listed(const std::set<std::string>& names) {
+  if (names.empty()) return "no values";
+  std::string text;
+  for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
+  return text;
+}
+
+// JSON of a map lists the names in order and writes each double so that it reads back the same,
+// so an entry's values give the same text again after a round trip through the file.
+std::string values_checksum(const std::map<std::string, double>& values) {
+  return sha256_hex(nlohmann::json(values).dump());
+}
+
 fs::path libngspice_path() {
   Dl_info info;
   if (dladdr(reinterpret_cast<void*>(&ngSpice_Init), &info) == 0 || !info.dli_fname)
@@ -168,7 +188,7 @@ std::string Cache::file_digest(const fs::path& path) const {
 }
 
 std::string Cache::key(const std::string& deck_text, const std::string& request) const {
-  std::string material = "drivedelay cache 1\n" + fixed_digest_ + "\ndeck\n" + deck_text + "\nrequest\n" + request + "\n";
+  std::string material = "drivedelay cache 2\n" + fixed_digest_ + "\ndeck\n" + deck_text + "\nrequest\n" + request + "\n";
   for (const auto& file : opened_files(deck_text, context_.source_path))
     material += "file " + file.string() + " " + file_digest(file) + "\n";
   return sha256_hex(material);
@@ -176,34 +196,69 @@ std::string Cache::key(const std::string& deck_text, const std::string& request)
 
 fs::path Cache::entry_path(const std::string& key) const { return folder_ / key.substr(0, 2) / (key + ".json"); }
 
-std::optional<std::map<std::string, double>> Cache::find(const std::string& key) const {
+std::optional<std::map<std::string, double>> Cache::find(const std::string& key,
+                                                         const std::vector<std::string>& names) const {
   if (!enabled()) return std::nullopt;
   fs::path path = entry_path(key);
   if (!fs::exists(path)) return std::nullopt;
+  std::string entry_name = "cache entry " + path.string();
+  const std::string remedy = "; remove it and run again";
+
   nlohmann::json entry;
   try {
     entry = nlohmann::json::parse(read_text(path));
   } catch (const nlohmann::json::exception& error) {
-    throw Error("cache entry " + path.string() + " is damaged (" + error.what() + "); remove it and run again");
+    throw Error(entry_name + " is damaged (" + error.what() + ")" + remedy);
   }
-  if (!entry.is_object() || entry.value("key", "") != key || !entry.contains("values") || !entry["values"].is_object())
-    throw Error("cache entry " + path.string() + " is damaged; remove it and run again");
+  if (!entry.is_object() || !entry.contains("key") || entry["key"] != key || !entry.contains("values") ||
+      !entry["values"].is_object())
+    throw Error(entry_name + " is damaged" + remedy);
+
+  // WHAT THE ENTRY ANSWERS
+  std::set<std::string> asked(names.begin(), names.end());
+  if (!entry.contains("names") || !entry["names"].is_array())
+    throw Error(entry_name + " does not record which values it answers" + remedy);
+  std::set<std::string> recorded;
+  for (const auto& name : entry["names"]) {
+    if (!name.is_string()) throw Error(entry_name + " records a value name that is not text" + remedy);
+    recorded.insert(name.get<std::string>());
+  }
+  if (recorded != asked)
+    throw Error(entry_name + " answers " + listed(recorded) + " but the request asks for " + listed(asked) + remedy);
+
+  // VALUES
   std::map<std::string, double> values;
   for (auto& [name, value] : entry["values"].items()) {
-    if (!value.is_number()) throw Error("cache entry " + path.string() + " holds a value that is not a number");
+    if (!value.is_number()) throw Error(entry_name + " holds a value " + name + " that is not a number" + remedy);
     values[name] = value.get<double>();
   }
+  std::set<std::string> held = names_of(values);
+  if (held != asked)
+    throw Error(entry_name + " holds " + listed(held) + " but the request asks for " + listed(asked) + remedy);
+  if (!entry.contains("checksum") || entry["checksum"] != values_checksum(values))
+    throw Error(entry_name + " has values that do not match its checksum" + remedy);
   return values;
 }
 
-void Cache::store(const std::string& key, const std::map<std::string, double>& values, const std::string& label) const {
+void Cache::store(const std::string& key, const std::vector<std::string>& names,
+                  const std::map<std::string, double>& values, const std::string& label) const {
   if (!enabled()) return;
+  std::set<std::string> asked(names.begin(), names.end());
+  std::set<std::string> held = names_of(values);
+  if (held != asked)
+    throw Error(label + ": the run gave " + listed(held) + " but the request asks for " + listed(asked) +
+                ", so nothing was cached");
+  for (const auto& [name, value] : values)
+    if (!std::isfinite(value)) throw Error(label + ": " + name + " is not a number, so nothing was cached");
+
   fs::path path = entry_path(key);
   fs::create_directories(path.parent_path());
   nlohmann::json entry;
   entry["key"] = key;
   entry["label"] = label;
+  entry["names"] = asked;
   entry["values"] = values;
+  entry["checksum"] = values_checksum(values);
   fs::path temporary = path;
   temporary += ".tmp" + std::to_string(getpid());
   {

@@ -34,9 +34,13 @@ class Cache {
   // the corner, the simulator and the measurement request.
   std::string key(const std::string& deck_text, const std::string& request) const;
 
-  // A present but damaged entry throws; it is never a hit.
-  std::optional<std::map<std::string, double>> find(const std::string& key) const;
-  void store(const std::string& key, const std::map<std::string, double>& values, const std::string& label) const;
+  // `names` are the values that the request asks for. An entry answers them only when it records
+  // those names, holds exactly those values and its checksum agrees; any other present entry throws
+  // and is never a hit.
+  std::optional<std::map<std::string, double>> find(const std::string& key,
+                                                    const std::vector<std::string>& names) const;
+  void store(const std::string& key, const std::vector<std::string>& names, const std::map<std::string, double>& values,
+             const std::string& label) const;
 
   bool enabled() const { return !folder_.empty(); }
 

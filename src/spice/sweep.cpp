@@ -11,9 +11,11 @@
 #include <cstring>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 #include "common/error.h"
+#include "common/files.h"
 #include "measure/waveform.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
@@ -80,6 +82,28 @@ measure::Waveform waveform(const std::map<std::string, std::vector<double>>& vec
   return {vectors.at("time"), found->second};
 }
 
+std::set<std::string> names_of(const Result& result) {
+  std::set<std::string> names;
+  for (const auto& [name, value] : result) names.insert(name);
+  return names;
+}
+
+std::string listed(const std::set<std::string>& names) {
+  if (names.empty()) return "no values";
+  std::string text;
+  for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
+  return text;
+}
+
+std::string describe_status(int status) {
+  if (WIFSIGNALED(status)) {
+    int signal = WTERMSIG(status);
+    return "was killed by signal " + std::to_string(signal) + " (" + strsignal(signal) + ")";
+  }
+  if (WIFEXITED(status)) return "exited with status " + std::to_string(WEXITSTATUS(status));
+  return "ended with wait status " + std::to_string(status);
+}
+
 void print_progress(const std::string& phase, int done, int total, bool final) {
   static int last_tenth = -1;
   bool terminal = isatty(STDERR_FILENO);
@@ -122,6 +146,23 @@ std::vector<std::string> requested_vectors(const json& request) {
     add(measure.at("input"));
     if (kind == "arc") add(measure.at("output"));
     else if (kind == "charge") add(measure.at("current"));
+  }
+  return names;
+}
+
+std::vector<std::string> requested_values(const json& request) {
+  std::vector<std::string> names;
+  for (const auto& measure : request.at("measures")) {
+    std::string name = measure.at("name");
+    std::string kind = measure.at("kind");
+    if (kind == "arc") {
+      names.push_back(name + ".delay");
+      names.push_back(name + ".slew");
+    } else if (kind == "charge") {
+      names.push_back(name + ".capacitance");
+    } else {
+      throw Error(name + ": unknown measure kind " + kind);
+    }
   }
   return names;
 }
@@ -223,7 +264,7 @@ int worker_main(const fs::path& jobs_file, int index, int workers, const fs::pat
       auto vectors = session.vectors(requested_vectors(point.request));
       session.destroy_plots();
       Result result = measure_run(point.request, vectors, point.label);
-      if (cache && !keys[n].empty()) cache->store(keys[n], result, point.label);
+      if (cache && !keys[n].empty()) cache->store(keys[n], requested_values(point.request), result, point.label);
       std::fprintf(channel, "done %d %s\n", k, json(result).dump().c_str());
     } catch (const std::exception& error) {
       loaded.clear();
@@ -238,11 +279,59 @@ int worker_main(const fs::path& jobs_file, int index, int workers, const fs::pat
   return 0;
 }
 
+// CHECKS
+
+void check_transition_and_load(const std::vector<Point>& points) {
+  static const std::vector<std::pair<std::string, std::string>> meanings{{"TR", "input transition"}, {"CL", "load"}};
+  std::vector<std::string> refused;
+  for (const auto& point : points)
+    for (const auto& [name, meaning] : meanings) {
+      auto found = point.parameters.find(name);
+      if (found == point.parameters.end()) continue;
+      if (std::isfinite(found->second) && found->second > 0) continue;
+      std::string value = std::isnan(found->second) ? "NaN" : format_number(found->second);
+      refused.push_back(point.label + ": " + name + " = " + value + " is not a positive " + meaning);
+    }
+  if (refused.empty()) return;
+  std::string message =
+      std::to_string(refused.size()) + " stepped values are not positive finite numbers, so nothing ran:";
+  for (const auto& line : refused) message += "\n  " + line;
+  throw Error(message);
+}
+
+void check_sweep_files(const fs::path& points_file, const fs::path& out_file) {
+  std::error_code error;
+  if (!fs::is_regular_file(points_file, error))
+    throw Error("the points file " + points_file.string() + " is not a file");
+  if (out_file.empty()) throw Error("no output file is given");
+
+  if (fs::exists(out_file, error)) {
+    bool same = fs::equivalent(points_file, out_file, error);
+    if (error)
+      throw Error("cannot tell whether " + out_file.string() + " is the points file " + points_file.string() + " (" +
+                  error.message() + ")");
+    if (same)
+      throw Error("the output file " + out_file.string() + " is the points file " + points_file.string() +
+                  ", which the results would overwrite");
+    if (fs::is_directory(out_file)) throw Error("the output file " + out_file.string() + " is a folder");
+  }
+  require_writable_folder(fs::absolute(out_file).parent_path(), "sweep output folder");
+}
+
 // DRIVER
 
 std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats) {
+  check_transition_and_load(points);
+  std::vector<std::set<std::string>> expected;
+  for (const auto& point : points) {
+    try {
+      std::vector<std::string> names = requested_values(point.request);
+      expected.emplace_back(names.begin(), names.end());
+    } catch (const std::exception& error) {
+      throw Error(point.label + ": the request cannot be read (" + error.what() + ")");
+    }
+  }
   std::vector<Result> results(points.size());
-  std::vector<bool> have(points.size(), false);
 
   Kit kit = Kit::from_environment();
   CacheContext context;
@@ -250,6 +339,10 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   context.spiceinit = kit.spiceinit();
   context.corner = options.corner;
   context.simulator = "ngspice " + ngspice_version() + " num_threads=1";
+
+  // FOLDERS
+  if (!options.cache_dir.empty()) require_writable_folder(fs::absolute(options.cache_dir), "cache folder");
+  require_writable_folder(fs::absolute(options.run_root), "run folder");
   std::unique_ptr<Cache> cache;
   if (!options.cache_dir.empty()) cache = std::make_unique<Cache>(fs::absolute(options.cache_dir), context);
 
@@ -262,10 +355,9 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
     std::string text = render_point(point);
     std::string key = cache ? cache->key(text, point.request.dump()) : "";
     if (cache) {
-      auto hit = cache->find(key);
+      auto hit = cache->find(key, {expected[i].begin(), expected[i].end()});
       if (hit) {
         results[i] = *hit;
-        have[i] = true;
         continue;
       }
     }
@@ -288,7 +380,6 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   int workers = options.workers > 0 ? options.workers : usable_cores();
   workers = std::min(workers, total);
 
-  fs::create_directories(options.run_root);
   fs::path jobs_file = fs::absolute(options.run_root) / ("jobs-" + std::to_string(getpid()) + ".json");
   {
     std::ofstream out(jobs_file);
@@ -333,7 +424,13 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   }
 
   // COLLECT
+  enum class Outcome { none, done, failed };
+  std::vector<Outcome> outcome(jobs.size(), Outcome::none);
   std::vector<std::string> failures;
+  std::vector<std::string> unreadable;
+  auto where = [&](size_t job) {
+    return jobs[job]["deck"].get<std::string>() + ", " + jobs[job]["label"].get<std::string>();
+  };
   int done = 0;
   int open_workers = workers;
   if (options.progress) print_progress(options.phase, 0, total, false);
@@ -355,6 +452,8 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
       char chunk[65536];
       ssize_t count = read(worker.fd, chunk, sizeof chunk);
       if (count <= 0) {
+        if (!worker.buffer.empty())
+          unreadable.push_back("worker " + std::to_string(owners[f]) + " left an unfinished line: " + worker.buffer);
         close(worker.fd);
         worker.open = false;
         --open_workers;
@@ -369,57 +468,108 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
         std::string tag;
         int k = -1;
         words >> tag >> k;
-        if (k < 0 || k >= total) continue;
+        bool known = words && (tag == "start" || tag == "done" || tag == "fail") && k >= 0 && k < total &&
+                     static_cast<size_t>(k % workers) == owners[f];
+        if (!known) {
+          unreadable.push_back("worker " + std::to_string(owners[f]) + " sent a line that is not one of its points: " +
+                               line);
+          continue;
+        }
+        size_t job = static_cast<size_t>(k);
         std::string rest;
         std::getline(words, rest);
         if (tag == "start") {
           worker.current = k;
-        } else if (tag == "done") {
-          size_t i = job_point[static_cast<size_t>(k)];
-          results[i] = json::parse(rest).get<Result>();
-          have[i] = true;
-          worker.current = -1;
-          ++done;
-          if (options.progress) print_progress(options.phase, done, total, false);
-        } else if (tag == "fail") {
-          failures.push_back(jobs[static_cast<size_t>(k)]["deck"].get<std::string>() + ", " +
-                             jobs[static_cast<size_t>(k)]["label"].get<std::string>() + ":" + rest);
-          worker.current = -1;
-          ++done;
+          continue;
         }
+        worker.current = -1;
+        if (outcome[job] != Outcome::none) {
+          unreadable.push_back("worker " + std::to_string(owners[f]) + " answered " + where(job) + " twice");
+          continue;
+        }
+        size_t i = job_point[job];
+        if (tag == "done") {
+          std::string problem;
+          try {
+            Result result = json::parse(rest).get<Result>();
+            if (names_of(result) == expected[i]) {
+              results[i] = result;
+              outcome[job] = Outcome::done;
+            } else {
+              problem =
+                  " the run gave " + listed(names_of(result)) + " but the request asks for " + listed(expected[i]);
+            }
+          } catch (const json::exception& error) {
+            problem = " the result cannot be read (" + std::string(error.what()) + ")";
+          }
+          if (!problem.empty()) {
+            failures.push_back(where(job) + ":" + problem);
+            outcome[job] = Outcome::failed;
+          }
+        } else {
+          failures.push_back(where(job) + ":" + rest);
+          outcome[job] = Outcome::failed;
+        }
+        ++done;
+        if (options.progress) print_progress(options.phase, done, total, false);
       }
     }
   }
   if (options.progress) print_progress(options.phase, done, total, true);
 
   // REAP
-  for (auto& worker : pool) {
+  std::vector<std::string> endings;
+  for (size_t w = 0; w < pool.size(); ++w) {
+    const Worker& worker = pool[w];
     int status = 0;
     rusage usage{};
-    wait4(worker.pid, &status, 0, &usage);
+    if (wait4(worker.pid, &status, 0, &usage) < 0) {
+      endings.push_back("worker " + std::to_string(w) + " could not be waited for (" + std::strerror(errno) + ")");
+      continue;
+    }
     if (stats)
       stats->cpu_seconds += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
                             usage.ru_stime.tv_usec * 1e-6;
-    bool clean = WIFEXITED(status) && WEXITSTATUS(status) == 0;
-    if (!clean) {
-      std::string where = worker.current >= 0
-                              ? jobs[static_cast<size_t>(worker.current)]["deck"].get<std::string>() + ", " +
-                                    jobs[static_cast<size_t>(worker.current)]["label"].get<std::string>()
-                              : std::string("no point in progress");
-      failures.push_back("a worker ended with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) +
-                         " during " + where);
+    int own = 0;
+    int missing = 0;
+    for (size_t job = w; job < jobs.size(); job += pool.size()) {
+      ++own;
+      if (outcome[job] == Outcome::none) ++missing;
     }
+    bool clean = WIFEXITED(status) && WEXITSTATUS(status) == 0;
+    if (clean && missing == 0) continue;
+    std::string ending = "worker " + std::to_string(w);
+    if (missing > 0)
+      ending += " (" + std::to_string(missing) + " of its " + std::to_string(own) + " points without a result)";
+    ending += " " + describe_status(status);
+    if (worker.current >= 0) ending += " while on " + where(static_cast<size_t>(worker.current));
+    else if (!clean) ending += missing > 0 ? " between points" : " after its last point";
+    endings.push_back(ending);
   }
   fs::remove(jobs_file);
 
-  for (size_t i = 0; i < points.size(); ++i)
-    if (!have[i] && failures.empty()) failures.push_back(points[i].label + ": no result came back");
-  if (!failures.empty()) {
-    std::string message = std::to_string(failures.size()) + " of " + std::to_string(total) + " runs failed:";
-    for (size_t n = 0; n < failures.size() && n < 20; ++n) message += "\n  " + failures[n];
-    throw Error(message);
+  // REPORT
+  std::vector<size_t> unanswered;
+  for (size_t job = 0; job < jobs.size(); ++job)
+    if (outcome[job] == Outcome::none) unanswered.push_back(job);
+  if (failures.empty() && unanswered.empty() && endings.empty() && unreadable.empty()) return results;
+
+  const size_t shown = 20;
+  std::string message = std::to_string(failures.size()) + " of " + std::to_string(total) + " runs failed and " +
+                        std::to_string(unanswered.size()) + " points got no result";
+  if (!options.phase.empty()) message = options.phase + ": " + message;
+  for (const auto& line : endings) message += "\n  " + line;
+  for (const auto& line : unreadable) message += "\n  " + line;
+  for (size_t n = 0; n < failures.size() && n < shown; ++n) message += "\n  " + failures[n];
+  if (failures.size() > shown) message += "\n  and " + std::to_string(failures.size() - shown) + " more failed runs";
+  if (!unanswered.empty()) {
+    message += "\n  points without a result:";
+    for (size_t n = 0; n < unanswered.size() && n < shown; ++n)
+      message += "\n    " + jobs[unanswered[n]]["label"].get<std::string>();
+    if (unanswered.size() > shown)
+      message += "\n    and " + std::to_string(unanswered.size() - shown) + " more";
   }
-  return results;
+  throw Error(message);
 }
 
 }  // namespace dd::spice

@@ -40,8 +40,17 @@ struct SweepStats {
 };
 
 // Runs every point, cached, on N worker processes: point k goes to worker k mod N and results come
-// back in point order. Any failed run throws dd::Error naming its deck and point.
+// back in point order. Any failed run throws dd::Error naming its deck and point, and a point that
+// gets no result at all is named as well, with the worker it was left by.
 std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats = nullptr);
+
+// Every deck steps TR as the input transition in seconds and CL as the load in farads. A point whose
+// TR or CL is zero, negative or not finite throws dd::Error, which names all such points.
+void check_transition_and_load(const std::vector<Point>& points);
+
+// Before `drivedelay sweep` runs anything: the output must not be the points file under any
+// spelling or link, and its folder must take a new file.
+void check_sweep_files(const std::filesystem::path& points_file, const std::filesystem::path& out_file);
 
 // Body of `drivedelay worker`.
 int worker_main(const std::filesystem::path& jobs_file, int index, int workers, const std::filesystem::path& run_dir);
@@ -56,6 +65,9 @@ std::string render_point(const Point& point);
 Result measure_run(const nlohmann::json& request, const std::map<std::string, std::vector<double>>& vectors,
                    const std::string& label);
 std::vector<std::string> requested_vectors(const nlohmann::json& request);
+
+// Names of the values that measure_run() gives for a request, in the order of its measures
+std::vector<std::string> requested_values(const nlohmann::json& request);
 
 // Cores that this process may run on
 int usable_cores();

@@ -3,8 +3,11 @@
 
 #include <filesystem>
 #include <fstream>
+#include <functional>
+#include <nlohmann/json.hpp>
 
 #include "common/error.h"
+#include "helpers.h"
 #include "spice/cache.h"
 #include "spice_fixture.h"
 
@@ -25,6 +28,24 @@ fs::path scratch_copy(const std::string& name) {
 CacheContext context_for(const fs::path& folder) {
   dd::Kit kit = dd::Kit::from_environment();
   return {{folder, folder / "models"}, kit.spiceinit(), "tt", "ngspice test"};
+}
+
+const std::vector<std::string> arc_names{"Q.rise.delay", "Q.rise.slew"};
+const std::map<std::string, double> arc_values{{"Q.rise.delay", 2.2e-10}, {"Q.rise.slew", 1.7e-10}};
+
+fs::path entry_of(const fs::path& folder, const std::string& key) {
+  return folder / "entries" / key.substr(0, 2) / (key + ".json");
+}
+
+// Stores the arc values, then rewrites the entry on disk through `change`
+std::string stored_then_changed(const fs::path& folder, const Cache& cache,
+                                const std::function<void(nlohmann::json&)>& change) {
+  std::string key = cache.key(dd::test::read_text(folder / "deck.sp"), "{}");
+  cache.store(key, arc_names, arc_values, "test");
+  nlohmann::json entry = nlohmann::json::parse(dd::test::read_text(entry_of(folder, key)));
+  change(entry);
+  std::ofstream(entry_of(folder, key), std::ios::trunc) << entry.dump(1) << "\n";
+  return key;
 }
 
 }  // namespace
@@ -74,34 +95,104 @@ TEST(Cache, StoredEntryIsFound) {
   fs::path folder = scratch_copy("store");
   Cache cache(folder / "entries", context_for(folder));
   std::string key = cache.key(dd::test::read_text(folder / "deck.sp"), "{}");
-  EXPECT_FALSE(cache.find(key).has_value());
-  cache.store(key, {{"Q.rise.delay", 2.2e-10}}, "test");
-  auto hit = cache.find(key);
+  EXPECT_FALSE(cache.find(key, arc_names).has_value());
+  cache.store(key, arc_names, arc_values, "test");
+  auto hit = cache.find(key, {"Q.rise.slew", "Q.rise.delay"});
   ASSERT_TRUE(hit.has_value());
-  EXPECT_EQ(hit->at("Q.rise.delay"), 2.2e-10);
+  EXPECT_EQ(*hit, arc_values);
 }
 
 TEST(Cache, TruncatedEntryIsAnErrorNotAHit) {
   fs::path folder = scratch_copy("truncated");
   Cache cache(folder / "entries", context_for(folder));
   std::string key = cache.key(dd::test::read_text(folder / "deck.sp"), "{}");
-  cache.store(key, {{"Q.rise.delay", 2.2e-10}}, "test");
-  fs::path entry = folder / "entries" / key.substr(0, 2) / (key + ".json");
+  cache.store(key, arc_names, arc_values, "test");
+  fs::path entry = entry_of(folder, key);
   std::string text = dd::test::read_text(entry);
   std::ofstream(entry, std::ios::trunc) << text.substr(0, text.size() / 2);
-  EXPECT_THROW(cache.find(key), dd::Error);
+  EXPECT_THROW(cache.find(key, arc_names), dd::Error);
 }
 
 TEST(Cache, EntryOfAnotherKeyIsAnError) {
   fs::path folder = scratch_copy("other");
   Cache cache(folder / "entries", context_for(folder));
   std::string key = cache.key(dd::test::read_text(folder / "deck.sp"), "{}");
-  cache.store(key, {{"x", 1.0}}, "test");
-  fs::path entry = folder / "entries" / key.substr(0, 2) / (key + ".json");
+  cache.store(key, {"x"}, {{"x", 1.0}}, "test");
+  fs::path entry = entry_of(folder, key);
   std::string text = dd::test::read_text(entry);
   text.replace(text.find(key), 4, "0000");
   std::ofstream(entry, std::ios::trunc) << text;
-  EXPECT_THROW(cache.find(key), dd::Error);
+  EXPECT_THROW(cache.find(key, {"x"}), dd::Error);
+}
+
+TEST(Cache, EntryWithNoValuesIsAnError) {
+  fs::path folder = scratch_copy("empty");
+  Cache cache(folder / "entries", context_for(folder));
+  std::string key =
+      stored_then_changed(folder, cache, [](nlohmann::json& entry) { entry["values"] = nlohmann::json::object(); });
+  std::string message = dd::test::error_of([&] { cache.find(key, arc_names); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+}
+
+TEST(Cache, EntryMissingOneValueIsAnError) {
+  fs::path folder = scratch_copy("missing-value");
+  Cache cache(folder / "entries", context_for(folder));
+  std::string key =
+      stored_then_changed(folder, cache, [](nlohmann::json& entry) { entry["values"].erase("Q.rise.slew"); });
+  std::string message = dd::test::error_of([&] { cache.find(key, arc_names); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+}
+
+TEST(Cache, EntryWithAnExtraValueIsAnError) {
+  fs::path folder = scratch_copy("extra-value");
+  Cache cache(folder / "entries", context_for(folder));
+  std::string key =
+      stored_then_changed(folder, cache, [](nlohmann::json& entry) { entry["values"]["Q.fall.delay"] = 2.0e-10; });
+  std::string message = dd::test::error_of([&] { cache.find(key, arc_names); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+}
+
+TEST(Cache, EditedValueFailsTheChecksum) {
+  fs::path folder = scratch_copy("edited");
+  Cache cache(folder / "entries", context_for(folder));
+  std::string key =
+      stored_then_changed(folder, cache, [](nlohmann::json& entry) { entry["values"]["Q.rise.delay"] = 2.3e-10; });
+  std::string message = dd::test::error_of([&] { cache.find(key, arc_names); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+  EXPECT_TRUE(dd::test::contains(message, "checksum")) << message;
+}
+
+TEST(Cache, EntryWithoutNamesOrChecksumIsAnError) {
+  fs::path folder = scratch_copy("unnamed");
+  Cache cache(folder / "entries", context_for(folder));
+  std::string key = stored_then_changed(folder, cache, [](nlohmann::json& entry) { entry.erase("names"); });
+  std::string message = dd::test::error_of([&] { cache.find(key, arc_names); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+
+  stored_then_changed(folder, cache, [](nlohmann::json& entry) { entry.erase("checksum"); });
+  message = dd::test::error_of([&] { cache.find(key, arc_names); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+}
+
+TEST(Cache, EntryForOtherNamesIsAnError) {
+  fs::path folder = scratch_copy("names");
+  Cache cache(folder / "entries", context_for(folder));
+  std::string key = cache.key(dd::test::read_text(folder / "deck.sp"), "{}");
+  cache.store(key, arc_names, arc_values, "test");
+  std::string message = dd::test::error_of([&] { cache.find(key, {"Q.rise.delay"}); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+  message = dd::test::error_of([&] { cache.find(key, {"Q.rise.delay", "Q.rise.slew", "D.capacitance"}); });
+  EXPECT_TRUE(dd::test::contains(message, entry_of(folder, key).string())) << message;
+}
+
+TEST(Cache, StoreRefusesValuesOtherThanAsked) {
+  fs::path folder = scratch_copy("refused");
+  Cache cache(folder / "entries", context_for(folder));
+  std::string key = cache.key(dd::test::read_text(folder / "deck.sp"), "{}");
+  std::string message =
+      dd::test::error_of([&] { cache.store(key, arc_names, {{"Q.rise.delay", 2.2e-10}}, "dfrbp_1 CLK to Q"); });
+  EXPECT_TRUE(dd::test::contains(message, "dfrbp_1 CLK to Q")) << message;
+  EXPECT_FALSE(fs::exists(entry_of(folder, key)));
 }
 
 TEST(Cache, Sha256OfKnownText) {

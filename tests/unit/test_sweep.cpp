@@ -1,14 +1,24 @@
 #include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <limits>
 
 #include "cell/config.h"
 #include "cell/deck_point.h"
 #include "cell/stimulus.h"
 #include "common/error.h"
+#include "common/files.h"
+#include "helpers.h"
 #include "netlist/netlist.h"
 #include "spice/sweep.h"
 #include "spice_fixture.h"
 
 using namespace dd;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -41,7 +51,218 @@ spice::Point clock_to_q(const cell::DeckSettings& deck, double transition, doubl
   return point;
 }
 
+std::string label_of(int k) {
+  char label[32];
+  std::snprintf(label, sizeof label, "point-%02d", k);
+  return label;
+}
+
+// Points for the shell workers of tests/cases/sweep, which answer without ngspice
+std::vector<spice::Point> scripted_points(int count) {
+  std::vector<spice::Point> points;
+  for (int k = 0; k < count; ++k) {
+    spice::Point point;
+    point.deck = "tests/cases/decks/inverter.sp";
+    point.fixed = {{"CORNER", "mos_tt"}, {"SUBCKT", "* none"}, {"VDD", "1.2"}};
+    point.parameters = {{"TR", 1e-10}, {"CL", 1e-15}};
+    point.request = {{"measures", {{{"name", "y"}, {"kind", "arc"}}}}};
+    point.label = label_of(k);
+    points.push_back(point);
+  }
+  return points;
+}
+
+spice::SweepOptions scripted(const std::string& script, int workers, const std::string& name) {
+  spice::SweepOptions options = options_with(workers, name);
+  options.executable = "tests/cases/sweep/" + script;
+  return options;
+}
+
+// Tests run as root, which permission bits do not stop, so a regular file takes the place of a
+// folder that must not be writable
+fs::path blocking_file(const std::string& name) {
+  fs::path file = fs::absolute("build/test/blocked-" + name + "-" + std::to_string(getpid()));
+  fs::create_directories(file.parent_path());
+  fs::remove_all(file);
+  std::ofstream(file) << "not a folder\n";
+  return file;
+}
+
 }  // namespace
+
+TEST(Sweep, ScriptedResultsMergeInPointOrder) {
+  auto points = scripted_points(7);
+  auto one = spice::run_sweep(points, scripted("answers.sh", 1, "order-one"));
+  auto three = spice::run_sweep(points, scripted("answers.sh", 3, "order-three"));
+  ASSERT_EQ(one.size(), points.size());
+  for (size_t k = 0; k < points.size(); ++k) {
+    EXPECT_DOUBLE_EQ(one[k].at("y.delay"), (k + 1) * 1e-12) << "point " << k;
+    EXPECT_EQ(one[k], three[k]) << "point " << k;
+  }
+}
+
+TEST(Sweep, TransitionAndLoadMustBePositive) {
+  auto points = scripted_points(5);
+  points[0].parameters["TR"] = 0;
+  points[0].label = "zero transition";
+  points[1].parameters["TR"] = -1e-12;
+  points[1].label = "negative transition";
+  points[2].parameters["CL"] = std::numeric_limits<double>::quiet_NaN();
+  points[2].label = "load not a number";
+  points[3].parameters["CL"] = std::numeric_limits<double>::infinity();
+  points[3].label = "infinite load";
+  points[4].parameters["TR"] = 1e-15;
+  points[4].label = "one femtosecond";
+  spice::SweepOptions options = scripted("answers.sh", 1, "refused");
+  fs::remove_all(options.run_root);
+
+  std::string message = test::error_of([&] { spice::run_sweep(points, options); });
+  EXPECT_TRUE(test::contains(message, "zero transition: TR")) << message;
+  EXPECT_TRUE(test::contains(message, "negative transition: TR")) << message;
+  EXPECT_TRUE(test::contains(message, "load not a number: CL")) << message;
+  EXPECT_TRUE(test::contains(message, "infinite load: CL")) << message;
+  EXPECT_FALSE(test::contains(message, "one femtosecond")) << message;
+  EXPECT_FALSE(fs::exists(options.run_root)) << "the sweep went on to its run folder";
+}
+
+TEST(Sweep, OneFemtosecondTransitionPassesTheCheck) {
+  auto points = scripted_points(2);
+  points[0].parameters["TR"] = 1e-15;
+  points[1].parameters["CL"] = 1e-18;
+  points[1].parameters.erase("TR");
+  points[1].fixed["TR"] = "1e-10";
+  EXPECT_NO_THROW(spice::check_transition_and_load(points));
+  auto results = spice::run_sweep(points, scripted("answers.sh", 1, "femtosecond"));
+  EXPECT_EQ(results.size(), 2u);
+}
+
+TEST(Sweep, RequestedValuesFollowTheMeasures) {
+  nlohmann::json request = {{"measures",
+                             {{{"name", "Q.rise"}, {"kind", "arc"}},
+                              {{"name", "CLK.rise"}, {"kind", "charge"}},
+                              {{"name", "Q.fall"}, {"kind", "arc"}}}}};
+  std::vector<std::string> expected{"Q.rise.delay", "Q.rise.slew", "CLK.rise.capacitance", "Q.fall.delay",
+                                    "Q.fall.slew"};
+  EXPECT_EQ(spice::requested_values(request), expected);
+
+  auto points = scripted_points(2);
+  points[1].request = {{"measures", {{{"name", "y"}, {"kind", "power"}}}}};
+  std::string message = test::error_of([&] { spice::run_sweep(points, scripted("answers.sh", 1, "kind")); });
+  EXPECT_TRUE(test::contains(message, "point-01")) << message;
+  points[1].request = {{"vdd", 1.2}};
+  message = test::error_of([&] { spice::run_sweep(points, scripted("answers.sh", 1, "no-measures")); });
+  EXPECT_TRUE(test::contains(message, "point-01")) << message;
+}
+
+TEST(Sweep, KilledWorkerNamesEveryPointWithoutResult) {
+  // worker 1 holds the odd points and is killed on point 5, after point 3 failed
+  auto points = scripted_points(60);
+  std::string message = test::error_of([&] { spice::run_sweep(points, scripted("killed.sh", 2, "killed")); });
+  EXPECT_TRUE(test::contains(message, "1 of 60 runs failed")) << message;
+  EXPECT_TRUE(test::contains(message, "28 points got no result")) << message;
+  EXPECT_TRUE(test::contains(message, "signal 9")) << message;
+  EXPECT_TRUE(test::contains(message, "while on")) << message;
+  EXPECT_TRUE(test::contains(message, "inverter.sp, point-05")) << message;
+  EXPECT_TRUE(test::contains(message, "point-03: y does not cross 0.6 V")) << message;
+  for (int k = 5; k <= 43; k += 2) EXPECT_TRUE(test::contains(message, label_of(k))) << label_of(k) << "\n" << message;
+  EXPECT_TRUE(test::contains(message, "and 8 more")) << message;
+  EXPECT_FALSE(test::contains(message, "point-45")) << message;
+  EXPECT_FALSE(test::contains(message, "point-04")) << message;
+}
+
+TEST(Sweep, CleanWorkerThatSkipsPointsIsAnError) {
+  auto points = scripted_points(6);
+  std::string message = test::error_of([&] { spice::run_sweep(points, scripted("skips.sh", 2, "skips")); });
+  EXPECT_TRUE(test::contains(message, "0 of 6 runs failed")) << message;
+  EXPECT_TRUE(test::contains(message, "2 points got no result")) << message;
+  EXPECT_TRUE(test::contains(message, "exited with status 0")) << message;
+  EXPECT_TRUE(test::contains(message, "point-02")) << message;
+  EXPECT_TRUE(test::contains(message, "point-03")) << message;
+  EXPECT_FALSE(test::contains(message, "point-04")) << message;
+}
+
+TEST(Sweep, GarbledWorkerLinesAreErrors) {
+  auto points = scripted_points(3);
+  std::string message = test::error_of([&] { spice::run_sweep(points, scripted("garbled.sh", 1, "garbled")); });
+  EXPECT_TRUE(test::contains(message, "2 of 3 runs failed")) << message;
+  EXPECT_TRUE(test::contains(message, "point-00: the result cannot be read")) << message;
+  EXPECT_TRUE(test::contains(message, "point-01: the run gave y.delay but the request asks for y.delay, y.slew"))
+      << message;
+  EXPECT_TRUE(test::contains(message, "progress 2 of 3")) << message;
+  EXPECT_TRUE(test::contains(message, "unfinished line: start 2")) << message;
+  EXPECT_FALSE(test::contains(message, "point-02")) << message;
+}
+
+TEST(Sweep, UnwritableRunFolderStopsTheSweep) {
+  fs::path file = blocking_file("run");
+  spice::SweepOptions options = scripted("answers.sh", 1, "blocked-run");
+  options.run_root = file / "run";
+  std::string message = test::error_of([&] { spice::run_sweep(scripted_points(2), options); });
+  EXPECT_TRUE(test::contains(message, (file / "run").string())) << message;
+  EXPECT_TRUE(test::contains(message, "run folder")) << message;
+}
+
+TEST(Sweep, UnwritableCacheFolderStopsTheSweep) {
+  fs::path file = blocking_file("cache");
+  spice::SweepOptions options = scripted("answers.sh", 1, "blocked-cache");
+  options.cache_dir = file / "cache";
+  std::string message = test::error_of([&] { spice::run_sweep(scripted_points(2), options); });
+  EXPECT_TRUE(test::contains(message, (file / "cache").string())) << message;
+  EXPECT_TRUE(test::contains(message, "cache folder")) << message;
+}
+
+TEST(Sweep, WritableFolderIsCreatedAndLeftEmpty) {
+  fs::path folder = fs::absolute("build/test/writable-" + std::to_string(getpid())) / "one" / "two";
+  fs::remove_all(folder.parent_path().parent_path());
+  EXPECT_NO_THROW(require_writable_folder(folder, "test folder"));
+  EXPECT_TRUE(fs::is_directory(folder));
+  EXPECT_TRUE(fs::is_empty(folder));
+
+  fs::path file = blocking_file("folder");
+  std::string message = test::error_of([&] { require_writable_folder(file, "test folder"); });
+  EXPECT_TRUE(test::contains(message, file.string()) && test::contains(message, "test folder")) << message;
+  message = test::error_of([&] { require_writable_folder(file / "below", "test folder"); });
+  EXPECT_TRUE(test::contains(message, (file / "below").string()) && test::contains(message, "test folder")) << message;
+}
+
+TEST(Sweep, OutputFileMustNotBeThePointsFile) {
+  std::string name = "sweep-files-" + std::to_string(getpid());
+  fs::path folder = fs::path("build/test") / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  fs::path points = folder / "points.json";
+  std::ofstream(points) << "[]\n";
+  fs::create_symlink(fs::absolute(points), folder / "link.json");
+  fs::create_hard_link(points, folder / "hard.json");
+
+  for (const fs::path& out : {points, fs::absolute(points), fs::path("build/test/../test") / name / "points.json",
+                              folder / "." / "points.json", folder / "link.json", folder / "hard.json"}) {
+    std::string message = test::error_of([&] { spice::check_sweep_files(points, out); });
+    EXPECT_TRUE(test::contains(message, "points file")) << out << ": " << message;
+  }
+  std::string message = test::error_of([&] { spice::check_sweep_files(folder / "link.json", points); });
+  EXPECT_TRUE(test::contains(message, "points file")) << message;
+
+  EXPECT_NO_THROW(spice::check_sweep_files(points, folder / "results.json"));
+  EXPECT_NO_THROW(spice::check_sweep_files(points, folder / "new" / "results.json"));
+}
+
+TEST(Sweep, OutputFileNeedsAWritableFolderAndAPointsFile) {
+  std::string name = "sweep-out-" + std::to_string(getpid());
+  fs::path folder = fs::path("build/test") / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  fs::path points = folder / "points.json";
+  std::ofstream(points) << "[]\n";
+
+  fs::path file = blocking_file("out");
+  std::string message = test::error_of([&] { spice::check_sweep_files(points, file / "results.json"); });
+  EXPECT_TRUE(test::contains(message, file.string())) << message;
+  message = test::error_of([&] { spice::check_sweep_files(points, folder); });
+  EXPECT_TRUE(test::contains(message, "is a folder")) << message;
+  message = test::error_of([&] { spice::check_sweep_files(folder / "missing.json", folder / "results.json"); });
+  EXPECT_TRUE(test::contains(message, "missing.json")) << message;
+}
 
 TEST(Sweep, SameResultsWithOneAndThreeWorkers) {
   cell::DeckSettings deck = settings();

@@ -1,0 +1,23 @@
+#!/bin/sh
+# Stands in for `drivedelay worker`, answers every other one of its points and exits 0
+while [ $# -gt 0 ]; do
+  case "$1" in
+    --jobs) jobs=$2; shift 2 ;;
+    --index) index=$2; shift 2 ;;
+    --workers) workers=$2; shift 2 ;;
+    *) shift ;;
+  esac
+done
+total=$(grep -o '"label":' "$jobs" | wc -l)
+
+n=0
+k=$index
+while [ "$k" -lt "$total" ]; do
+  if [ $((n % 2)) -eq 0 ]; then
+    echo "start $k" >&3
+    printf 'done %d {"y.delay":%d.0e-12,"y.slew":%d.5e-12}\n' "$k" $((k + 1)) $((k + 1)) >&3
+  fi
+  n=$((n + 1))
+  k=$((k + workers))
+done
+exit 0
