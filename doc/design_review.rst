@@ -1,14 +1,13 @@
 Design review
 =============
 
-This table carries the findings of the review of the plan, the four cases of the second review, and
-what our own runs found while the NLDM method was built. Each row gives the failing case, its
-severity, the fix or the reason why there is none, the test or run that covers it, and whether that
-test exists yet. Severity follows the review: high breaks a result or a gate, medium costs accuracy
-or budget, low costs margin.
-
 Findings of the first review
 ----------------------------
+
+Three reviewers read the requirements and the architecture before any design work and reported the faults
+they could show from the kit's netlists, the shipped Liberty and the signoff manual. Each row gives the
+failing case, its severity (high breaks a result or a gate, medium costs accuracy or budget, low costs
+margin), the fix or the reason for none, what covers it, and whether that exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +104,59 @@ Findings of the first review
        release.
      - The report and the pending list.
      - no: the Elmore estimate is not built (plan:fit:elmore)
+
+Later findings of the architecture review
+------------------------------------------
+
+Found while the first cells were built, by simulation where a run is named and by reasoning otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 13
+     - A stage can switch before its input reaches the threshold, so its delay is negative, which no gposy or G0
+       term can express. This is the case R2.1 below.
+     - high
+     - Delay models fit the time from the start of the input ramp to the output crossing, and the stage sum takes
+       the input's crossing time on its ramp off again.
+     - A fit test at the point of R2.1 and the primitives' validation figures.
+     - no: the primitives are not built (plan:primitives, plan:case:negative-stage-delay)
+   * - 14
+     - With that fix, each later stage of an arc subtracts a convex function of the log widths, so the arc delay
+       is no longer convex in them, although each fitted function is.
+     - medium
+     - None in the model form. Each fitted function keeps the convexity test, and the stage sums count how
+       often the secant test fails on the arc delay, as a figure for the sizing loop rather than a gate.
+     - The failed-secant figure of each arc's stage sum.
+     - no: the stage sums are not built (plan:decomposition, plan:convexity)
+   * - 15
+     - The D capacitance of sg13g2_dfrbp_1 was written as the mean over every state of CLK and RESET_B
+       (1.361 fF), while D loads 1.72 fF with RESET_B deasserted. STA saw 21 % too little load on every net
+       that drives D.
+     - medium
+     - Each input's capacitance comes from the states in which the cell operates (clear and preset
+       deasserted for the other pins, every state for such a control itself). The capacitance ranges keep every
+       legal state. Signoff's run now gives 0.9651 to 1.72 fF for D and accepts the written 1.72 fF, so no
+       tool row stands for it.
+     - Session.OperatingPinCapacitanceAgainstCurrentSource compares the operating value of D with a 1 uA source
+       charging the pin (1.720 against 1.714 fF on the rise); the signoff capacitance items in every CI run.
+     - yes
+   * - 16
+     - Without a ``when``, a side-state table takes delay and slew each as the largest over the states that
+       run, so at light load RESET_B to Q of sg13g2_dfrbp_1 pairs the slew of the CLK=0 state (23.7 ps) with
+       the delay of the CLK=1 state, whose own slew is 20.7 ps.
+     - low
+     - None. The table must bound every state, and the slower slew is the safe side for the next stage. The
+       library comment names the states that run.
+     - SideState.SlowestAtAPointInEitherOrder; the comment of each written library.
+     - yes
 
 Cases of the second review
 --------------------------
@@ -219,12 +271,10 @@ Findings of our own runs
      - yes
    * - O6
      - The D capacitance of sg13g2_dfrbp_1 depends on RESET_B: 0.97 to 1.04 fF with reset asserted and 1.72 fF
-       without. We write the mean over the states, 1.361 fF, which signoff's run (0.965 to 1.031 fF, the
-       reset states) accepts at 1.32 of its factor of 1.35. The value in operation would fail it.
+       without. The mean over the states (1.361 fF) passed signoff but understated the load in operation.
      - medium
-     - The written rise_capacitance_range and fall_capacitance_range give the least and the most over the states,
-       so the operating value stays in the library. The margin of 1.32 against 1.35 is thin.
-     - The signoff capacitance items in every CI run.
+     - Fixed as finding 15: the operating states give the written value, and the ranges keep every state.
+     - Session.OperatingPinCapacitanceAgainstCurrentSource; the signoff capacitance items.
      - yes
    * - O7
      - Checking every grid cell's centre costs about as many runs as the shipped grid itself (235 grid runs and

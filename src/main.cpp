@@ -2,6 +2,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <nlohmann/json.hpp>
 
@@ -20,17 +21,29 @@ namespace {
 
 int sweep_command(const fs::path& points_file, const fs::path& out_file, int workers, const fs::path& cache_dir,
                   const fs::path& run_root) {
+  dd::spice::check_sweep_files(points_file, out_file);
   std::ifstream in(points_file);
   if (!in) throw dd::Error("cannot read " + points_file.string());
-  json items = json::parse(in);
+  json items;
+  try {
+    items = json::parse(in);
+  } catch (const json::exception& error) {
+    throw dd::Error(points_file.string() + ": " + error.what());
+  }
+  if (!items.is_array()) throw dd::Error(points_file.string() + " is not a list of points");
   std::vector<dd::spice::Point> points;
   for (const auto& item : items) {
     dd::spice::Point point;
-    point.deck = item.at("deck");
-    point.fixed = item.value("fixed", std::map<std::string, std::string>{});
-    point.parameters = item.value("parameters", std::map<std::string, double>{});
-    point.request = item.at("request");
-    point.label = item.value("label", "point " + std::to_string(points.size()));
+    point.label = "point " + std::to_string(points.size());
+    try {
+      point.label = item.value("label", point.label);
+      point.deck = item.at("deck");
+      point.fixed = item.value("fixed", std::map<std::string, std::string>{});
+      point.parameters = item.value("parameters", std::map<std::string, double>{});
+      point.request = item.at("request");
+    } catch (const json::exception& error) {
+      throw dd::Error(points_file.string() + ", " + point.label + ": " + error.what());
+    }
     points.push_back(point);
   }
   dd::spice::SweepOptions options;
@@ -45,6 +58,23 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
   if (!out) throw dd::Error("cannot write " + out_file.string());
   std::fprintf(stderr, "sweep: %d points, %d runs, %.1f s CPU\n", stats.points, stats.runs, stats.cpu_seconds);
   return 0;
+}
+
+// Every subcommand but sweep and worker reads config/, decks/ and signoff/ below the working folder
+void require_project_root() {
+  for (const char* file : {"config/cells.toml", "decks/arc.sp", "signoff/pending"})
+    if (!fs::exists(file))
+      throw dd::Error("no " + std::string(file) + " in " + fs::current_path().string() +
+                      "; run drivedelay from the project's root");
+}
+
+// The cells and corner of a subcommand: as given, else the CI sample of config/ci.toml
+void take_sample(const CLI::Option* cells_option, const std::string& cell_list, const CLI::Option* corner_option,
+                 std::vector<std::string>* cells, std::string* corner) {
+  std::optional<dd::cell::CiSample> sample;
+  if (cells_option->count() == 0 || corner_option->count() == 0) sample = dd::cell::read_ci_sample("config/ci.toml");
+  *cells = cells_option->count() > 0 ? dd::cell::parse_cell_list(cell_list) : sample->cells;
+  if (corner_option->count() == 0) *corner = sample->corner;
 }
 
 }  // namespace
@@ -78,8 +108,10 @@ int main(int argc, char** argv) {
   dd::cell::CharacteriseOptions characterise_options;
   std::string cell_list;
   auto* characterise = app.add_subcommand("characterise", "NLDM grids, side states, validation points and pin capacitance");
-  characterise->add_option("--cells", cell_list, "comma-separated cells (default: the CI sample of config/ci.toml)");
-  characterise->add_option("--corner", characterise_options.corner, "corner of config/corners.toml");
+  auto* characterise_cells =
+      characterise->add_option("--cells", cell_list, "comma-separated cells (default: the CI sample of config/ci.toml)");
+  auto* characterise_corner =
+      characterise->add_option("--corner", characterise_options.corner, "corner of config/corners.toml (default: the CI sample's)");
   characterise->add_option("-j,--workers", characterise_options.workers, "worker processes (default: the number of cores)");
   characterise->add_option("--cache", characterise_options.cache_dir, "cache folder");
   characterise->add_option("--out", characterise_options.out_dir, "folder of the measured figures");
@@ -89,15 +121,15 @@ int main(int argc, char** argv) {
   std::string method = "nldm";
   auto* lib = app.add_subcommand("lib", "write one Liberty library a cell");
   lib->add_option("--method", method, "model method")->check(CLI::IsMember({"nldm"}));
-  lib->add_option("--cells", cell_list, "comma-separated cells (default: the CI sample)");
-  lib->add_option("--corner", library_options.corner, "corner");
+  auto* lib_cells = lib->add_option("--cells", cell_list, "comma-separated cells (default: the CI sample)");
+  auto* lib_corner = lib->add_option("--corner", library_options.corner, "corner (default: the CI sample's)");
 
   // GATE
   dd::report::GateOptions gate_options;
   auto* gate = app.add_subcommand("gate", "unseen-point and pending-list gate of a method");
   gate->add_option("--method", method, "model method")->check(CLI::IsMember({"nldm"}));
-  gate->add_option("--cells", cell_list, "comma-separated cells (default: the CI sample)");
-  gate->add_option("--corner", gate_options.corner, "corner");
+  auto* gate_cells = gate->add_option("--cells", cell_list, "comma-separated cells (default: the CI sample)");
+  auto* gate_corner = gate->add_option("--corner", gate_options.corner, "corner (default: the CI sample's)");
 
   // PATHS
   dd::paths::PathsOptions paths_options;
@@ -108,35 +140,30 @@ int main(int argc, char** argv) {
 
   CLI11_PARSE(app, argc, argv);
 
-  std::vector<std::string> cells;
-  if (cell_list.empty()) {
-    cells = dd::cell::read_ci_sample("config/ci.toml").cells;
-  } else {
-    std::stringstream list(cell_list);
-    for (std::string cell; std::getline(list, cell, ',');) cells.push_back(cell);
-  }
   std::string command_line;
   for (int i = 0; i < argc; ++i) command_line += (i ? " " : "") + std::string(i ? argv[i] : "drivedelay");
   try {
     if (*worker) return dd::spice::worker_main(jobs_file, index, count, run_dir);
+    if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
+    require_project_root();
     if (*characterise) {
-      characterise_options.cells = cells;
+      take_sample(characterise_cells, cell_list, characterise_corner, &characterise_options.cells,
+                  &characterise_options.corner);
       dd::cell::characterise(characterise_options);
       return 0;
     }
     if (*lib) {
-      library_options.cells = cells;
+      take_sample(lib_cells, cell_list, lib_corner, &library_options.cells, &library_options.corner);
       library_options.command = command_line;
       dd::cell::write_nldm_libraries(library_options);
       return 0;
     }
-    if (*paths) return dd::paths::paths_command(paths_options);
     if (*gate) {
+      take_sample(gate_cells, cell_list, gate_corner, &gate_options.cells, &gate_options.corner);
       gate_options.method = method;
-      gate_options.cells = cells;
       return dd::report::run_gate(gate_options) == 0 ? 0 : 1;
     }
-    if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
+    if (*paths) return dd::paths::paths_command(paths_options);
   } catch (const std::exception& error) {
     std::fprintf(stderr, "drivedelay: %s\n", error.what());
     return 1;

@@ -14,6 +14,7 @@
 #include "cell/side_state.h"
 #include "cell/stimulus.h"
 #include "common/error.h"
+#include "common/files.h"
 #include "common/kit.h"
 #include "liberty/reader.h"
 #include "measure/waveform.h"
@@ -226,6 +227,10 @@ void characterise(const CharacteriseOptions& options) {
   context.sweep.corner = options.corner;
 
   auto cells = read_cells(options.config_dir / "cells.toml");
+  for (const auto& name : options.cells) find_cell(cells, name);
+  fs::path folder = options.out_dir / options.corner;
+  require_writable_folder(folder, "the folder of the measured figures");
+  if (!options.cache_dir.empty()) require_writable_folder(options.cache_dir, "the cache");
   auto pending_rows = report::read_pending(options.pending);
   auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
 
@@ -363,9 +368,12 @@ void characterise(const CharacteriseOptions& options) {
   print_phase("cell validation points", validation_stats);
 
   // PIN CAPACITANCE
+  // Every legal state of the other inputs runs. A pin's written value comes from the states in which the
+  // cell operates, with its asynchronous controls deasserted; for such a control itself every state counts.
   struct CapacitanceJob {
     std::string cell, pin;
     std::vector<Levels> states;
+    std::vector<bool> operating;
   };
   std::vector<CapacitanceJob> capacitance_jobs;
   std::vector<spice::Point> capacitance_points;
@@ -375,21 +383,27 @@ void characterise(const CharacteriseOptions& options) {
     for (const auto& job : jobs)
       if (job.cell->name == name && !first) first = &job;
     if (!first) throw Error(name + " has no arc, so no grid gives the capacitance transition");
-    double transition = first->index_1.at(static_cast<size_t>(context.settings.stimulus.capacitance_transition_index));
+    size_t index = static_cast<size_t>(context.settings.stimulus.capacitance_transition_index);
+    if (index >= first->index_1.size())
+      throw Error("capacitance.transition_index " + std::to_string(index) + " is past the transition grid of " + name);
+    double transition = first->index_1[index];
+    auto controls = deasserted_controls(cell);
     for (const auto& pin : cell.inputs) {
       std::vector<std::string> others;
       for (const auto& other : cell.inputs)
         if (other != pin) others.push_back(other);
-      CapacitanceJob cap{name, pin, side_states(others)};
-      ArcJob job;
-      job.cell = &cell;
-      job.subckt = join_lines(subckts.at(name).lines);
-      job.pins = pin_order(subckts.at(name));
+      CapacitanceJob cap{name, pin, side_states(others), {}};
       for (const auto& state : cap.states) {
-        Stimulus stimulus = capacitance_stimulus(cell, pin, state, context.settings.stimulus.capacitance_settle, context.settings.stimulus.start);
-        capacitance_points.push_back(make_point(context, job, stimulus,
-                                                name + " capacitance of " + pin + ", " + state_name(state) + ", " + options.corner,
-                                                transition, 0.0, name + " capacitance of " + pin + " " + state_name(state)));
+        bool operating = true;
+        for (const auto& [control, level] : controls)
+          if (control != pin && state.at(control) != level) operating = false;
+        cap.operating.push_back(operating);
+        Stimulus stimulus = capacitance_stimulus(cell, pin, state, context.settings.stimulus.capacitance_settle,
+                                                 context.settings.stimulus.start);
+        capacitance_points.push_back(capacitance_point(
+            context.settings, name, join_lines(subckts.at(name).lines), pin_order(subckts.at(name)), stimulus,
+            name + " capacitance of " + pin + ", " + state_name(state) + ", " + options.corner, transition,
+            name + " capacitance of " + pin + " " + state_name(state)));
       }
       capacitance_jobs.push_back(cap);
     }
@@ -400,8 +414,6 @@ void characterise(const CharacteriseOptions& options) {
   print_phase("pin capacitance", capacitance_stats);
 
   // WRITE
-  fs::path folder = options.out_dir / options.corner;
-  fs::create_directories(folder);
   size_t next_capacitance = 0;
   for (const auto& name : options.cells) {
     json out;
@@ -410,8 +422,12 @@ void characterise(const CharacteriseOptions& options) {
     out["vdd"] = context.settings.corner.vdd;
     out["temperature"] = context.settings.corner.temperature;
     out["area_um2"] = netlist::lef_area(context.kit.stdcell_lef(), name);
-    out["units"] = {{"time", "s"}, {"capacitance", "F"}, {"index_1", "library time unit"},
-                    {"index_2", "library capacitance unit"}};
+    out["units"] = {{"time", "s"},
+                    {"capacitance", "F"},
+                    {"index_1", "library time unit"},
+                    {"index_2", "library capacitance unit"},
+                    {"library_time_unit_s", context.settings.time_unit},
+                    {"library_capacitance_unit_f", context.settings.capacitance_unit}};
     out["arcs"] = json::array();
     for (const auto& job : jobs) {
       if (job.cell->name != name) continue;
@@ -502,15 +518,20 @@ void characterise(const CharacteriseOptions& options) {
       if (cap.cell != name) continue;
       json per_state = json::array();
       double rise = 0, fall = 0;
-      for (const auto& state : cap.states) {
+      int operating = 0;
+      for (size_t s = 0; s < cap.states.size(); ++s) {
         const auto& result = capacitance_results[next_capacitance++];
         double r = result.at(cap.pin + ".rise.capacitance");
         double f = result.at(cap.pin + ".fall.capacitance");
-        rise += r / static_cast<double>(cap.states.size());
-        fall += f / static_cast<double>(cap.states.size());
-        per_state.push_back({{"state", state_name(state)}, {"rise", r}, {"fall", f}});
+        if (cap.operating[s]) {
+          rise += r;
+          fall += f;
+          ++operating;
+        }
+        per_state.push_back({{"state", state_name(cap.states[s])}, {"rise", r}, {"fall", f}, {"operating", bool(cap.operating[s])}});
       }
-      capacitance[cap.pin] = {{"rise", rise}, {"fall", fall}, {"states", per_state}};
+      if (operating == 0) throw Error(name + ": no state of the other pins leaves " + cap.pin + " operating");
+      capacitance[cap.pin] = {{"rise", rise / operating}, {"fall", fall / operating}, {"states", per_state}};
     }
     out["capacitance"] = capacitance;
 

@@ -1,5 +1,10 @@
 #include "cell/config.h"
 
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <set>
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
@@ -7,6 +12,8 @@
 namespace dd::cell {
 
 namespace {
+
+using View = toml::node_view<const toml::node>;
 
 toml::table parse(const std::filesystem::path& path) {
   try {
@@ -16,86 +23,189 @@ toml::table parse(const std::filesystem::path& path) {
   }
 }
 
+// An unknown key is refused, so a misspelt one can't drop its setting silently
+void known_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
+  for (const auto& [key, value] : table)
+    if (!known.count(std::string(key.str())))
+      throw Error(where + ": unknown key '" + std::string(key.str()) + "'");
+}
+
+const toml::table& table_at(View node, const std::string& where) {
+  const toml::table* table = node.as_table();
+  if (!table) throw Error(where + " is missing or not a table");
+  return *table;
+}
+
 template <typename T>
-T required(const toml::node_view<const toml::node>& node, const std::string& where) {
-  auto value = node.value<T>();
+T required(View node, const std::string& where) {
+  auto value = node.value_exact<T>();
   if (!value) throw Error(where + " is missing or has the wrong type");
   return *value;
 }
 
-std::vector<std::string> strings(const toml::node_view<const toml::node>& node, const std::string& where,
-                                 bool must_exist) {
+double number(View node, const std::string& where) {
+  if (!node.is_integer() && !node.is_floating_point()) throw Error(where + " is missing or not a number");
+  double value = *node.value<double>();
+  if (!std::isfinite(value)) throw Error(where + " is not a finite number");
+  return value;
+}
+
+double in_range(View node, const std::string& where, double low, double high, bool open_low = false) {
+  double value = number(node, where);
+  if (value < low || value > high || (open_low && value == low)) {
+    char text[128];
+    std::snprintf(text, sizeof text, " is %g, outside %s%g, %g]", value, open_low ? "(" : "[", low, high);
+    throw Error(where + text);
+  }
+  return value;
+}
+
+int64_t count_in_range(View node, const std::string& where, int64_t low, int64_t high) {
+  if (!node.is_integer()) throw Error(where + " is missing or not a whole number");
+  int64_t value = *node.value<int64_t>();
+  if (value < low || value > high)
+    throw Error(where + " is " + std::to_string(value) + ", outside [" + std::to_string(low) + ", " +
+                std::to_string(high) + "]");
+  return value;
+}
+
+std::vector<std::string> strings(View node, const std::string& where, bool must_exist, bool unique = true) {
   std::vector<std::string> out;
   const toml::array* array = node.as_array();
   if (!array) {
-    if (must_exist) throw Error(where + " is missing or not a list");
+    if (must_exist || node) throw Error(where + " is missing or not a list");
     return out;
   }
   for (const auto& item : *array) {
-    auto text = item.value<std::string>();
-    if (!text) throw Error(where + " holds something that is not a string");
+    auto text = item.value_exact<std::string>();
+    if (!text || text->empty()) throw Error(where + " holds something that is not a name");
+    if (unique && std::find(out.begin(), out.end(), *text) != out.end()) throw Error(where + " names " + *text + " twice");
     out.push_back(*text);
   }
   return out;
+}
+
+std::string optional_text(View node, const std::string& where) {
+  if (!node) return {};
+  auto text = node.value_exact<std::string>();
+  if (!text) throw Error(where + " is not a string");
+  return *text;
+}
+
+bool has(const std::vector<std::string>& names, const std::string& name) {
+  return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+const std::set<std::string> timing_types{"combinational", "rising_edge", "falling_edge", "clear", "preset"};
+const std::set<std::string> timing_senses{"positive_unate", "negative_unate", "non_unate"};
+const std::set<std::string> nextstate_types{"data", "preset", "clear", "load", "scan_in", "scan_enable"};
+const std::set<std::string> state_groups{"ff", "latch"};
+
+StateConfig read_state(View view, const std::string& where) {
+  const toml::table& table = table_at(view, where);
+  known_keys(table, {"group", "variables", "attributes"}, where);
+  StateConfig state;
+  state.group = required<std::string>(view["group"], where + " group");
+  if (!state_groups.count(state.group)) throw Error(where + " group " + state.group + " is not ff or latch");
+  auto variables = strings(view["variables"], where + " variables", true);
+  if (variables.size() != 2) throw Error(where + " needs two variables");
+  state.variable_1 = variables[0];
+  state.variable_2 = variables[1];
+  if (view["attributes"]) {
+    const toml::array* attributes = view["attributes"].as_array();
+    if (!attributes) throw Error(where + " attributes is not a list");
+    for (const auto& pair : *attributes) {
+      const toml::array* items = pair.as_array();
+      auto name = items && items->size() == 2 ? items->get(0)->value_exact<std::string>() : std::nullopt;
+      auto value = items && items->size() == 2 ? items->get(1)->value_exact<std::string>() : std::nullopt;
+      if (!name || !value || name->empty() || value->empty())
+        throw Error(where + " attributes are pairs of a name and a value");
+      state.attributes.emplace_back(*name, *value);
+    }
+  }
+  return state;
+}
+
+ArcConfig read_arc(View view, const CellConfig& cell, const std::string& where) {
+  known_keys(table_at(view, where), {"related", "outputs", "timing_type", "timing_sense", "when", "free", "start", "steps"},
+             where);
+  ArcConfig arc;
+  arc.related = required<std::string>(view["related"], where + " related");
+  std::string arc_where = where + " from " + arc.related;
+  if (!has(cell.inputs, arc.related)) throw Error(arc_where + ": " + arc.related + " is not an input of the cell");
+  arc.outputs = strings(view["outputs"], arc_where + " outputs", true);
+  if (arc.outputs.empty()) throw Error(arc_where + " has no output");
+  for (const auto& output : arc.outputs) {
+    bool known = false;
+    for (const auto& [pin, function] : cell.outputs) known = known || pin == output;
+    if (!known) throw Error(arc_where + ": " + output + " is not an output of the cell");
+  }
+  arc.timing_type = required<std::string>(view["timing_type"], arc_where + " timing_type");
+  if (!timing_types.count(arc.timing_type)) throw Error(arc_where + ": timing_type " + arc.timing_type + " is not supported");
+  arc.timing_sense = required<std::string>(view["timing_sense"], arc_where + " timing_sense");
+  if (!timing_senses.count(arc.timing_sense)) throw Error(arc_where + ": timing_sense " + arc.timing_sense + " is unknown");
+  arc.when = optional_text(view["when"], arc_where + " when");
+  arc.free = strings(view["free"], arc_where + " free", false);
+  for (const auto& pin : arc.free)
+    if (!has(cell.inputs, pin) || pin == arc.related) throw Error(arc_where + ": free pin " + pin + " is not a side input");
+  arc.start = required<std::string>(view["start"], arc_where + " start");
+  arc.steps = strings(view["steps"], arc_where + " steps", true, false);
+  if (arc.steps.empty()) throw Error(arc_where + " has no step");
+  return arc;
+}
+
+CellConfig read_cell(View view, const std::string& file) {
+  std::string where = file + ": cell";
+  const toml::table& table = table_at(view, where);
+  CellConfig cell;
+  cell.name = required<std::string>(view["name"], where + " name");
+  where += " " + cell.name;
+  known_keys(table, {"name", "kind", "inputs", "clocks", "outputs", "nextstate_type", "state", "arc"}, where);
+  cell.kind = optional_text(view["kind"], where + " kind");
+  cell.inputs = strings(view["inputs"], where + " inputs", true);
+  if (cell.inputs.empty()) throw Error(where + " has no input");
+  cell.clocks = strings(view["clocks"], where + " clocks", false);
+  for (const auto& clock : cell.clocks)
+    if (!has(cell.inputs, clock)) throw Error(where + ": clock " + clock + " is not an input");
+
+  const toml::table& outputs = table_at(view["outputs"], where + " outputs");
+  for (const auto& [pin, function] : outputs) {
+    auto text = function.value_exact<std::string>();
+    if (!text || text->empty()) throw Error(where + " output " + std::string(pin.str()) + " has no function");
+    cell.outputs.emplace_back(std::string(pin.str()), *text);
+  }
+  if (cell.outputs.empty()) throw Error(where + " has no output");
+
+  if (view["nextstate_type"]) {
+    for (const auto& [pin, type] : table_at(view["nextstate_type"], where + " nextstate_type")) {
+      std::string name(pin.str());
+      auto text = type.value_exact<std::string>();
+      if (!has(cell.inputs, name)) throw Error(where + ": nextstate_type names " + name + ", not an input");
+      if (!text || !nextstate_types.count(*text)) throw Error(where + ": nextstate_type of " + name + " is unknown");
+      cell.nextstate_type[name] = *text;
+    }
+  }
+
+  cell.state = read_state(view["state"], where + " state");
+
+  const toml::array* arcs = view["arc"].as_array();
+  if (!arcs || arcs->empty()) throw Error(where + " has no [[cell.arc]]");
+  for (const auto& arc_node : *arcs) cell.arcs.push_back(read_arc(View(arc_node), cell, where + " arc"));
+  return cell;
 }
 
 }  // namespace
 
 std::vector<CellConfig> read_cells(const std::filesystem::path& path) {
   const toml::table file = parse(path);
+  known_keys(file, {"cell"}, path.string());
   const toml::array* cells = file["cell"].as_array();
-  if (!cells) throw Error(path.string() + ": no [[cell]] entries");
+  if (!cells || cells->empty()) throw Error(path.string() + ": no [[cell]] entries");
   std::vector<CellConfig> out;
   for (const auto& node : *cells) {
-    const toml::table& table = *node.as_table();
-    toml::node_view<const toml::node> view(table);
-    CellConfig cell;
-    std::string where = path.string() + ": cell";
-    cell.name = required<std::string>(view["name"], where + " name");
-    where += " " + cell.name;
-    cell.kind = view["kind"].value_or(std::string());
-    cell.inputs = strings(view["inputs"], where + " inputs", true);
-    cell.clocks = strings(view["clocks"], where + " clocks", false);
-    const toml::table* outputs = view["outputs"].as_table();
-    if (!outputs) throw Error(where + " outputs is missing");
-    for (const auto& [pin, function] : *outputs) {
-      auto text = function.value<std::string>();
-      if (!text) throw Error(where + " output " + std::string(pin.str()) + " has no function");
-      cell.outputs.emplace_back(std::string(pin.str()), *text);
-    }
-    if (const toml::table* types = view["nextstate_type"].as_table())
-      for (const auto& [pin, type] : *types) cell.nextstate_type[std::string(pin.str())] = type.value_or(std::string());
-
-    auto state = view["state"];
-    cell.state.group = required<std::string>(state["group"], where + " state group");
-    auto variables = strings(state["variables"], where + " state variables", true);
-    if (variables.size() != 2) throw Error(where + " state needs two variables");
-    cell.state.variable_1 = variables[0];
-    cell.state.variable_2 = variables[1];
-    if (const toml::array* attributes = state["attributes"].as_array()) {
-      for (const auto& pair : *attributes) {
-        const toml::array* items = pair.as_array();
-        if (!items || items->size() != 2) throw Error(where + " state attributes are pairs");
-        cell.state.attributes.emplace_back(items->get(0)->value_or(std::string()), items->get(1)->value_or(std::string()));
-      }
-    }
-
-    const toml::array* arcs = view["arc"].as_array();
-    if (!arcs) throw Error(where + " has no [[cell.arc]]");
-    for (const auto& arc_node : *arcs) {
-      toml::node_view<const toml::node> arc_view(arc_node);
-      ArcConfig arc;
-      arc.related = required<std::string>(arc_view["related"], where + " arc related");
-      std::string arc_where = where + " arc from " + arc.related;
-      arc.outputs = strings(arc_view["outputs"], arc_where + " outputs", true);
-      arc.timing_type = required<std::string>(arc_view["timing_type"], arc_where + " timing_type");
-      arc.timing_sense = required<std::string>(arc_view["timing_sense"], arc_where + " timing_sense");
-      arc.when = arc_view["when"].value_or(std::string());
-      arc.free = strings(arc_view["free"], arc_where + " free", false);
-      arc.start = required<std::string>(arc_view["start"], arc_where + " start");
-      arc.steps = strings(arc_view["steps"], arc_where + " steps", true);
-      cell.arcs.push_back(arc);
-    }
+    CellConfig cell = read_cell(View(node), path.string());
+    for (const auto& other : out)
+      if (other.name == cell.name) throw Error(path.string() + ": cell " + cell.name + " is given twice");
     out.push_back(cell);
   }
   return out;
@@ -105,14 +215,16 @@ std::map<std::string, CornerConfig> read_corners(const std::filesystem::path& pa
   const toml::table file = parse(path);
   std::map<std::string, CornerConfig> out;
   for (const auto& [name, node] : file) {
-    toml::node_view<const toml::node> view(node);
+    View view(node);
     CornerConfig corner;
     corner.name = std::string(name.str());
     std::string where = path.string() + ": corner " + corner.name;
+    known_keys(table_at(view, where), {"section", "vdd", "temperature", "liberty"}, where);
     corner.section = required<std::string>(view["section"], where + " section");
-    corner.vdd = required<double>(view["vdd"], where + " vdd");
-    corner.temperature = required<double>(view["temperature"], where + " temperature");
+    corner.vdd = in_range(view["vdd"], where + " vdd", 0, 5, true);
+    corner.temperature = in_range(view["temperature"], where + " temperature", -55, 175);
     corner.liberty = required<std::string>(view["liberty"], where + " liberty");
+    if (corner.section.empty() || corner.liberty.empty()) throw Error(where + " names no section or library");
     out[corner.name] = corner;
   }
   if (out.empty()) throw Error(path.string() + ": no corner");
@@ -121,38 +233,88 @@ std::map<std::string, CornerConfig> read_corners(const std::filesystem::path& pa
 
 StimulusConfig read_stimulus(const std::filesystem::path& path) {
   const toml::table file = parse(path);
-  toml::node_view<const toml::node> view(file);
+  View view(file);
   std::string where = path.string() + ":";
+  known_keys(file, {"stimulus", "capacitance", "side_states", "validation", "refinement"}, path.string());
+  known_keys(table_at(view["stimulus"], where + " [stimulus]"),
+             {"start_ns", "sharp_ns", "settle_ns", "settle_ns_per_pf", "max_step_ps", "reltol", "trtol"}, where + " [stimulus]");
+  known_keys(table_at(view["capacitance"], where + " [capacitance]"), {"transition_index", "settle_ns"}, where + " [capacitance]");
+  known_keys(table_at(view["side_states"], where + " [side_states]"), {"band", "band_ps"}, where + " [side_states]");
+  known_keys(table_at(view["validation"], where + " [validation]"),
+             {"seed", "points_per_arc", "interval_margin", "last_interval_points"}, where + " [validation]");
+  known_keys(table_at(view["refinement"], where + " [refinement]"), {"rounds", "fraction"}, where + " [refinement]");
+
   StimulusConfig s;
-  s.start = required<double>(view["stimulus"]["start_ns"], where + " stimulus.start_ns") * 1e-9;
-  s.sharp = required<double>(view["stimulus"]["sharp_ns"], where + " stimulus.sharp_ns") * 1e-9;
-  s.settle = required<double>(view["stimulus"]["settle_ns"], where + " stimulus.settle_ns") * 1e-9;
-  s.settle_per_farad = required<double>(view["stimulus"]["settle_ns_per_pf"], where + " stimulus.settle_ns_per_pf") * 1e-9 / 1e-12;
-  s.max_step = required<double>(view["stimulus"]["max_step_ps"], where + " stimulus.max_step_ps") * 1e-12;
-  s.reltol = required<double>(view["stimulus"]["reltol"], where + " stimulus.reltol");
-  s.trtol = required<double>(view["stimulus"]["trtol"], where + " stimulus.trtol");
-  s.capacitance_transition_index = static_cast<int>(required<int64_t>(view["capacitance"]["transition_index"], where + " capacitance.transition_index"));
-  s.capacitance_settle = required<double>(view["capacitance"]["settle_ns"], where + " capacitance.settle_ns") * 1e-9;
-  s.side_state_band = required<double>(view["side_states"]["band"], where + " side_states.band");
-  s.side_state_floor = required<double>(view["side_states"]["band_ps"], where + " side_states.band_ps") * 1e-12;
-  s.refine_rounds = static_cast<int>(required<int64_t>(view["refinement"]["rounds"], where + " refinement.rounds"));
-  s.refine_fraction = required<double>(view["refinement"]["fraction"], where + " refinement.fraction");
-  s.validation_seed = static_cast<unsigned long long>(required<int64_t>(view["validation"]["seed"], where + " validation.seed"));
-  s.validation_points = static_cast<int>(required<int64_t>(view["validation"]["points_per_arc"], where + " validation.points_per_arc"));
-  s.interval_margin = required<double>(view["validation"]["interval_margin"], where + " validation.interval_margin");
-  s.last_interval_points = static_cast<int>(required<int64_t>(view["validation"]["last_interval_points"], where + " validation.last_interval_points"));
-  if (s.validation_points < 1 || s.interval_margin <= 0 || s.interval_margin >= 0.5)
-    throw Error(where + " validation settings are out of range");
+  auto stimulus = view["stimulus"];
+  s.start = in_range(stimulus["start_ns"], where + " stimulus.start_ns", 0, 100, true) * 1e-9;
+  s.sharp = in_range(stimulus["sharp_ns"], where + " stimulus.sharp_ns", 0, 1, true) * 1e-9;
+  s.settle = in_range(stimulus["settle_ns"], where + " stimulus.settle_ns", 0, 100, true) * 1e-9;
+  s.settle_per_farad = in_range(stimulus["settle_ns_per_pf"], where + " stimulus.settle_ns_per_pf", 0, 1000) * 1e-9 / 1e-12;
+  s.max_step = in_range(stimulus["max_step_ps"], where + " stimulus.max_step_ps", 0, 100, true) * 1e-12;
+  s.reltol = in_range(stimulus["reltol"], where + " stimulus.reltol", 0, 0.01, true);
+  s.trtol = in_range(stimulus["trtol"], where + " stimulus.trtol", 0, 10, true);
+
+  auto capacitance = view["capacitance"];
+  s.capacitance_transition_index =
+      static_cast<int>(count_in_range(capacitance["transition_index"], where + " capacitance.transition_index", 0, 31));
+  s.capacitance_settle = in_range(capacitance["settle_ns"], where + " capacitance.settle_ns", 0, 100, true) * 1e-9;
+  if (s.capacitance_settle >= s.settle)
+    throw Error(where + " capacitance.settle_ns must end inside the stimulus slot of settle_ns");
+
+  s.side_state_band = in_range(view["side_states"]["band"], where + " side_states.band", 0, 0.05);
+  s.side_state_floor = in_range(view["side_states"]["band_ps"], where + " side_states.band_ps", 0, 5) * 1e-12;
+
+  auto validation = view["validation"];
+  s.validation_seed = static_cast<unsigned long long>(
+      count_in_range(validation["seed"], where + " validation.seed", 0, std::numeric_limits<int64_t>::max()));
+  s.validation_points = static_cast<int>(count_in_range(validation["points_per_arc"], where + " validation.points_per_arc", 1, 1000));
+  s.interval_margin = in_range(validation["interval_margin"], where + " validation.interval_margin", 0, 0.5, true);
+  if (s.interval_margin >= 0.5) throw Error(where + " validation.interval_margin must be below 0.5");
+  s.last_interval_points = static_cast<int>(count_in_range(validation["last_interval_points"],
+                                                           where + " validation.last_interval_points", 0, s.validation_points));
+
+  s.refine_rounds = static_cast<int>(count_in_range(view["refinement"]["rounds"], where + " refinement.rounds", 0, 10));
+  s.refine_fraction = in_range(view["refinement"]["fraction"], where + " refinement.fraction", 0, 1, true);
   return s;
 }
 
 CiSample read_ci_sample(const std::filesystem::path& path) {
   const toml::table file = parse(path);
-  toml::node_view<const toml::node> view(file);
+  known_keys(file, {"corner", "cells"}, path.string());
+  View view(file);
   CiSample sample;
   sample.corner = required<std::string>(view["corner"], path.string() + ": corner");
   sample.cells = strings(view["cells"], path.string() + ": cells", true);
+  if (sample.cells.empty()) throw Error(path.string() + ": cells names no cell");
   return sample;
+}
+
+std::vector<std::string> parse_cell_list(const std::string& text) {
+  std::vector<std::string> cells;
+  size_t begin = 0;
+  while (true) {
+    size_t comma = text.find(',', begin);
+    std::string cell = text.substr(begin, comma == std::string::npos ? std::string::npos : comma - begin);
+    if (cell.empty()) throw Error("--cells '" + text + "' has an empty cell name");
+    if (has(cells, cell)) throw Error("--cells '" + text + "' names " + cell + " twice");
+    cells.push_back(cell);
+    if (comma == std::string::npos) break;
+    begin = comma + 1;
+  }
+  return cells;
+}
+
+std::map<std::string, int> deasserted_controls(const CellConfig& cell) {
+  std::map<std::string, int> levels;
+  for (const auto& [name, expression] : cell.state.attributes) {
+    if (name != "clear" && name != "preset") continue;
+    bool low = !expression.empty() && expression[0] == '!';
+    std::string pin = low ? expression.substr(1) : expression;
+    if (!has(cell.inputs, pin))
+      throw Error(cell.name + ": " + name + " \"" + expression + "\" is not one input or its inverse");
+    levels[pin] = low ? 1 : 0;
+  }
+  return levels;
 }
 
 const CellConfig& find_cell(const std::vector<CellConfig>& cells, const std::string& name) {

@@ -73,6 +73,12 @@ std::map<std::string, CornerConfig> read_corners(const std::filesystem::path& pa
 StimulusConfig read_stimulus(const std::filesystem::path& path);
 CiSample read_ci_sample(const std::filesystem::path& path);
 
+// A --cells list, refused when a name is empty or repeated
+std::vector<std::string> parse_cell_list(const std::string& text);
+
+// Level of each asynchronous control (the cell's clear and preset) that leaves the cell operating
+std::map<std::string, int> deasserted_controls(const CellConfig& cell);
+
 const CellConfig& find_cell(const std::vector<CellConfig>& cells, const std::string& name);
 
 }  // namespace dd::cell

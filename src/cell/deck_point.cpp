@@ -30,11 +30,13 @@ nlohmann::json thresholds_to_json(const measure::Thresholds& t) {
           {"derate", t.derate}};
 }
 
-spice::Point deck_point(const DeckSettings& settings, const std::string& cell, const std::string& subckt,
-                        const std::string& pins, const Stimulus& stimulus, const std::string& title, double transition,
-                        double load, const std::string& label) {
+namespace {
+
+spice::Point common_point(const DeckSettings& settings, const std::string& deck, const std::string& cell,
+                          const std::string& subckt, const std::string& pins, const Stimulus& stimulus,
+                          const std::string& title, const std::string& label) {
   spice::Point point;
-  point.deck = "decks/arc.sp";
+  point.deck = deck;
   point.fixed = {
       {"TITLE", title},
       {"CORNER", settings.corner.section},
@@ -44,23 +46,41 @@ spice::Point deck_point(const DeckSettings& settings, const std::string& cell, c
       {"FALL_RAMP_FACTOR", format_number(settings.thresholds.full_ramp(1.0, measure::Edge::fall))},
       {"SHARP", format_number(settings.stimulus.sharp)},
       {"SETTLE", format_number(settings.stimulus.settle)},
-      {"SETTLE_PER_FARAD", format_number(settings.stimulus.settle_per_farad)},
       {"TIMES", stimulus.times},
       {"TEMPERATURE", format_number(settings.corner.temperature)},
       {"SOURCES", stimulus.sources},
       {"PINS", pins},
       {"CELL", cell},
-      {"LOADS", stimulus.loads},
       {"SAVES", stimulus.saves},
       {"RELTOL", format_number(settings.stimulus.reltol)},
       {"TRTOL", format_number(settings.stimulus.trtol)},
       {"MAXSTEP", format_number(settings.stimulus.max_step)},
   };
-  point.parameters = {{"TR", transition * settings.time_unit}, {"CL", load * settings.capacitance_unit}};
   point.request = {{"vdd", settings.corner.vdd},
                    {"thresholds", thresholds_to_json(settings.thresholds)},
                    {"measures", stimulus.measures}};
   point.label = label;
+  return point;
+}
+
+}  // namespace
+
+spice::Point deck_point(const DeckSettings& settings, const std::string& cell, const std::string& subckt,
+                        const std::string& pins, const Stimulus& stimulus, const std::string& title, double transition,
+                        double load, const std::string& label) {
+  spice::Point point = common_point(settings, "decks/arc.sp", cell, subckt, pins, stimulus, title, label);
+  point.fixed["SETTLE_PER_FARAD"] = format_number(settings.stimulus.settle_per_farad);
+  point.fixed["LOADS"] = stimulus.loads;
+  point.parameters = {{"TR", transition * settings.time_unit}, {"CL", load * settings.capacitance_unit}};
+  return point;
+}
+
+spice::Point capacitance_point(const DeckSettings& settings, const std::string& cell, const std::string& subckt,
+                               const std::string& pins, const Stimulus& stimulus, const std::string& title,
+                               double transition, const std::string& label) {
+  if (!stimulus.loads.empty()) throw Error(label + ": a pin capacitance run loads no output");
+  spice::Point point = common_point(settings, "decks/pin_capacitance.sp", cell, subckt, pins, stimulus, title, label);
+  point.parameters = {{"TR", transition * settings.time_unit}};
   return point;
 }
 

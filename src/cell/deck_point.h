@@ -31,4 +31,9 @@ spice::Point deck_point(const DeckSettings& settings, const std::string& cell, c
                         const std::string& pins, const Stimulus& stimulus, const std::string& title, double transition,
                         double load, const std::string& label);
 
+// One run of decks/pin_capacitance.sp: a pin toggled at the transition (library units), the outputs open
+spice::Point capacitance_point(const DeckSettings& settings, const std::string& cell, const std::string& subckt,
+                               const std::string& pins, const Stimulus& stimulus, const std::string& title,
+                               double transition, const std::string& label);
+
 }  // namespace dd::cell

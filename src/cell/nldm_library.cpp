@@ -50,6 +50,20 @@ liberty::Table table_of(const json& arc, const json& values, double scale) {
 
 }  // namespace
 
+void check_units(const json& data, const liberty::Header& header, const std::string& source) {
+  const json* units = data.contains("units") ? &data.at("units") : nullptr;
+  if (!units || !units->contains("library_time_unit_s") || !units->contains("library_capacitance_unit_f") ||
+      !units->at("library_time_unit_s").is_number() || !units->at("library_capacitance_unit_f").is_number())
+    throw Error(source + " does not record the library units of its index values; characterise again");
+  double time_unit = units->at("library_time_unit_s");
+  double capacitance_unit = units->at("library_capacitance_unit_f");
+  auto differs = [](double a, double b) { return std::fabs(a - b) > 1e-9 * std::fabs(b); };
+  if (differs(time_unit, header.time_unit) || differs(capacitance_unit, header.capacitance_unit))
+    throw Error(source + " was characterised with a time unit of " + spice::format_number(time_unit) + " s and a " +
+                "capacitance unit of " + spice::format_number(capacitance_unit) + " F, but the header to write has " +
+                spice::format_number(header.time_unit) + " s and " + spice::format_number(header.capacitance_unit) + " F");
+}
+
 liberty::Cell nldm_cell(const json& data, const CellConfig& config, const liberty::Header& header,
                         const std::vector<report::LeftOutArc>& left_out, bool* whole) {
   liberty::Cell cell;
@@ -168,6 +182,7 @@ std::vector<std::string> write_nldm_libraries(const LibraryOptions& options) {
   for (const auto& name : options.cells) {
     fs::path data_path = options.data_dir / options.corner / (name + ".json");
     json data = read_json(data_path);
+    check_units(data, shipped.header, data_path.string());
     bool whole = true;
     liberty::Cell cell = nldm_cell(data, find_cell(configs, name), shipped.header, left_out, &whole);
     fs::path path = folder / (name + ".lib");

@@ -21,6 +21,9 @@ struct LibraryOptions {
   std::string command;                                 // the command line, for the file's comment
 };
 
+// Refuses data whose index values were made in other library units than the header's
+void check_units(const nlohmann::json& data, const liberty::Header& header, const std::string& source);
+
 // The Liberty cell of one characterised cell, leaving out the arcs that the pending list names.
 // Returns false in `whole` when a clock arc is left out, since such a cell is left out whole.
 liberty::Cell nldm_cell(const nlohmann::json& data, const CellConfig& config, const liberty::Header& header,

@@ -171,6 +171,9 @@ int run_gate(const GateOptions& options) {
   // PENDING LIST
   for (const auto& row : rows_naming_accuracy_checks(rows))
     failures.push_back("pending line " + std::to_string(row.line) + " names an accuracy check: " + row.key);
+  for (const auto& row : signoff_rows_not_tool(rows, options.method))
+    failures.push_back("pending line " + std::to_string(row.line) + " holds a signoff item open without a 'tool:' reason: " +
+                       row.key);
 
   // UNSEEN POINTS
   std::vector<Verdict> verdicts;

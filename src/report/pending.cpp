@@ -1,5 +1,7 @@
 #include "report/pending.h"
 
+#include <fnmatch.h>
+
 #include <fstream>
 #include <regex>
 #include <set>
@@ -78,22 +80,55 @@ std::vector<LeftOutArc> left_out_arcs(const std::vector<PendingRow>& rows, const
   return arcs;
 }
 
+namespace {
+
+std::vector<std::string> split(const std::string& text, char separator) {
+  std::vector<std::string> parts;
+  std::string part;
+  for (char c : text) {
+    if (c == separator) {
+      parts.push_back(part);
+      part.clear();
+    } else {
+      part += c;
+    }
+  }
+  parts.push_back(part);
+  return parts;
+}
+
+bool tool_row(const PendingRow& row) { return row.reason.rfind("tool:", 0) == 0; }
+
+}  // namespace
+
+bool tool_capacitance_row(const PendingRow& row) {
+  auto parts = split(row.key, ':');
+  if (parts.size() != 3 || parts[1] != "arcs" || !tool_row(row)) return false;
+  auto item = split(parts[2], '/');
+  return item.size() == 4 && item[2] == "capacitance" && !item[0].empty() && !item[1].empty() && !item[3].empty() &&
+         item[3].find('*') == std::string::npos;
+}
+
 std::vector<PendingRow> rows_naming_accuracy_checks(const std::vector<PendingRow>& rows) {
   static const std::set<std::string> checks{"arcs", "reference", "gate", "unseen", "unseen-points", "paths",
                                             "path", "median", "accuracy", "pending-list"};
   std::vector<PendingRow> found;
   for (const auto& row : rows) {
-    std::string segment;
+    if (tool_capacitance_row(row)) continue;
     bool hit = false;
-    for (size_t i = 0; i <= row.key.size(); ++i) {
-      if (i == row.key.size() || row.key[i] == ':' || row.key[i] == '/') {
-        hit = hit || checks.count(segment) > 0;
-        segment.clear();
-      } else {
-        segment += row.key[i];
-      }
-    }
+    for (const auto& part : split(row.key, ':'))
+      for (const auto& segment : split(part, '/')) hit = hit || checks.count(segment) > 0;
     if (hit) found.push_back(row);
+  }
+  return found;
+}
+
+std::vector<PendingRow> signoff_rows_not_tool(const std::vector<PendingRow>& rows, const std::string& configuration) {
+  std::vector<PendingRow> found;
+  for (const auto& row : rows) {
+    auto parts = split(row.key, ':');
+    if (parts.size() < 2 || fnmatch(parts[0].c_str(), configuration.c_str(), 0) != 0) continue;
+    if (!tool_row(row)) found.push_back(row);
   }
   return found;
 }

@@ -35,7 +35,13 @@ std::string arc_key(const std::string& method, const std::string& corner, const 
                     const std::string& related, const std::string& output);
 
 // Rows may not name an accuracy check: no part of a key between colons and slashes may be signoff's
-// arcs or reference, or one of our own gates. Returns the offending rows.
+// arcs or reference, or one of our own gates. The one exception is a capacitance item of signoff's arcs
+// check (NAME:arcs:CELL/CORNER/capacitance/PIN) whose reason starts with 'tool:'. Returns the offending rows.
 std::vector<PendingRow> rows_naming_accuracy_checks(const std::vector<PendingRow>& rows);
+bool tool_capacitance_row(const PendingRow& row);
+
+// Rows that signoff reads for the configuration NAME (NAME:CHECK or NAME:CHECK:ITEM, NAME may hold *)
+// and whose reason does not start with 'tool:'. With none, a SIGNOFF OPEN stands on tool rows alone.
+std::vector<PendingRow> signoff_rows_not_tool(const std::vector<PendingRow>& rows, const std::string& configuration);
 
 }  // namespace dd::report

@@ -2,6 +2,7 @@
 
 #include <cmath>
 
+#include "cell/config.h"
 #include "cell/deck_point.h"
 #include "cell/stimulus.h"
 #include "common/error.h"
@@ -88,8 +89,8 @@ TEST(Session, IdealCapacitorByChargeOverSwing) {
   config.inputs = {"A", "B"};
   for (int b : {0, 1}) {
     cell::Stimulus stimulus = cell::capacitance_stimulus(config, "A", {{"B", b}}, 0.5e-9, settings.stimulus.start);
-    spice::Point point = cell::deck_point(settings, "ideal_pin", test::read_text("tests/cases/capacitance/ideal_pin.sp"),
-                                          "a b vdd vss", stimulus, "ideal pin", 0.0186, 0.0, "ideal pin");
+    spice::Point point = cell::capacitance_point(settings, "ideal_pin", test::read_text("tests/cases/capacitance/ideal_pin.sp"),
+                                                 "a b vdd vss", stimulus, "ideal pin", 0.0186, "ideal pin");
     test::session().load(spice::render_point(point));
     spice::Result result = run_loaded(point);
     EXPECT_NEAR(result.at("A.rise.capacitance"), 2e-15, 0.002e-15);
@@ -110,5 +111,44 @@ TEST(Session, InverterDelayAgainstOneStepRun) {
   for (const auto& [name, value] : fine) {
     if (name.find(".delay") != std::string::npos) EXPECT_NEAR(coarse.at(name), value, 0.005 * value) << name;
     else EXPECT_NEAR(coarse.at(name), value, std::max(0.05 * value, 2e-12)) << name;
+  }
+}
+
+TEST(Session, OperatingPinCapacitanceAgainstCurrentSource) {
+  // Second method: a 1 uA source takes the pin across the supply in t, so C = 1 uA * t / 1.2 V. The
+  // 1 Gohm resistor that holds the pin before the step carries at most 1.2 nA, 0.1 % of the source.
+  cell::DeckSettings settings = cell::load_settings("config", "tt");
+  auto cells = cell::read_cells("config/cells.toml");
+  const cell::CellConfig& dff = cell::find_cell(cells, "sg13g2_dfrbp_1");
+  Kit kit = Kit::from_environment();
+  auto subckt = netlist::read_spice_subckt(kit.stdcell_spice(), dff.name);
+  std::string text, pins;
+  for (const auto& line : subckt.lines) text += line + "\n";
+  for (const auto& port : subckt.ports) pins += (pins.empty() ? "" : " ") + cell::node(port);
+
+  cell::Levels operating{{"CLK", 0}, {"RESET_B", 1}};
+  cell::Stimulus stimulus = cell::capacitance_stimulus(dff, "D", operating, settings.stimulus.capacitance_settle,
+                                                       settings.stimulus.start);
+  spice::Point point = cell::capacitance_point(settings, dff.name, text, pins, stimulus, "dfrbp_1 D", 0.0186, "dfrbp_1 D");
+  test::session().load(spice::render_point(point));
+  spice::Result swing = run_loaded(point);
+
+  for (measure::Edge edge : {measure::Edge::rise, measure::Edge::fall}) {
+    bool rise = edge == measure::Edge::rise;
+    std::string sources = "Vclk clk 0 0\nVreset_b reset_b 0 {vdd}";
+    std::string deck = spice::DeckTemplate::from_file("tests/cases/capacitance/current_charge.sp")
+                           .render({{"SUBCKT", text}, {"SOURCES", sources}, {"PIN", "d"}, {"HOLD", rise ? "0" : "vdd"},
+                                    {"FROM", rise ? "0" : "d"}, {"TO", rise ? "d" : "0"}, {"PINS", pins}, {"CELL", dff.name}});
+    test::session().load(deck);
+    test::session().run();
+    auto vectors = test::session().vectors({"time", "v(d)"});
+    test::session().destroy_plots();
+    measure::Waveform pin{vectors.at("time"), vectors.at("v(d)")};
+    double end = measure::crossing(pin, rise ? 1.2 : 0.0, edge, 1e-9, 1, "current-charged D");
+    double current_source = 1e-6 * (end - 1e-9) / 1.2;
+    double measured = swing.at(std::string("D.") + measure::edge_name(edge) + ".capacitance");
+    std::printf("D of sg13g2_dfrbp_1, CLK=0 RESET_B=1, %s: charge over swing %.4g fF, current source %.4g fF\n",
+                measure::edge_name(edge), measured * 1e15, current_source * 1e15);
+    EXPECT_NEAR(measured, current_source, 0.02 * current_source) << measure::edge_name(edge);
   }
 }

@@ -1,0 +1,137 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <unistd.h>
+
+#include "cell/config.h"
+#include "common/files.h"
+#include "helpers.h"
+
+using namespace dd;
+using namespace dd::cell;
+using dd::test::contains;
+using dd::test::error_of;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+// The project's own file with one piece of text replaced, written to a folder of this process
+fs::path variant(const std::string& file, const std::string& from, const std::string& to) {
+  std::string text = read_text("config/" + file);
+  size_t at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from << " is not in config/" << file;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  fs::path folder = fs::absolute("build/test/config-" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  fs::path path = folder / file;
+  std::ofstream(path) << text;
+  return path;
+}
+
+std::string stimulus_error(const std::string& from, const std::string& to) {
+  fs::path path = variant("characterisation.toml", from, to);
+  return error_of([&] { read_stimulus(path); });
+}
+
+}  // namespace
+
+TEST(Config, ProjectFilesRead) {
+  EXPECT_GE(read_cells("config/cells.toml").size(), 2u);
+  EXPECT_EQ(read_stimulus("config/characterisation.toml").refine_rounds, 3);
+  EXPECT_EQ(read_corners("config/corners.toml").count("tt"), 1u);
+  EXPECT_EQ(read_ci_sample("config/ci.toml").corner, "tt");
+}
+
+TEST(Config, UnknownKeyNamesFileAndKey) {
+  std::string message = error_of([] { read_cells(variant("cells.toml", "clocks = [\"CLK\"]", "clock = [\"CLK\"]")); });
+  EXPECT_TRUE(contains(message, "cells.toml")) << message;
+  EXPECT_TRUE(contains(message, "unknown key 'clock'")) << message;
+
+  message = stimulus_error("rounds = 3", "round = 3");
+  EXPECT_TRUE(contains(message, "characterisation.toml")) << message;
+  EXPECT_TRUE(contains(message, "'round'")) << message;
+
+  message = error_of([] { read_corners(variant("corners.toml", "vdd = 1.2", "vdd = 1.2\nvoltage = 1.2")); });
+  EXPECT_TRUE(contains(message, "'voltage'")) << message;
+
+  message = error_of([] { read_ci_sample(variant("ci.toml", "corner = \"tt\"", "corner = \"tt\"\ncorners = [\"tt\"]")); });
+  EXPECT_TRUE(contains(message, "ci.toml")) << message;
+  EXPECT_TRUE(contains(message, "'corners'")) << message;
+
+  message = error_of([] { read_cells(variant("cells.toml", "timing_sense = \"non_unate\"", "timing_sense = \"non_unate\"\nsense = 1")); });
+  EXPECT_TRUE(contains(message, "'sense'")) << message;
+
+  message = error_of([] { read_stimulus(variant("characterisation.toml", "[refinement]", "[refinements]")); });
+  EXPECT_TRUE(contains(message, "'refinements'")) << message;
+}
+
+TEST(Config, ValuesJustPastTheirRange) {
+  EXPECT_TRUE(contains(stimulus_error("rounds = 3", "rounds = -1"), "refinement.rounds is -1"));
+  EXPECT_TRUE(contains(stimulus_error("rounds = 3", "rounds = 11"), "refinement.rounds"));
+  EXPECT_EQ(read_stimulus(variant("characterisation.toml", "rounds = 3", "rounds = 0")).refine_rounds, 0);
+  EXPECT_TRUE(contains(stimulus_error("fraction = 0.8", "fraction = 1.01"), "refinement.fraction"));
+  EXPECT_TRUE(contains(stimulus_error("fraction = 0.8", "fraction = 0"), "refinement.fraction"));
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5", "max_step_ps = 0"), "max_step_ps"));
+  EXPECT_TRUE(contains(stimulus_error("reltol = 1e-5", "reltol = -1e-5"), "reltol"));
+  EXPECT_TRUE(contains(stimulus_error("points_per_arc = 16", "points_per_arc = 0"), "points_per_arc"));
+  EXPECT_TRUE(contains(stimulus_error("last_interval_points = 4", "last_interval_points = 17"), "last_interval_points"));
+  EXPECT_EQ(read_stimulus(variant("characterisation.toml", "last_interval_points = 4", "last_interval_points = 16"))
+                .last_interval_points,
+            16);
+  EXPECT_TRUE(contains(stimulus_error("interval_margin = 0.15", "interval_margin = 0.5"), "interval_margin"));
+  EXPECT_TRUE(contains(stimulus_error("band = 0.001", "band = -0.001"), "side_states.band"));
+  EXPECT_TRUE(contains(stimulus_error("settle_ns = 0.5", "settle_ns = 0.6"), "capacitance.settle_ns"));
+  EXPECT_TRUE(contains(stimulus_error("transition_index = 0", "transition_index = -1"), "transition_index"));
+  EXPECT_TRUE(contains(stimulus_error("seed = 20261220", "seed = -4"), "validation.seed"));
+  EXPECT_TRUE(contains(stimulus_error("rounds = 3", "rounds = 3.5"), "whole number"));
+  EXPECT_TRUE(contains(stimulus_error("reltol = 1e-5", "reltol = \"1e-5\""), "reltol"));
+
+  std::string message = error_of([] { read_corners(variant("corners.toml", "vdd = 1.2", "vdd = 0")); });
+  EXPECT_TRUE(contains(message, "vdd")) << message;
+}
+
+TEST(Config, CellEntriesAreChecked) {
+  auto cells_error = [](const std::string& from, const std::string& to) {
+    fs::path path = variant("cells.toml", from, to);
+    return error_of([&] { read_cells(path); });
+  };
+  EXPECT_TRUE(contains(cells_error("timing_sense = \"non_unate\"", "timing_sense = \"sideways\""), "timing_sense"));
+  EXPECT_TRUE(contains(cells_error("timing_type = \"rising_edge\"", "timing_type = \"rising\""), "timing_type"));
+  EXPECT_TRUE(contains(cells_error("related = \"CLK\"", "related = \"CK\""), "CK is not an input"));
+  EXPECT_TRUE(contains(cells_error("free = [\"CLK\", \"D\"]", "free = [\"CLK\", \"CLK\"]"), "twice"));
+  EXPECT_TRUE(contains(cells_error("outputs = [\"Q\", \"Q_N\"]", "outputs = [\"Q\", \"QN\"]"), "QN is not an output"));
+  EXPECT_TRUE(contains(cells_error("clocks = [\"CLK\"]", "clocks = [\"CK\"]"), "clock CK"));
+  EXPECT_TRUE(contains(cells_error("group = \"ff\"", "group = \"flop\""), "not ff or latch"));
+  EXPECT_TRUE(contains(cells_error("nextstate_type = { D = \"data\" }", "nextstate_type = { D = \"date\" }"),
+                       "nextstate_type"));
+  EXPECT_TRUE(contains(cells_error("name = \"sg13g2_dlhq_1\"", "name = \"sg13g2_dfrbp_1\""), "given twice"));
+}
+
+TEST(Config, MissingOrGarbledFileFails) {
+  EXPECT_TRUE(contains(error_of([] { read_ci_sample("config/nokit.toml"); }), "nokit.toml"));
+  fs::path path = variant("ci.toml", "cells = [", "cells = ");
+  EXPECT_TRUE(contains(error_of([&] { read_ci_sample(path); }), "ci.toml"));
+}
+
+TEST(Config, CellListRefusesEmptyAndRepeatedNames) {
+  EXPECT_EQ(parse_cell_list("sg13g2_dfrbp_1"), std::vector<std::string>{"sg13g2_dfrbp_1"});
+  EXPECT_EQ(parse_cell_list("a,b"), (std::vector<std::string>{"a", "b"}));
+  EXPECT_TRUE(contains(error_of([] { parse_cell_list("a,a"); }), "names a twice"));
+  EXPECT_TRUE(contains(error_of([] { parse_cell_list("a,,a"); }), "empty cell name"));
+  EXPECT_TRUE(contains(error_of([] { parse_cell_list("a,"); }), "empty cell name"));
+  EXPECT_TRUE(contains(error_of([] { parse_cell_list(""); }), "empty cell name"));
+}
+
+TEST(Config, DeassertedControlsComeFromClearAndPreset) {
+  auto cells = read_cells("config/cells.toml");
+  EXPECT_EQ(deasserted_controls(find_cell(cells, "sg13g2_dfrbp_1")), (std::map<std::string, int>{{"RESET_B", 1}}));
+  EXPECT_TRUE(deasserted_controls(find_cell(cells, "sg13g2_dlhq_1")).empty());
+
+  CellConfig cell = find_cell(cells, "sg13g2_dfrbp_1");
+  cell.state.attributes = {{"clear", "RESET_B"}, {"preset", "!D"}};
+  EXPECT_EQ(deasserted_controls(cell), (std::map<std::string, int>{{"D", 1}, {"RESET_B", 0}}));
+  cell.state.attributes = {{"clear", "!(RESET_B)"}};
+  EXPECT_THROW(deasserted_controls(cell), Error);
+}
