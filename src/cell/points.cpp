@@ -10,7 +10,7 @@ double unit_draw(uint64_t raw) { return static_cast<double>(raw >> 11) * 0x1.0p-
 
 uint64_t stream_seed(uint64_t seed, const std::string& stream) {
   // FNV-1a of the stream name, so each arc has its own fixed draw
-  uint64_t hash = 1469598103934665603ULL;
+  uint64_t hash = 14695981039346656037ULL;
   for (unsigned char c : stream) {
     hash ^= c;
     hash *= 1099511628211ULL;

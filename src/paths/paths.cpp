@@ -232,6 +232,18 @@ std::string percent(double sta, double spice) {
 
 }  // namespace
 
+PathSelection select_paths(const Netlist& netlist, const std::vector<StaPath>& paths, const std::string& design) {
+  PathSelection selection;
+  for (size_t k = 0; k < paths.size(); ++k) {
+    bool wire = netlist.pin_net(paths[k].start_pin) == netlist.pin_net(paths[k].end_pin);
+    (wire ? selection.wire_only : selection.through_cell).push_back(k);
+  }
+  if (selection.through_cell.empty())
+    throw Error(design + ": none of its " + std::to_string(paths.size()) +
+                " path ends passes through a cell, so nothing would be compared");
+  return selection;
+}
+
 int paths_command(const PathsOptions& options) {
   Kit kit = Kit::from_environment();
   auto corners = cell::read_corners(options.corners_file);
@@ -246,10 +258,13 @@ int paths_command(const PathsOptions& options) {
 
   // POINTS
   std::vector<Check> checks;
+  std::map<std::string, std::vector<StaPath>> wire_only;
   for (const auto& design : options.designs) {
     Netlist netlist = read_netlist(options.synth_dir / (design + ".v"));
     if (netlist.module != design) throw Error(netlist.module + " is not the design " + design);
     std::vector<StaPath> paths = read_sta_paths(options.sta_dir / (design + ".paths.csv"));
+    PathSelection selection = select_paths(netlist, paths, design);
+    for (size_t k : selection.wire_only) wire_only[design].push_back(paths[k]);
     std::map<std::string, PortCondition> conditions;
     for (const auto& condition : read_conditions(options.sta_dir / (design + ".conditions.csv")))
       conditions[condition.port] = condition;
@@ -274,7 +289,7 @@ int paths_command(const PathsOptions& options) {
     fs::remove_all(options.out_dir / design);
     fs::create_directories(options.out_dir / design);
 
-    for (size_t k = 0; k < paths.size(); ++k) {
+    for (size_t k : selection.through_cell) {
       const StaPath& path = paths[k];
       std::string what = design + " " + path.name();
       int start_net = netlist.pin_net(path.start_pin);
@@ -350,6 +365,13 @@ int paths_command(const PathsOptions& options) {
       table = std::ofstream(file);
       if (!table) throw Error("cannot write " + file.string());
       table << "group,start_pin,start_edge,end_pin,end_edge,sta_ns,spice_ns,difference_pct,occurrence,toggles,result\n";
+      for (const auto& path : wire_only[current]) {
+        std::printf("paths: %-15s %-32s sta %9.6f ns  passes through no cell, not compared\n", current.c_str(),
+                    path.name().c_str(), path.arrival * 1e9);
+        table << path.group << "," << path.start_pin << "," << measure::edge_name(path.start_edge) << ","
+              << path.end_pin << "," << measure::edge_name(path.end_edge) << "," << format_number(path.arrival * 1e9)
+              << ",,,,,wire only\n";
+      }
     }
     const StaPath& path = check.path;
     bool pass = within_tolerance(path.arrival, check.spice, options.tolerance);
@@ -370,8 +392,12 @@ int paths_command(const PathsOptions& options) {
   }
   table.close();
 
-  std::printf("paths: %zu path ends, %zu within %.0f %% of SPICE; %d runs, %.1f s CPU\n", checks.size(),
-              checks.size() - failures.size(), options.tolerance * 100, stats.runs, stats.cpu_seconds);
+  size_t wires = 0;
+  for (const auto& [design, paths] : wire_only) wires += paths.size();
+  std::printf("paths: %zu path ends through a cell, %zu within %.0f %% of SPICE; %zu wire-only path ends not compared; "
+              "%d runs, %.1f s CPU\n",
+              checks.size(), checks.size() - failures.size(), options.tolerance * 100, wires, stats.runs,
+              stats.cpu_seconds);
   std::fflush(stdout);
   for (const auto& failure : failures) std::fprintf(stderr, "paths: FAIL %s\n", failure.c_str());
   return failures.empty() ? 0 : 1;

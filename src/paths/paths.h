@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "measure/waveform.h"
+#include "paths/design.h"
 
 namespace dd::paths {
 
@@ -24,9 +25,10 @@ struct PathsOptions {
   std::filesystem::path run_root = "build/run";
 };
 
-// Body of `drivedelay paths`: every path end of the STA table against a transistor-level run of the
-// mapped netlist. Prints one line per path and returns 0 when all agree, 1 otherwise; throws dd::Error
-// when a check cannot run (missing table, library, netlist or tool, or a path no stimulus can switch).
+// Body of `drivedelay paths`: every path end of the STA table that passes through a cell against a
+// transistor-level run of the mapped netlist. Prints one line per path and returns 0 when all agree, 1
+// otherwise; throws dd::Error when a check cannot run (missing table, library, netlist or tool, a path no
+// stimulus can switch, or a design with no path end through a cell).
 int paths_command(const PathsOptions& options);
 
 // STA TABLE
@@ -73,6 +75,17 @@ std::vector<ClockWave> read_clocks_text(const std::string& text, const std::stri
 bool never_high_together(const ClockWave& a, const ClockWave& b);
 
 // COMPARISON
+
+// Path ends of one design, by whether they pass through a cell. A port wired straight to a register's D
+// gives a path end whose start and end pins sit on one net: STA times it at zero, there is nothing to
+// simulate, and it is left out of the comparison.
+struct PathSelection {
+  std::vector<size_t> through_cell;  // indices into the STA table
+  std::vector<size_t> wire_only;
+};
+
+// Throws dd::Error when no path end of the design passes through a cell, since nothing compared is no pass.
+PathSelection select_paths(const Netlist& netlist, const std::vector<StaPath>& paths, const std::string& design);
 
 // |sta - spice| <= tolerance * |spice|
 bool within_tolerance(double sta, double spice, double tolerance);

@@ -250,6 +250,56 @@ TEST(PathsNetlist, ReadsInstancesAssignsAndPins) {
                "m:3: net b is not declared"));
 }
 
+// PATH ENDS THROUGH NO CELL
+
+const char* const register_paths =
+    "group,start_pin,start_edge,start_time_ns,end_pin,end_edge,end_time_ns,arrival_ns\n"
+    "clk,clk,rise,0.000000,q,rise,0.251000,0.251000\n"
+    "clk,d,rise,0.000000,_3_/D,rise,0.000000,0.000000\n"
+    "clk,clk,rise,0.000000,_2_/D,fall,0.198000,0.198000\n"
+    "clk,rst_n,rise,0.000000,_2_/RESET_B,rise,0.000000,0.000000\n";
+
+TEST(PathsSelect, WireOnlyPathEndsAreLeftOut) {
+  Netlist netlist = read_netlist_text(register_netlist, "register");
+  PathSelection selection = select_paths(netlist, read_sta_paths_text(register_paths, "paths"), "dfrbp_register");
+  EXPECT_EQ(selection.through_cell, (std::vector<size_t>{0, 2}));
+  EXPECT_EQ(selection.wire_only, (std::vector<size_t>{1, 3}));
+}
+
+TEST(PathsSelect, DesignOfWiresOnlyFails) {
+  const char* text = R"(
+module wired(clk, rst_n, d, q);
+  input clk;
+  input rst_n;
+  input d;
+  output q;
+  wire x;
+  paths_dffr r (
+    .CLK(clk),
+    .D(x),
+    .Q(q),
+    .RESET_B(rst_n)
+  );
+  assign x = d;
+endmodule
+)";
+  Netlist netlist = read_netlist_text(text, "wired");
+  auto paths = read_sta_paths_text(
+      "group,start_pin,start_edge,start_time_ns,end_pin,end_edge,end_time_ns,arrival_ns\n"
+      "clk,d,rise,0.000000,r/D,rise,0.000000,0.000000\n"
+      "clk,d,fall,0.000000,r/D,fall,0.000000,0.000000\n"
+      "clk,rst_n,rise,0.000000,r/RESET_B,rise,0.000000,0.000000\n",
+      "paths");
+  EXPECT_TRUE(contains(error_of([&] { select_paths(netlist, paths, "wired"); }),
+                       "wired: none of its 3 path ends passes through a cell"));
+
+  // one path end through the register is enough to compare
+  paths.push_back(read_sta_paths_text(register_paths, "paths")[0]);
+  PathSelection selection = select_paths(netlist, paths, "wired");
+  EXPECT_EQ(selection.through_cell, (std::vector<size_t>{3}));
+  EXPECT_EQ(selection.wire_only, (std::vector<size_t>{0, 1, 2}));
+}
+
 TEST(PathsStimulus, ClockToOutputNeedsTwoEdges) {
   Netlist netlist = read_netlist_text(register_netlist, "register");
   auto models = path_models();

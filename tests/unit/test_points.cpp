@@ -76,3 +76,16 @@ TEST(Points, GarbledGridOrMarginFails) {
   EXPECT_THROW(validation_points(transitions, loads, 4, 1, "arc", 0.5, 0), dd::Error);
   EXPECT_THROW(validation_points(transitions, loads, 4, 1, "arc", 0.0, 0), dd::Error);
 }
+
+TEST(Points, StreamSeedIsFnv1aOfTheName) {
+  EXPECT_EQ(stream_seed(0, "a"), 0xaf63dc4c8601ec8cULL);
+  EXPECT_EQ(stream_seed(0, ""), 0xcbf29ce484222325ULL);
+  EXPECT_EQ(stream_seed(0xaf63dc4c8601ec8cULL, "a"), 0u);
+}
+
+TEST(Points, DrawnValueStaysPut) {
+  auto points = validation_points(transitions, loads, 16, 20261220, "sg13g2_dfrbp_1/tt/CLK-Q", 0.15, 4);
+  ASSERT_EQ(points.size(), 16u);
+  EXPECT_NEAR(points[5].transition, 0.81134949397960221, 1e-15 * 0.81134949397960221);
+  EXPECT_NEAR(points[5].load, 0.059657009065317679, 1e-15 * 0.059657009065317679);
+}

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <functional>
 
 #include "cell/refine.h"
@@ -32,6 +33,19 @@ std::vector<std::vector<double>> table(const std::function<double(double, double
 
 double curved_in_1(double x, double y) { return 100 * x * x + 10 * y; }
 double curved_in_2(double x, double y) { return 10 * x + y * y; }
+
+// each axis steps h and then 2 h from its first line
+const std::vector<double> uneven_1{0, 1, 3, 13};
+const std::vector<double> uneven_2{0, 10, 30, 40};
+
+std::vector<std::vector<double>> in_seconds(std::vector<std::vector<double>> picoseconds) {
+  for (auto& row : picoseconds)
+    for (double& value : row) value *= 1e-12;
+  return picoseconds;
+}
+
+// h * h / 8 times the curvature of the parabola through values at 0, h and 3 h, for any h
+double bow(double first, double second, double third) { return std::fabs(2 * first - 3 * second + third) / 24; }
 
 }  // namespace
 
@@ -105,4 +119,54 @@ TEST(Refine, AddedPointKeepsShippedPointsExact) {
   //   surface 1000 * 0.15 * 0.03 + 3 * 0.15 + 50 * 0.03 + 7 = 4.5 + 0.45 + 1.5 + 7 = 13.45
   //   weight (0.15 - 0.0966) / (0.174 - 0.0966) * (0.03 - 0.0234) / (0.039 - 0.0234) = 0.689922 * 0.423077 = 0.291890
   EXPECT_NEAR(dd::model::bilinear(transitions, loads, values, 0.15, 0.03), 13.741890, 1e-6);
+}
+
+// UNEVEN GRIDS
+
+TEST(Refine, UnevenGridSplitsTransitionBentThreeTimesAsMuch) {
+  const std::vector<std::vector<double>> t{{100, 105, 139, 120},
+                                           {120, 125, 147, 140},
+                                           {232, 213, 175, 180},
+                                           {360, 365, 375, 380}};
+  ASSERT_EQ(bow(t[0][0], t[1][0], t[2][0]), 3.0);
+  ASSERT_EQ(bow(t[0][1], t[1][1], t[2][1]), 2.0);
+  ASSERT_EQ(bow(t[0][0], t[0][1], t[0][2]), 1.0);
+  ASSERT_EQ(bow(t[1][0], t[1][1], t[1][2]), 0.5);
+
+  Tables tables{{"Q.rise.delay", in_seconds(t)}};
+  auto split = cell_split(uneven_1, uneven_2, tables, {0.5, 5}, {{"Q.rise.delay", 100e-12}}, limits(), 0.8);
+  EXPECT_EQ(split, std::make_pair(0.5, 0.0));
+}
+
+TEST(Refine, UnevenGridReadsTheCellsOwnLoadLines) {
+  const std::vector<std::vector<double>> t{{80, 88, 128, 112},
+                                           {95, 103, 125, 127},
+                                           {197, 139, 122, 157},
+                                           {275, 283, 299, 307}};
+  // the load lines of the cell bend 3 and 0.25 along the transition, the next pair only 0.25 and 0.125
+  ASSERT_EQ(bow(t[0][0], t[1][0], t[2][0]), 3.0);
+  ASSERT_EQ(bow(t[0][1], t[1][1], t[2][1]), 0.25);
+  ASSERT_EQ(bow(t[0][2], t[1][2], t[2][2]), 0.125);
+  ASSERT_EQ(bow(t[0][0], t[0][1], t[0][2]), 1.0);
+  ASSERT_EQ(bow(t[1][0], t[1][1], t[1][2]), 0.25);
+
+  Tables tables{{"Q.fall.slew", in_seconds(t)}};
+  auto split = cell_split(uneven_1, uneven_2, tables, {0.5, 5}, {{"Q.fall.slew", 70e-12}}, limits(), 0.8);
+  EXPECT_EQ(split, std::make_pair(0.5, 0.0));
+}
+
+TEST(Refine, UnevenGridSplitsBothWhenNeitherBendDoubles) {
+  const std::vector<std::vector<double>> t{{60, 64, 84, 76},
+                                           {85, 86, 118, 101},
+                                           {141, 148, 186, 151},
+                                           {385, 389, 397, 401}};
+  // the larger bend of each axis is on the cell's far side: 0.75 against 1.25
+  ASSERT_EQ(bow(t[0][0], t[1][0], t[2][0]), 0.25);
+  ASSERT_EQ(bow(t[0][1], t[1][1], t[2][1]), 0.75);
+  ASSERT_EQ(bow(t[0][0], t[0][1], t[0][2]), 0.5);
+  ASSERT_EQ(bow(t[1][0], t[1][1], t[1][2]), 1.25);
+
+  Tables tables{{"Q.rise.delay", in_seconds(t)}};
+  auto split = cell_split(uneven_1, uneven_2, tables, {0.5, 5}, {{"Q.rise.delay", 60e-12}}, limits(), 0.8);
+  EXPECT_EQ(split, std::make_pair(0.5, 5.0));
 }

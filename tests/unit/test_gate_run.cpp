@@ -1,0 +1,119 @@
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <nlohmann/json.hpp>
+#include <string>
+
+#include "common/error.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "report/gate.h"
+
+using namespace dd::report;
+
+namespace {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+const std::string cell = "gate_fixture_cell";
+const fs::path fixture = "tests/cases/gate";
+
+// The gate's folders under build/test, with the fixture's data and, when asked, its library, which the
+// signoff configuration then lists
+struct GateFolder {
+  fs::path root;
+  GateOptions options;
+
+  explicit GateFolder(bool with_library) {
+    std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+    root = fs::path("build") / "test" / ("gate_" + std::to_string(::getpid()) + "_" + test);
+    fs::remove_all(root);
+    fs::create_directories(root / "data/tt");
+    fs::create_directories(root / "signoff");
+    fs::copy_file(fixture / "data/tt" / (cell + ".json"), root / "data/tt" / (cell + ".json"));
+    if (with_library) {
+      fs::create_directories(root / "lib/tt");
+      fs::copy_file(fixture / "lib/tt" / (cell + ".lib"), root / "lib/tt" / (cell + ".lib"));
+    }
+    std::ofstream(root / "signoff/nldm.limits.toml") << "[limits]\narc_error_pct = 5\narc_error_ps = 2\n";
+    std::ofstream(root / "signoff/nldm.toml") << "[library]\ncells = [" << (with_library ? "\"" + cell + "\"" : "")
+                                              << "]\n";
+    std::ofstream(root / "pending") << "";
+
+    options.cells = {cell};
+    options.pending = root / "pending";
+    options.data_dir = root / "data";
+    options.lib_dir = root / "lib";
+    options.signoff_dir = root / "signoff";
+    options.report = root / "report";
+  }
+  ~GateFolder() { fs::remove_all(root); }
+
+  json report() const {
+    std::ifstream in(root / "report/nldm-tt.json");
+    return json::parse(in);
+  }
+};
+
+// two edges, delay and slew, each at 16 grid points, 3 drawn points and 2 centres
+constexpr int samples_per_arc = 2 * 2 * (16 + 3 + 2);
+
+}  // namespace
+
+TEST(GateRun, WrittenLibraryPasses) {
+  GateFolder folder(true);
+  EXPECT_EQ(run_gate(folder.options), 0);
+  json report = folder.report();
+  ASSERT_EQ(report.at("arcs").size(), 1u);
+  const json& arc = report.at("arcs")[0];
+  EXPECT_EQ(arc.at("key"), "left-out:nldm/tt/gate_fixture_cell/CLK-Q");
+  EXPECT_TRUE(arc.at("written").get<bool>());
+  EXPECT_FALSE(arc.at("miss").get<bool>());
+  EXPECT_EQ(arc.at("samples"), samples_per_arc);
+  EXPECT_TRUE(report.at("failures").empty()) << report.at("failures").dump(1);
+}
+
+TEST(GateRun, LibraryValuePastTheBoundIsOneUnlistedMiss) {
+  GateFolder folder(true);
+  fs::path lib = folder.root / "lib/tt" / (cell + ".lib");
+  dd::liberty::WrittenLibrary library = dd::liberty::read_written(lib);
+  ASSERT_EQ(library.cells.size(), 1u);
+  dd::liberty::Cell moved = library.cells[0];
+  ASSERT_EQ(moved.pins.back().name, "Q");
+  auto& cell_fall = moved.pins.back().timing.at(0).tables.at("cell_fall");
+  ASSERT_DOUBLE_EQ(cell_fall.values[2][1], 0.14133);
+  cell_fall.values[2][1] *= 1.2;
+  dd::liberty::WriteOptions write;
+  write.library_name = library.header.library_name;
+  dd::liberty::write_library_file(lib, library.header, moved, write);
+
+  EXPECT_EQ(run_gate(folder.options), 1);
+  json report = folder.report();
+  ASSERT_EQ(report.at("failures").size(), 1u);
+  std::string failure = report.at("failures")[0];
+  EXPECT_EQ(failure.rfind("unlisted miss: left-out:nldm/tt/gate_fixture_cell/CLK-Q worst 20.0 %", 0), 0u) << failure;
+  EXPECT_NE(failure.find("delay fall at 0.25 ns, 0.008 pF (grid: model 169.60 ps, ngspice 141.33 ps)"),
+            std::string::npos)
+      << failure;
+  EXPECT_EQ(report.at("arcs")[0].at("misses"), 1);
+}
+
+TEST(GateRun, WithoutLibraryDataTablesPass) {
+  GateFolder folder(false);
+  EXPECT_EQ(run_gate(folder.options), 0);
+  json report = folder.report();
+  ASSERT_EQ(report.at("arcs").size(), 1u);
+  EXPECT_FALSE(report.at("arcs")[0].at("written").get<bool>());
+  EXPECT_FALSE(report.at("arcs")[0].at("miss").get<bool>());
+  EXPECT_EQ(report.at("arcs")[0].at("samples"), samples_per_arc);
+  EXPECT_TRUE(report.at("failures").empty()) << report.at("failures").dump(1);
+}
+
+TEST(GateRun, MissingDataFileFails) {
+  GateFolder folder(true);
+  fs::remove(folder.root / "data/tt" / (cell + ".json"));
+  EXPECT_THROW(run_gate(folder.options), dd::Error);
+}
