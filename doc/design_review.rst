@@ -292,3 +292,104 @@ Findings of our own runs
        centres too.
      - The unseen-point gate's centre samples.
      - yes
+
+Review of the NLDM backbone
+---------------------------
+
+A review of the first two cells ran CI on a clean clone, gave every subcommand bad input, planted a draw of
+24 faults (seed 4187) in the measurement and checking code, and compared the written tables with runs at
+points drawn apart from the project. The tables held; what did not hold is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - B1
+     - ``--cells A,A`` overwrote good data and let ``lib`` write every timing group twice; ``A,,A`` wrote one
+       library and failed.
+     - medium
+     - A repeated or empty cell name is refused before any run.
+     - Config.CellListRefusesEmptyAndRepeatedNames, Command.RepeatedOrEmptyCellIsRefusedBeforeAnyRun.
+     - yes
+   * - B2
+     - A cache entry that was valid JSON but lacked a value, or held other names than its request, was a hit.
+     - high
+     - An entry records the names it answers and a SHA-256 of its values. An entry that disagrees with its
+       request or its checksum is an error naming the file.
+     - Cache.EntryWithNoValuesIsAnError, Cache.EntryMissingOneValueIsAnError, Cache.EntryWithAnExtraValueIsAnError,
+       Cache.EditedValueFailsTheChecksum.
+     - yes
+   * - B3
+     - Every subcommand read config/ci.toml before its error handling, so a missing file aborted even ``sweep``,
+       and the file's corner was never used.
+     - medium
+     - Each subcommand reads only what it uses, inside the error handling. The CI sample's corner is the default
+       corner. Outside the project's root the command says so.
+     - Command.SweepReadsNoProjectConfiguration, Command.OutsideTheProjectRootSaysSo,
+       Command.CornerOfTheCiSampleIsUsed.
+     - yes
+   * - B4
+     - ``sweep`` took a zero or negative transition and returned plausible delays, and could write its results over
+       its own points file.
+     - medium
+     - A point whose TR or CL is not a positive finite number is refused by name before any run. Pin
+       capacitance runs use a deck without a load. An output that is the points file is refused.
+     - Sweep.TransitionAndLoadMustBePositive, Sweep.OutputFileMustNotBeThePointsFile.
+     - yes
+   * - B5
+     - A killed worker was reported as one failed run while 13 points had no result.
+     - medium
+     - Failed runs and points without a result are counted apart, and every point without a result is named.
+     - Sweep.KilledWorkerNamesEveryPointWithoutResult, Sweep.CleanWorkerThatSkipsPointsIsAnError.
+     - yes
+   * - B6
+     - An unwritable cache or output folder was found only after 98 runs.
+     - low
+     - Both folders take a probe file before the first run.
+     - Sweep.UnwritableCacheFolderStopsTheSweep, Sweep.UnwritableRunFolderStopsTheSweep.
+     - yes
+   * - B7
+     - Unknown keys in the configuration were ignored (``clock`` for ``clocks`` dropped ``clock : true``) and
+       values out of range passed (``rounds = -1`` skipped refinement).
+     - high
+     - An unknown key is an error naming the file and key, and every value is checked against its range.
+     - Config.UnknownKeyNamesFileAndKey, Config.ValuesJustPastTheirRange, Config.CellEntriesAreChecked.
+     - yes
+   * - B8
+     - ``lib`` wrote values made under one time unit against a header of another.
+     - medium
+     - The data file records the library units, and ``lib`` refuses a mismatch.
+     - LibraryUnits.DataMustBeInTheHeadersUnits.
+     - yes
+   * - B9
+     - Seven planted faults survived: two in the curvature of grid refinement (every test table was even and
+       separable), two in the gate's table name and load index (``run_gate`` had no test), and a changed seed
+       constant of the validation draw, whose hash was also not the FNV-1a it claimed to be.
+     - medium
+     - Tables that are uneven and not separable, a one-arc gate fixture with and without a written library, the
+       true FNV-1a offset basis and one pinned drawn point. Correcting the constant moved every drawn
+       validation point.
+     - Refine.UnevenGridReadsTheCellsOwnLoadLines, Refine.UnevenGridSplitsTransitionBentThreeTimesAsMuch,
+       GateRun.WrittenLibraryPasses, GateRun.LibraryValuePastTheBoundIsOneUnlistedMiss,
+       Points.StreamSeedIsFnv1aOfTheName, Points.DrawnValueStaysPut.
+     - yes
+   * - B10
+     - The path gate counted four port-to-D paths of 0 ps against 0 ps among its 16 passing ends.
+     - low
+     - A path that passes through no cell is printed apart and not compared, and a design with no path through a
+       cell fails.
+     - PathsSelect.WireOnlyPathEndsAreLeftOut, PathsSelect.DesignOfWiresOnlyFails.
+     - yes
+   * - B11
+     - A pending row could name a point between grid lines that characterise had not simulated yet, and the gate
+       judged the arc without it; ``run_gate`` with no cell judged nothing and passed.
+     - low
+     - The gate fails on a row's point that the data lacks, and on an empty cell list.
+     - GateRun.RowPointThatWasNotSimulatedFails, GateRun.EmptyCellListFails.
+     - yes

@@ -163,6 +163,7 @@ std::vector<std::string> signoff_cells(const fs::path& configuration) {
 }
 
 int run_gate(const GateOptions& options) {
+  if (options.cells.empty()) throw Error("the gate has no cell to judge");
   Limits limits = read_limits(options.signoff_dir / (options.method + ".limits.toml"));
   auto rows = read_pending(options.pending);
   auto left_out = left_out_arcs(rows, options.pending.string());
@@ -228,6 +229,20 @@ int run_gate(const GateOptions& options) {
             samples.push_back({name, transition, load, model::bilinear(grid_1, grid_2, values, transition, load) * scale,
                                point.at(edge).at(quantity).get<double>(), point.at("source")});
           }
+        }
+      }
+      // a row's points are judged only once characterise has simulated them
+      for (const auto& row : left_out) {
+        if (arc_key(row.method, row.corner, row.cell, row.related, row.output) != key) continue;
+        for (const auto& point : row.points) {
+          bool simulated = false;
+          for (const auto& item : arc.value("validation", json::array()))
+            simulated = simulated || (item.value("source", "") == "pending row" &&
+                                      std::fabs(item.at("transition").get<double>() - point.transition) <= 1e-9 * point.transition &&
+                                      std::fabs(item.at("load").get<double>() - point.load) <= 1e-9 * point.load);
+          if (!simulated)
+            failures.push_back(key + format(": the point at %.6g ns, %.6g pF of pending line ", point.transition, point.load) +
+                               std::to_string(row.line) + " has not been simulated; characterise again");
         }
       }
       Verdict verdict = judge_arc(key, samples, limits);

@@ -21,7 +21,7 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 
 // A timing arc left out of a written library, named as left-out:METHOD/CORNER/CELL/RELATED-OUTPUT.
 // Its reason gives the measured worst error as "worst N.N %" and may add points that signoff found,
-// each as "at T ns, L pF", which the gate then simulates too.
+// each as "at T ns, L pF", which characterise then simulates and the gate judges.
 struct LeftOutArc {
   std::string method, corner, cell, related, output;
   double worst_pct = 0;

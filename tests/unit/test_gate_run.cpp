@@ -6,7 +6,10 @@
 #include <nlohmann/json.hpp>
 #include <string>
 
+#include "cell/nldm_library.h"
 #include "common/error.h"
+#include "common/files.h"
+#include "common/kit.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "report/gate.h"
@@ -21,6 +24,27 @@ using nlohmann::json;
 const std::string cell = "gate_fixture_cell";
 const fs::path fixture = "tests/cases/gate";
 
+// The fixture's library as `drivedelay lib` writes it, under the typical header of the kit
+void write_library(const fs::path& folder) {
+  dd::Kit kit = dd::Kit::from_environment();
+  dd::liberty::ShippedLibrary shipped = dd::liberty::read_shipped(kit.stdcell_liberty("sg13g2_stdcell_typ_1p20V_25C.lib"));
+  json data = json::parse(dd::read_text(fixture / "data/tt" / (cell + ".json")));
+  dd::cell::CellConfig config;
+  config.name = cell;
+  config.inputs = {"CLK", "D"};
+  config.clocks = {"CLK"};
+  config.outputs = {{"Q", "IQ"}};
+  config.nextstate_type = {{"D", "data"}};
+  config.state = {"ff", "IQ", "IQN", {{"clocked_on", "CLK"}, {"next_state", "D"}}};
+  dd::cell::check_units(data, shipped.header, cell);
+  bool whole = true;
+  dd::liberty::Cell written = dd::cell::nldm_cell(data, config, shipped.header, {}, &whole);
+  dd::liberty::WriteOptions options;
+  options.library_name = cell + "_nldm_tt";
+  fs::create_directories(folder);
+  dd::liberty::write_library_file(folder / (cell + ".lib"), shipped.header, written, options);
+}
+
 // The gate's folders under build/test, with the fixture's data and, when asked, its library, which the
 // signoff configuration then lists
 struct GateFolder {
@@ -34,10 +58,7 @@ struct GateFolder {
     fs::create_directories(root / "data/tt");
     fs::create_directories(root / "signoff");
     fs::copy_file(fixture / "data/tt" / (cell + ".json"), root / "data/tt" / (cell + ".json"));
-    if (with_library) {
-      fs::create_directories(root / "lib/tt");
-      fs::copy_file(fixture / "lib/tt" / (cell + ".lib"), root / "lib/tt" / (cell + ".lib"));
-    }
+    if (with_library) write_library(root / "lib/tt");
     std::ofstream(root / "signoff/nldm.limits.toml") << "[limits]\narc_error_pct = 5\narc_error_ps = 2\n";
     std::ofstream(root / "signoff/nldm.toml") << "[library]\ncells = [" << (with_library ? "\"" + cell + "\"" : "")
                                               << "]\n";
@@ -116,4 +137,22 @@ TEST(GateRun, MissingDataFileFails) {
   GateFolder folder(true);
   fs::remove(folder.root / "data/tt" / (cell + ".json"));
   EXPECT_THROW(run_gate(folder.options), dd::Error);
+}
+
+TEST(GateRun, EmptyCellListFails) {
+  GateFolder folder(true);
+  folder.options.cells.clear();
+  EXPECT_THROW(run_gate(folder.options), dd::Error);
+}
+
+TEST(GateRun, RowPointThatWasNotSimulatedFails) {
+  GateFolder folder(false);
+  std::ofstream(folder.root / "pending") << "left-out:nldm/tt/gate_fixture_cell/CLK-Q  worst 20.0 % at 0.3 ns, 0.05 pF\n";
+  EXPECT_GE(run_gate(folder.options), 1);
+  bool named = false;
+  json report = folder.report();
+  for (const auto& failure : report.at("failures"))
+    named = named || failure.get<std::string>().find("0.3 ns, 0.05 pF of pending line 1 has not been simulated") !=
+                         std::string::npos;
+  EXPECT_TRUE(named) << report.at("failures").dump(1);
 }
