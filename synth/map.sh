@@ -26,14 +26,22 @@ log=$out_dir/$top.yosys.log
 rm -f "$netlist"
 
 liberty_args=""
-for library in "${libraries[@]}"; do liberty_args+=" -liberty $library"; done
+read_libraries=""
+for library in "${libraries[@]}"; do
+  liberty_args+=" -liberty $library"
+  read_libraries+="read_liberty -lib $library; "
+done
 
 # MAP
+# The libraries are read as cells first, so a design may place a cell that dfflibmap can't infer.
+# clockgate moves the enable of flip-flops into an integrated clock gate where a library has one.
 # -noexpr keeps every cell an instance, so a gate that found no library cell shows as \$_NOT_ and
 # the like instead of hiding in an assign.
 yosys -q -l "$log" -p "
+  $read_libraries
   read_verilog $source_file
   synth -top $top -flatten
+  clockgate$liberty_args
   dfflibmap$liberty_args
   opt_clean -purge
   write_verilog -noattr -noexpr $netlist

@@ -60,7 +60,10 @@ struct ArcJob {
   std::vector<double> added_1, added_2;
   std::vector<TablePoint> validation;
   std::vector<std::vector<Figures>> validation_figures;
-  std::string label() const { return cell->name + " " + arc->related + " to " + output; }
+  std::string label() const {
+    return cell->name + " " + arc->related + " to " + output + " (" + arc->timing_type +
+           (arc->when.empty() ? "" : ", when " + arc->when) + ")";
+  }
 };
 
 void print_phase(const std::string& phase, const spice::SweepStats& stats) {
@@ -95,6 +98,7 @@ void find_grid(const Context& context, ArcJob& job) {
   for (const auto& table : cell->second.tables) {
     std::string shipped_type = table.timing_type.empty() ? "combinational" : table.timing_type;
     if (table.pin != job.output || table.related_pin != job.arc->related || shipped_type != type) continue;
+    if (table.when != job.arc->when) continue;
     if (table.table != "cell_rise" && table.table != "cell_fall") continue;
     auto tmpl = context.shipped.header.templates.find(table.template_name);
     if (tmpl == context.shipped.header.templates.end())
@@ -252,7 +256,7 @@ void characterise(const CharacteriseOptions& options) {
         job.subckt = join_lines(spice.lines);
         job.pins = pin_order(spice);
         find_grid(context, job);
-        job.states = arc.free.empty() ? std::vector<Levels>{Levels{}} : side_states(arc.free);
+        job.states = legal_side_states(arc, job.label());
         jobs.push_back(job);
       }
     }
@@ -356,10 +360,11 @@ void characterise(const CharacteriseOptions& options) {
     job.validation = validation_points(job.index_1, job.index_2, context.settings.stimulus.validation_points,
                                        context.settings.stimulus.validation_seed, stream, context.settings.stimulus.interval_margin,
                                        context.settings.stimulus.last_interval_points);
-    for (const auto& arc : left_out)
-      if (arc.method == "nldm" && arc.corner == options.corner && arc.cell == job.cell->name &&
-          arc.related == job.arc->related && arc.output == job.output)
-        for (const auto& point : arc.points) job.validation.push_back(point);
+    std::string key = report::arc_key("nldm", options.corner, job.cell->name, job.arc->related, job.output,
+                                      job.arc->timing_type, job.arc->when);
+    for (const auto& row : left_out)
+      if (report::arc_key(row) == key)
+        for (const auto& point : row.points) job.validation.push_back(point);
     for (const auto& point : job.validation) validation.push_back({&job, point, "validation"});
   }
   spice::SweepStats validation_stats;

@@ -101,6 +101,21 @@ const std::set<std::string> timing_senses{"positive_unate", "negative_unate", "n
 const std::set<std::string> nextstate_types{"data", "preset", "clear", "load", "scan_in", "scan_enable"};
 const std::set<std::string> state_groups{"ff", "latch"};
 
+// A list of [name, value] pairs of Liberty attributes
+std::vector<std::pair<std::string, std::string>> pairs(View view, const std::string& where) {
+  const toml::array* list = view.as_array();
+  if (!list) throw Error(where + " is not a list");
+  std::vector<std::pair<std::string, std::string>> out;
+  for (const auto& pair : *list) {
+    const toml::array* items = pair.as_array();
+    auto name = items && items->size() == 2 ? items->get(0)->value_exact<std::string>() : std::nullopt;
+    auto value = items && items->size() == 2 ? items->get(1)->value_exact<std::string>() : std::nullopt;
+    if (!name || !value || name->empty() || value->empty()) throw Error(where + " are pairs of a name and a value");
+    out.emplace_back(*name, *value);
+  }
+  return out;
+}
+
 StateConfig read_state(View view, const std::string& where) {
   const toml::table& table = table_at(view, where);
   known_keys(table, {"group", "variables", "attributes"}, where);
@@ -111,24 +126,13 @@ StateConfig read_state(View view, const std::string& where) {
   if (variables.size() != 2) throw Error(where + " needs two variables");
   state.variable_1 = variables[0];
   state.variable_2 = variables[1];
-  if (view["attributes"]) {
-    const toml::array* attributes = view["attributes"].as_array();
-    if (!attributes) throw Error(where + " attributes is not a list");
-    for (const auto& pair : *attributes) {
-      const toml::array* items = pair.as_array();
-      auto name = items && items->size() == 2 ? items->get(0)->value_exact<std::string>() : std::nullopt;
-      auto value = items && items->size() == 2 ? items->get(1)->value_exact<std::string>() : std::nullopt;
-      if (!name || !value || name->empty() || value->empty())
-        throw Error(where + " attributes are pairs of a name and a value");
-      state.attributes.emplace_back(*name, *value);
-    }
-  }
+  if (view["attributes"]) state.attributes = pairs(view["attributes"], where + " attributes");
   return state;
 }
 
 ArcConfig read_arc(View view, const CellConfig& cell, const std::string& where) {
-  known_keys(table_at(view, where), {"related", "outputs", "timing_type", "timing_sense", "when", "free", "start", "steps"},
-             where);
+  known_keys(table_at(view, where),
+             {"related", "outputs", "timing_type", "timing_sense", "when", "free", "legal", "start", "steps"}, where);
   ArcConfig arc;
   arc.related = required<std::string>(view["related"], where + " related");
   std::string arc_where = where + " from " + arc.related;
@@ -148,6 +152,8 @@ ArcConfig read_arc(View view, const CellConfig& cell, const std::string& where) 
   arc.free = strings(view["free"], arc_where + " free", false);
   for (const auto& pin : arc.free)
     if (!has(cell.inputs, pin) || pin == arc.related) throw Error(arc_where + ": free pin " + pin + " is not a side input");
+  arc.legal = optional_text(view["legal"], arc_where + " legal");
+  if (!arc.legal.empty() && arc.free.empty()) throw Error(arc_where + ": legal needs free pins");
   arc.start = required<std::string>(view["start"], arc_where + " start");
   arc.steps = strings(view["steps"], arc_where + " steps", true, false);
   if (arc.steps.empty()) throw Error(arc_where + " has no step");
@@ -160,7 +166,9 @@ CellConfig read_cell(View view, const std::string& file) {
   CellConfig cell;
   cell.name = required<std::string>(view["name"], where + " name");
   where += " " + cell.name;
-  known_keys(table, {"name", "kind", "inputs", "clocks", "outputs", "nextstate_type", "state", "arc"}, where);
+  known_keys(table,
+             {"name", "kind", "inputs", "clocks", "outputs", "nextstate_type", "attributes", "pin_attributes", "state", "arc"},
+             where);
   cell.kind = optional_text(view["kind"], where + " kind");
   cell.inputs = strings(view["inputs"], where + " inputs", true);
   if (cell.inputs.empty()) throw Error(where + " has no input");
@@ -183,6 +191,17 @@ CellConfig read_cell(View view, const std::string& file) {
       if (!has(cell.inputs, name)) throw Error(where + ": nextstate_type names " + name + ", not an input");
       if (!text || !nextstate_types.count(*text)) throw Error(where + ": nextstate_type of " + name + " is unknown");
       cell.nextstate_type[name] = *text;
+    }
+  }
+
+  if (view["attributes"]) cell.attributes = pairs(view["attributes"], where + " attributes");
+  if (view["pin_attributes"]) {
+    for (const auto& [pin, list] : table_at(view["pin_attributes"], where + " pin_attributes")) {
+      std::string name(pin.str());
+      bool known = has(cell.inputs, name);
+      for (const auto& [output, function] : cell.outputs) known = known || output == name;
+      if (!known) throw Error(where + ": pin_attributes names " + name + ", not a pin of the cell");
+      cell.pin_attributes[name] = pairs(View(list), where + " pin_attributes of " + name);
     }
   }
 

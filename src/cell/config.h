@@ -13,7 +13,8 @@ struct ArcConfig {
   std::string timing_type;
   std::string timing_sense;
   std::string when;
-  std::vector<std::string> free;  // side pins that no condition fixes
+  std::vector<std::string> free;  // side pins that no condition fixes, set in this order
+  std::string legal;              // Liberty function of the free pins that a side state must meet
   std::string start;
   std::vector<std::string> steps;
 };
@@ -31,6 +32,8 @@ struct CellConfig {
   std::vector<std::string> clocks;
   std::vector<std::pair<std::string, std::string>> outputs;  // pin, function
   std::map<std::string, std::string> nextstate_type;
+  std::vector<std::pair<std::string, std::string>> attributes;  // written into the cell group
+  std::map<std::string, std::vector<std::pair<std::string, std::string>>> pin_attributes;
   StateConfig state;
   std::vector<ArcConfig> arcs;
 };

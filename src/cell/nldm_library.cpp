@@ -28,10 +28,11 @@ json read_json(const fs::path& path) {
 }
 
 bool listed(const std::vector<report::LeftOutArc>& left_out, const std::string& corner, const std::string& cell,
-            const std::string& related, const std::string& output) {
-  for (const auto& arc : left_out)
-    if (arc.method == "nldm" && arc.corner == corner && arc.cell == cell && arc.related == related && arc.output == output)
-      return true;
+            const json& arc) {
+  std::string key = report::arc_key("nldm", corner, cell, arc.at("related"), arc.at("output"), arc.at("timing_type"),
+                                    arc.value("when", ""));
+  for (const auto& row : left_out)
+    if (report::arc_key(row) == key) return true;
   return false;
 }
 
@@ -70,6 +71,7 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
   cell.name = config.name;
   // the LEF gives the area to four decimals, and a product of two doubles would print seventeen digits
   cell.area = std::round(data.at("area_um2").get<double>() * 1e6) / 1e6;
+  cell.attributes = config.attributes;
   std::string corner = data.at("corner");
   *whole = true;
 
@@ -127,6 +129,8 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
     pin.rise_capacitance_range = range("rise");
     pin.fall_capacitance_range = range("fall");
     pin.max_transition = last_transition;
+    auto extra = config.pin_attributes.find(name);
+    if (extra != config.pin_attributes.end()) pin.attributes = extra->second;
     cell.pins.push_back(pin);
   }
 
@@ -137,10 +141,12 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
     pin.direction = "output";
     pin.function = function;
     pin.max_capacitance = last_load;
+    auto extra = config.pin_attributes.find(name);
+    if (extra != config.pin_attributes.end()) pin.attributes = extra->second;
     for (const auto& arc : data.at("arcs")) {
       if (arc.at("output") != name) continue;
       std::string related = arc.at("related");
-      if (listed(left_out, corner, config.name, related, name)) {
+      if (listed(left_out, corner, config.name, arc)) {
         if (std::find(config.clocks.begin(), config.clocks.end(), related) != config.clocks.end()) *whole = false;
         continue;
       }

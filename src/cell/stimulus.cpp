@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "paths/design.h"
 #include "spice/deck.h"
 
 namespace dd::cell {
@@ -140,6 +141,24 @@ std::vector<Levels> side_states(const std::vector<std::string>& free) {
   return states;
 }
 
+std::vector<Levels> legal_side_states(const ArcConfig& arc, const std::string& where) {
+  if (arc.free.empty()) return {Levels{}};
+  std::vector<Levels> states = side_states(arc.free);
+  if (arc.legal.empty()) return states;
+  paths::Expression legal = paths::Expression::parse(arc.legal, where + " legal");
+  for (const auto& name : legal.names())
+    if (std::find(arc.free.begin(), arc.free.end(), name) == arc.free.end())
+      throw Error(where + ": legal names " + name + ", which is not a free pin");
+  std::vector<Levels> kept;
+  for (const auto& state : states) {
+    std::map<std::string, paths::Logic> values;
+    for (const auto& [pin, level] : state) values[pin] = level ? paths::Logic::one : paths::Logic::zero;
+    if (legal.evaluate(values) == paths::Logic::one) kept.push_back(state);
+  }
+  if (kept.empty()) throw Error(where + ": no side state meets " + arc.legal);
+  return kept;
+}
+
 std::string state_name(const Levels& levels) {
   if (levels.empty()) return "none";
   std::string name;
@@ -152,14 +171,23 @@ Stimulus arc_stimulus(const CellConfig& cell, const ArcConfig& arc, const std::s
   std::string where = cell.name + " arc " + arc.related + " to " + output;
   Levels start = parse_levels(arc.start, where + " start");
   std::vector<Step> steps;
+  Levels levels = start;
   for (const auto& text : arc.steps) {
     Step step = parse_step(text, where);
     if (step.side) {
-      for (const auto& pin : arc.free)
+      // one pin at a time, in the listed order, so a latch closes before its data moves
+      for (const auto& pin : arc.free) {
         if (!side.count(pin)) throw Error(where + ": the side state does not give " + pin);
-      step.changes = side;
-      step.side = false;
+        if (!levels.count(pin)) throw Error(where + ": the start state does not give " + pin);
+        if (levels[pin] == side.at(pin)) continue;
+        Step one;
+        one.changes[pin] = side.at(pin);
+        levels[pin] = side.at(pin);
+        steps.push_back(one);
+      }
+      continue;
     }
+    for (const auto& [pin, level] : step.changes) levels[pin] = level;
     // only this transient's output is measured
     std::vector<std::pair<std::string, Edge>> mine;
     for (const auto& item : step.outputs) {

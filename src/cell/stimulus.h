@@ -23,6 +23,8 @@ Step parse_step(const std::string& text, const std::string& where);
 
 // Every combination of the free pins, first pin most significant
 std::vector<Levels> side_states(const std::vector<std::string>& free);
+// The side states of an arc that meet its legal function; one empty state when no pin is free
+std::vector<Levels> legal_side_states(const ArcConfig& arc, const std::string& where);
 std::string state_name(const Levels& levels);
 
 // Deck text pieces and measurements of one transient

@@ -104,6 +104,7 @@ struct Pin {
   std::vector<TimingGroup> timing;
   std::pair<double, double> rise_capacitance_range{0, 0};  // least and most over states; zero leaves it out
   std::pair<double, double> fall_capacitance_range{0, 0};
+  std::vector<std::pair<std::string, std::string>> attributes;  // further simple attributes, such as clock_gate_clock_pin
 };
 
 // ff or latch group, with its attributes in the order given

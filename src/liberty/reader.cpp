@@ -686,6 +686,12 @@ Pin read_pin(const Group& group, const std::string& name, const Header& header, 
   pin.fall_capacitance = optional_number(group, "fall_capacitance", source);
   pin.max_transition = optional_number(group, "max_transition", source);
   pin.max_capacitance = optional_number(group, "max_capacitance", source);
+  static const std::set<std::string> read{"direction", "function", "clock", "nextstate_type", "capacitance",
+                                          "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance",
+                                          "related_power_pin", "related_ground_pin"};
+  for (const Attribute& attribute : group.attributes)
+    if (!attribute.complex && !read.count(attribute.name))
+      pin.attributes.emplace_back(attribute.name, attribute.values.front());
 
   for (const Group& timing : group.groups) {
     if (timing.type != "timing") continue;

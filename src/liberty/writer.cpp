@@ -188,6 +188,7 @@ void write_pin(std::ostream& out, const Header& header, const Pin& pin) {
   if (!pin.function.empty()) out << "      function : " << in_quotes(pin.function) << ";\n";
   if (pin.clock) out << "      clock : true;\n";
   if (!pin.nextstate_type.empty()) out << "      nextstate_type : " << pin.nextstate_type << ";\n";
+  for (const auto& [name, value] : pin.attributes) out << "      " << name << " : " << attribute_value(value) << ";\n";
   if (pin.direction == "input") {
     out << "      capacitance : " << table_number(pin.capacitance) << ";\n";
     out << "      rise_capacitance : " << table_number(pin.rise_capacitance) << ";\n";

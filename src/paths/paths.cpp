@@ -256,10 +256,18 @@ int paths_command(const PathsOptions& options) {
   Library library = read_libraries(options.library_dir, shipped);
   double vdd = corner->second.vdd;
 
+  std::vector<std::string> designs = options.designs;
+  if (designs.empty()) {
+    for (const auto& entry : fs::directory_iterator("synth"))
+      if (entry.path().extension() == ".v") designs.push_back(entry.path().stem().string());
+    std::sort(designs.begin(), designs.end());
+    if (designs.empty()) throw Error("synth/ holds no design");
+  }
+
   // POINTS
   std::vector<Check> checks;
   std::map<std::string, std::vector<StaPath>> wire_only;
-  for (const auto& design : options.designs) {
+  for (const auto& design : designs) {
     Netlist netlist = read_netlist(options.synth_dir / (design + ".v"));
     if (netlist.module != design) throw Error(netlist.module + " is not the design " + design);
     std::vector<StaPath> paths = read_sta_paths(options.sta_dir / (design + ".paths.csv"));

@@ -10,7 +10,7 @@
 namespace dd::paths {
 
 struct PathsOptions {
-  std::vector<std::string> designs = {"dfrbp_register", "dlhq_chain"};
+  std::vector<std::string> designs;  // empty: every design of synth/, one a file
   std::filesystem::path library_dir = "build/lib/nldm/tt";  // the written libraries that STA read
   std::filesystem::path synth_dir = "build/synth";          // DESIGN.v
   std::filesystem::path sta_dir = "build/sta";              // DESIGN.paths.csv, DESIGN.conditions.csv

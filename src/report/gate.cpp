@@ -36,17 +36,21 @@ json read_json(const fs::path& path) {
 
 const liberty::TimingGroup* written_group(const liberty::WrittenLibrary& library, const std::string& cell,
                                           const std::string& output, const std::string& related,
-                                          const std::string& type) {
+                                          const std::string& type, const std::string& when) {
+  const liberty::TimingGroup* found = nullptr;
   for (const auto& written : library.cells) {
     if (written.name != cell) continue;
     for (const auto& pin : written.pins) {
       if (pin.name != output) continue;
-      for (const auto& timing : pin.timing)
-        if (timing.related_pin == related && (timing.timing_type.empty() ? "combinational" : timing.timing_type) == type)
-          return &timing;
+      for (const auto& timing : pin.timing) {
+        if (timing.related_pin != related || timing.when != when) continue;
+        if ((timing.timing_type.empty() ? "combinational" : timing.timing_type) != type) continue;
+        if (found) throw Error(cell + ": two timing groups of " + output + " from " + related + " are alike");
+        found = &timing;
+      }
     }
   }
-  return nullptr;
+  return found;
 }
 
 }  // namespace
@@ -109,7 +113,7 @@ std::vector<std::string> compare_with_pending(const std::vector<Verdict>& verdic
     modelled.insert(verdict.key);
     const LeftOutArc* row = nullptr;
     for (const auto& candidate : rows)
-      if (arc_key(candidate.method, candidate.corner, candidate.cell, candidate.related, candidate.output) == verdict.key)
+      if (arc_key(candidate) == verdict.key)
         row = &candidate;
     std::string figure = format("worst %.1f %% (%.2f ps) ", verdict.worst_pct, verdict.worst_ps) + verdict.worst_where;
     if (verdict.miss && !row) {
@@ -124,7 +128,7 @@ std::vector<std::string> compare_with_pending(const std::vector<Verdict>& verdic
   }
   for (const auto& row : rows) {
     if (row.method != method || row.corner != corner) continue;
-    std::string key = arc_key(row.method, row.corner, row.cell, row.related, row.output);
+    std::string key = arc_key(row);
     if (!modelled.count(key))
       failures.push_back("stale row: " + key + " (pending line " + std::to_string(row.line) + ") names no modelled arc");
   }
@@ -188,11 +192,13 @@ int run_gate(const GateOptions& options) {
     for (const auto& arc : data.at("arcs")) {
       std::string related = arc.at("related");
       std::string output = arc.at("output");
-      std::string key = arc_key(options.method, options.corner, cell, related, output);
+      std::string type = arc.at("timing_type");
+      std::string when = arc.value("when", "");
+      std::string key = arc_key(options.method, options.corner, cell, related, output, type, when);
       auto index_1 = arc.at("index_1").get<std::vector<double>>();
       auto index_2 = arc.at("index_2").get<std::vector<double>>();
       const liberty::TimingGroup* group =
-          library ? written_group(*library, cell, output, related, arc.at("timing_type")) : nullptr;
+          library ? written_group(*library, cell, output, related, type, when) : nullptr;
       double time_unit = library ? library->header.time_unit : 1e-9;
 
       std::vector<Sample> samples;
@@ -233,7 +239,7 @@ int run_gate(const GateOptions& options) {
       }
       // a row's points are judged only once characterise has simulated them
       for (const auto& row : left_out) {
-        if (arc_key(row.method, row.corner, row.cell, row.related, row.output) != key) continue;
+        if (arc_key(row) != key) continue;
         for (const auto& point : row.points) {
           bool simulated = false;
           for (const auto& item : arc.value("validation", json::array()))

@@ -30,7 +30,7 @@ struct Sample {
 };
 
 struct Verdict {
-  std::string key;  // left-out:METHOD/CORNER/CELL/RELATED-OUTPUT
+  std::string key;  // as arc_key() names it
   bool miss = false;
   double worst_pct = 0;  // relative error of the sample furthest past its bound, or nearest to it
   double worst_ps = 0;

@@ -39,12 +39,20 @@ std::vector<PendingRow> read_pending(const std::filesystem::path& path) {
 }
 
 std::string arc_key(const std::string& method, const std::string& corner, const std::string& cell,
-                    const std::string& related, const std::string& output) {
-  return "left-out:" + method + "/" + corner + "/" + cell + "/" + related + "-" + output;
+                    const std::string& related, const std::string& output, const std::string& timing_type,
+                    const std::string& when) {
+  std::string key = "left-out:" + method + "/" + corner + "/" + cell + "/" + related + "-" + output + "/" +
+                    (timing_type.empty() ? "combinational" : timing_type);
+  return when.empty() ? key : key + "/" + when;
+}
+
+std::string arc_key(const LeftOutArc& arc) {
+  return arc_key(arc.method, arc.corner, arc.cell, arc.related, arc.output, arc.timing_type, arc.when);
 }
 
 std::vector<LeftOutArc> left_out_arcs(const std::vector<PendingRow>& rows, const std::string& source) {
-  static const std::regex key_form(R"(left-out:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)-([A-Za-z0-9_]+))");
+  static const std::regex key_form(
+      R"(left-out:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)-([A-Za-z0-9_]+)/([a-z_]+)(/([A-Za-z0-9_!&|*+^()]+))?)");
   static const std::regex worst_form(R"(worst (-?[0-9]+(\.[0-9]+)?) %)");
   static const std::regex point_form(R"(at ([0-9.eE+-]+) ns, ([0-9.eE+-]+) pF)");
   std::vector<LeftOutArc> arcs;
@@ -53,13 +61,15 @@ std::vector<LeftOutArc> left_out_arcs(const std::vector<PendingRow>& rows, const
     std::string where = source + ":" + std::to_string(row.line);
     std::smatch match;
     if (!std::regex_match(row.key, match, key_form))
-      throw Error(where + ": " + row.key + " is not left-out:METHOD/CORNER/CELL/RELATED-OUTPUT");
+      throw Error(where + ": " + row.key + " is not left-out:METHOD/CORNER/CELL/RELATED-OUTPUT/TIMING_TYPE[/WHEN]");
     LeftOutArc arc;
     arc.method = match[1];
     arc.corner = match[2];
     arc.cell = match[3];
     arc.related = match[4];
     arc.output = match[5];
+    arc.timing_type = match[6];
+    arc.when = match[8];
     arc.line = row.line;
     std::smatch worst;
     if (!std::regex_search(row.reason, worst, worst_form))

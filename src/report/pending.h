@@ -19,11 +19,12 @@ struct PendingRow {
 std::vector<PendingRow> read_pending(const std::filesystem::path& path);
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source);
 
-// A timing arc left out of a written library, named as left-out:METHOD/CORNER/CELL/RELATED-OUTPUT.
+// A timing arc left out of a written library, named as
+// left-out:METHOD/CORNER/CELL/RELATED-OUTPUT/TIMING_TYPE, with /WHEN added for a conditional arc.
 // Its reason gives the measured worst error as "worst N.N %" and may add points that signoff found,
 // each as "at T ns, L pF", which characterise then simulates and the gate judges.
 struct LeftOutArc {
-  std::string method, corner, cell, related, output;
+  std::string method, corner, cell, related, output, timing_type, when;
   double worst_pct = 0;
   std::vector<cell::TablePoint> points;
   int line = 0;
@@ -32,7 +33,9 @@ struct LeftOutArc {
 std::vector<LeftOutArc> left_out_arcs(const std::vector<PendingRow>& rows, const std::string& source);
 
 std::string arc_key(const std::string& method, const std::string& corner, const std::string& cell,
-                    const std::string& related, const std::string& output);
+                    const std::string& related, const std::string& output, const std::string& timing_type,
+                    const std::string& when);
+std::string arc_key(const LeftOutArc& arc);
 
 // Rows may not name an accuracy check: no part of a key between colons and slashes may be signoff's
 // arcs or reference, or one of our own gates. The one exception is a capacitance item of signoff's arcs

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "cell/config.h"
+
 #include <cmath>
 
 #include "common/error.h"
@@ -22,10 +24,10 @@ Sample sample(double model_ps, double simulated_ps) {
   return {"delay fall", 0.2, 0.05, model_ps * 1e-12, simulated_ps * 1e-12, "drawn"};
 }
 
-const std::string key = "left-out:nldm/tt/sg13g2_dfrbp_1/CLK-Q";
+const std::string key = "left-out:nldm/tt/sg13g2_dfrbp_1/CLK-Q/rising_edge";
 
 LeftOutArc row(double worst_pct) {
-  LeftOutArc arc{"nldm", "tt", "sg13g2_dfrbp_1", "CLK", "Q", worst_pct, {}, 3};
+  LeftOutArc arc{"nldm", "tt", "sg13g2_dfrbp_1", "CLK", "Q", "rising_edge", "", worst_pct, {}, 3};
   return arc;
 }
 
@@ -113,14 +115,14 @@ TEST(Gate, CellListsMustBeEqual) {
   EXPECT_EQ(compare_cell_lists({"a", "b"}, {"a"}).size(), 1u);
   EXPECT_EQ(compare_cell_lists({"a"}, {"a", "b"}).size(), 1u);
   EXPECT_EQ(compare_cell_lists({"a", "a"}, {"a"}).size(), 1u);
-  EXPECT_EQ(signoff_cells("signoff/nldm.toml"), (std::vector<std::string>{"sg13g2_dfrbp_1", "sg13g2_dlhq_1"}));
+  EXPECT_EQ(signoff_cells("signoff/nldm.toml"), dd::cell::read_ci_sample("config/ci.toml").cells);
   EXPECT_THROW(signoff_cells("tests/cases/nokit.toml"), dd::Error);
 }
 
 TEST(Pending, RowsAndLeftOutArcs) {
   auto rows = parse_pending(
       "plan:report  not built yet\n\n"
-      "left-out:nldm/tt/sg13g2_dfrbp_1/CLK-Q  worst 6.2 % at 16 points; signoff found at 0.2517 ns, 0.0312 pF\n",
+      "left-out:nldm/tt/sg13g2_dfrbp_1/CLK-Q/rising_edge  worst 6.2 % at 16 points; signoff found at 0.2517 ns, 0.0312 pF\n",
       "pending");
   ASSERT_EQ(rows.size(), 2u);
   EXPECT_EQ(rows[1].line, 3);

@@ -90,7 +90,7 @@ TEST(GateRun, WrittenLibraryPasses) {
   json report = folder.report();
   ASSERT_EQ(report.at("arcs").size(), 1u);
   const json& arc = report.at("arcs")[0];
-  EXPECT_EQ(arc.at("key"), "left-out:nldm/tt/gate_fixture_cell/CLK-Q");
+  EXPECT_EQ(arc.at("key"), "left-out:nldm/tt/gate_fixture_cell/CLK-Q/rising_edge");
   EXPECT_TRUE(arc.at("written").get<bool>());
   EXPECT_FALSE(arc.at("miss").get<bool>());
   EXPECT_EQ(arc.at("samples"), samples_per_arc);
@@ -115,7 +115,7 @@ TEST(GateRun, LibraryValuePastTheBoundIsOneUnlistedMiss) {
   json report = folder.report();
   ASSERT_EQ(report.at("failures").size(), 1u);
   std::string failure = report.at("failures")[0];
-  EXPECT_EQ(failure.rfind("unlisted miss: left-out:nldm/tt/gate_fixture_cell/CLK-Q worst 20.0 %", 0), 0u) << failure;
+  EXPECT_EQ(failure.rfind("unlisted miss: left-out:nldm/tt/gate_fixture_cell/CLK-Q/rising_edge worst 20.0 %", 0), 0u) << failure;
   EXPECT_NE(failure.find("delay fall at 0.25 ns, 0.008 pF (grid: model 169.60 ps, ngspice 141.33 ps)"),
             std::string::npos)
       << failure;
@@ -147,7 +147,7 @@ TEST(GateRun, EmptyCellListFails) {
 
 TEST(GateRun, RowPointThatWasNotSimulatedFails) {
   GateFolder folder(false);
-  std::ofstream(folder.root / "pending") << "left-out:nldm/tt/gate_fixture_cell/CLK-Q  worst 20.0 % at 0.3 ns, 0.05 pF\n";
+  std::ofstream(folder.root / "pending") << "left-out:nldm/tt/gate_fixture_cell/CLK-Q/rising_edge  worst 20.0 % at 0.3 ns, 0.05 pF\n";
   EXPECT_GE(run_gate(folder.options), 1);
   bool named = false;
   json report = folder.report();

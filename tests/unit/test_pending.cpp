@@ -35,7 +35,7 @@ TEST(Pending, SignoffRowsMustBeToolRows) {
       "nld*:logic  not yet\n"
       "gposy:logic  not yet\n"
       "plan:report  not built yet\n"
-      "left-out:nldm/tt/c/CLK-Q  worst 6.0 %\n",
+      "left-out:nldm/tt/c/CLK-Q/rising_edge  worst 6.0 %\n",
       "p");
   auto found = signoff_rows_not_tool(rows, "nldm");
   ASSERT_EQ(found.size(), 2u);
@@ -71,4 +71,24 @@ TEST(LibraryUnits, DataMustBeInTheHeadersUnits) {
   garbled["units"]["library_capacitance_unit_f"] = "1pF";
   EXPECT_THROW(cell::check_units(garbled, header, "data"), Error);
   EXPECT_THROW(cell::check_units(nlohmann::json::object(), header, "data"), Error);
+}
+
+TEST(Pending, ConditionalArcKeys) {
+  auto rows = parse_pending(
+      "left-out:nldm/tt/sg13g2_sdfbbp_1/CLK-Q/rising_edge/SCE  worst 6.0 %\n"
+      "left-out:nldm/tt/sg13g2_dllrq_1/RESET_B-Q/preset  worst 5.5 %\n",
+      "p");
+  auto arcs = left_out_arcs(rows, "p");
+  ASSERT_EQ(arcs.size(), 2u);
+  EXPECT_EQ(arcs[0].when, "SCE");
+  EXPECT_EQ(arcs[0].timing_type, "rising_edge");
+  EXPECT_EQ(arc_key(arcs[0]), rows[0].key);
+  EXPECT_EQ(arcs[1].when, "");
+  EXPECT_EQ(arcs[1].timing_type, "preset");
+  EXPECT_EQ(arc_key(arcs[1]), rows[1].key);
+  EXPECT_NE(arc_key("nldm", "tt", "c", "RESET_B", "Q", "clear", ""), arc_key("nldm", "tt", "c", "RESET_B", "Q", "preset", ""));
+  EXPECT_EQ(arc_key("nldm", "tt", "c", "D", "Q", "", ""), "left-out:nldm/tt/c/D-Q/combinational");
+  EXPECT_THROW(left_out_arcs(parse_pending("left-out:nldm/tt/c/CLK-Q  worst 6.0 %\n", "p"), "p"), Error);
+  EXPECT_THROW(left_out_arcs(parse_pending("left-out:nldm/tt/c/CLK-Q/rising_edge/S;CE  worst 6.0 %\n", "p"), "p"),
+               Error);
 }

@@ -36,6 +36,9 @@ TEST(SideState, SlowestDiffersBetweenProbesKeepsBoth) {
   SideChoice choice = pick_side_states({a, b}, band, floor_seconds);
   EXPECT_FALSE(choice.single);
   EXPECT_EQ(choice.run, (std::vector<size_t>{0, 1}));
+  SideChoice swapped = pick_side_states({b, a}, band, floor_seconds);
+  EXPECT_FALSE(swapped.single);
+  EXPECT_EQ(swapped.run, (std::vector<size_t>{0, 1}));
 }
 
 TEST(SideState, LargestSlewAlsoKeepsAState) {

@@ -84,3 +84,41 @@ TEST(Stimulus, CapacitanceTogglesOnePin) {
   EXPECT_EQ(stimulus.measures[0]["current"], "vd#branch");
   EXPECT_EQ(stimulus.loads, "");
 }
+
+TEST(Stimulus, LegalSideStatesOfTheLowLatchReset) {
+  static std::vector<CellConfig> cells = read_cells("config/cells.toml");
+  const CellConfig& latch = find_cell(cells, "sg13g2_dllrq_1");
+  const ArcConfig& clear = latch.arcs.at(2);
+  ASSERT_EQ(clear.timing_type, "clear");
+  auto states = legal_side_states(clear, "dllrq_1 clear");
+  ASSERT_EQ(states.size(), 3u);
+  for (const auto& state : states) EXPECT_FALSE(state.at("GATE_N") == 0 && state.at("D") == 0) << state_name(state);
+
+  ArcConfig other = clear;
+  other.legal = "GATE_N + RESET_B";
+  EXPECT_THROW(legal_side_states(other, "test"), dd::Error);
+  other.legal = "GATE_N * !GATE_N";
+  EXPECT_THROW(legal_side_states(other, "test"), dd::Error);
+  other.legal = "GATE_N +";
+  EXPECT_THROW(legal_side_states(other, "test"), dd::Error);
+  EXPECT_EQ(legal_side_states(latch.arcs.at(0), "test").size(), 1u);
+}
+
+TEST(Stimulus, SideStepMovesOnePinAtATimeInOrder) {
+  // the latch closes before its data falls, so Q stays high for the reset to clear
+  static std::vector<CellConfig> cells = read_cells("config/cells.toml");
+  const CellConfig& latch = find_cell(cells, "sg13g2_dllrq_1");
+  Stimulus stimulus = arc_stimulus(latch, latch.arcs.at(2), "Q", {{"GATE_N", 1}, {"D", 0}}, 0.2e-9);
+  EXPECT_NE(stimulus.sources.find("Vgate_n gate_n 0 PWL(0 0 {t2} 0 {t2+sharp} {vdd})"), std::string::npos)
+      << stimulus.sources;
+  EXPECT_NE(stimulus.sources.find("Vd d 0 PWL(0 {vdd} {t3} {vdd} {t3+sharp} 0)"), std::string::npos) << stimulus.sources;
+  EXPECT_NE(stimulus.sources.find("Vreset_b reset_b 0 PWL(0 0 {t1} 0 {t1+sharp} {vdd} {t4} {vdd} {t4+ramp_fall} 0)"),
+            std::string::npos)
+      << stimulus.sources;
+
+  // a pin already at its side level takes no slot
+  Stimulus open = arc_stimulus(latch, latch.arcs.at(2), "Q", {{"GATE_N", 0}, {"D", 1}}, 0.2e-9);
+  EXPECT_NE(open.sources.find("Vreset_b reset_b 0 PWL(0 0 {t1} 0 {t1+sharp} {vdd} {t2} {vdd} {t2+ramp_fall} 0)"),
+            std::string::npos)
+      << open.sources;
+}

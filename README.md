@@ -1,6 +1,6 @@
 # drivedelay
 
-drivedelay is reference data on how well closed-form delay models hold up against look-up tables on real sequential cells. It characterises IHP SG13G2 flip-flops, latches and a clock gate with libngspice, writes Liberty for each model method, and reports the measured error at points that no table or fit has seen. The table method (NLDM) is built for sg13g2_dfrbp_1 and sg13g2_dlhq_1; the closed-form methods and the other cells stand in `signoff/pending` until they are built.
+drivedelay is reference data on how well closed-form delay models hold up against look-up tables on real sequential cells. It characterises IHP SG13G2 flip-flops, latches and a clock gate with libngspice, writes Liberty for each model method, and reports the measured error at points that no table or fit has seen. The table method (NLDM) is built for all six cells of the study (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and the clock gate sg13g2_slgcp_1); the closed-form methods stand in `signoff/pending` until they are built.
 
 ## Set-up and use
 
