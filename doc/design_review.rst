@@ -47,9 +47,10 @@ margin), the fix or the reason for none, what covers it, and whether that exists
      - A library that holds only a latch or only a clock gate can't map a design of flip-flops.
      - medium
      - One small design a cell kind, mapped from the union of the written files with no kit library.
-     - synth/map.sh fails on any Yosys internal cell left; CI maps dfrbp_register and dlhq_chain.
-     - yes for the register and the high latch; the scan register, the low latch and the clock gate come with
-       their cells
+     - synth/map.sh fails on any Yosys internal cell left. CI maps one design a kind from synth/ (dfrbp_register,
+       sdfbbp_scan, dlhq_chain, dllrq_chain, gated_register through Yosys ``clockgate``) and times each against
+       ngspice in the path gate.
+     - yes
    * - 5
      - Stage variables fall outside the fit ranges (keeper stacks at 210 nm, a lumped sdfbbp_1 stack at
        275 nm, the last stage at 300 fF plus its node).
@@ -63,8 +64,10 @@ margin), the fix or the reason for none, what covers it, and whether that exists
      - high
      - Five probes pick the states; states that agree within 0.1 % or 0.2 ps at all probes are grouped (case 2
        below), and only the fewest groups that give the largest delay and slew of every edge at every probe
-       run on the grid. config/ci.toml names the fixed sample.
-     - SideState tests; CI prints each phase's runs and CPU time.
+       run on the grid. config/ci.toml names the fixed sample. On sg13g2_sdfbbp_1 the 16 states of CLK, D,
+       SCD and SCE form 2 to 4 groups on each asynchronous arc, and one or two states run on the grid.
+     - SideState tests, SideState.SlowestDiffersBetweenProbesKeepsBoth in both orders; CI prints each phase's
+       runs and CPU time, and each library's comment names the states that ran.
      - yes
    * - 7
      - A maximum step of a tenth of the input transition costs 3.2 s a transient.
@@ -393,3 +396,59 @@ points drawn apart from the project. The tables held; what did not hold is below
      - The gate fails on a row's point that the data lacks, and on an empty cell list.
      - GateRun.RowPointThatWasNotSimulatedFails, GateRun.EmptyCellListFails.
      - yes
+
+Findings of the four further cells
+----------------------------------
+
+Found while sg13g2_dfrbp_2, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1 were characterised and their
+small designs timed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - C1
+     - The side step set every free pin in one step. On the RESET_B clear arc of sg13g2_dllrq_1 the state
+       GATE_N=1, D=0 closes the latch while D falls, a race, and the state GATE_N=0, D=0 leaves Q low, so
+       no clear edge can be measured.
+     - high
+     - The side step moves one pin at a time in the listed order and skips a pin already at its level. An arc
+       may give a ``legal`` function of its free pins, and only the states that meet it run (GATE_N + D here).
+     - Stimulus.SideStepMovesOnePinAtATimeInOrder, Stimulus.LegalSideStatesOfTheLowLatchReset.
+     - yes
+   * - C2
+     - Arcs were named by their pins alone, so the clear and preset arcs from RESET_B to Q of sg13g2_dllrq_1,
+       and the CLK arcs of sg13g2_sdfbbp_1 with and without ``when : "SCE"``, shared one gate verdict, one
+       pending key and one written timing group.
+     - high
+     - Every arc is named by pins, timing type and condition (left-out:nldm/tt/CELL/RELATED-OUTPUT/TYPE[/WHEN]).
+       The gate refuses a library with two alike timing groups, and the shipped grid is matched on the
+       condition too.
+     - Pending.ConditionalArcKeys; the unseen-point gate on the 23 arcs of the six cells.
+     - yes
+   * - C3
+     - In dllrq_chain one reset clears both latches. OpenSTA timed rst_n rising to q rising through the second
+       latch's preset arc at 0.131 ns, but that arc can't fire while the same reset holds the latch's D low,
+       and the transistor-level run found q rising 0.323 ns after rst_n through the first latch (59 % apart).
+     - medium
+     - The constraints declare that path false, with the reason, and STA times the release from the second
+       latch's D (0.105 ns to it, within 2.1 % of ngspice). The path gate's stimulus search still does not check
+       that a run follows the path that STA reports, so a path that the design can't sensitize is compared
+       with another one.
+     - The path gate in every CI run. No test yet checks that a run follows STA's path.
+     - partly
+   * - C4
+     - D of sg13g2_sdfbbp_1 loads 2.13 fF with SCE low and 1.20 to 1.29 fF with SCE high. The operating
+       states keep both modes, so 1.685 fF is written, 21 % below the load in functional mode. Signoff's bench
+       measures 1.129 to 1.254 fF and accepts the value at 1.34 of its factor of 1.35.
+     - medium
+     - None yet. Taking a data pin from the states whose scan enable selects it (and a scan input from the others)
+       would write 2.13 fF, which signoff's bench would then refuse, so its item would stand under a tool row.
+     - The signoff capacitance items; the per-state values in the data file.
+     - no
