@@ -36,6 +36,13 @@ bool listed(const std::vector<report::LeftOutArc>& left_out, const std::string& 
   return false;
 }
 
+// Such as "RESET_B to Q (clear)" or "CLK to Q (rising_edge, when SCE)"
+std::string arc_title(const json& arc) {
+  std::string when = arc.value("when", "");
+  return arc.at("related").get<std::string>() + " to " + arc.at("output").get<std::string>() + " (" +
+         arc.at("timing_type").get<std::string>() + (when.empty() ? "" : ", when " + when) + ")";
+}
+
 liberty::Table table_of(const json& arc, const json& values, double scale) {
   liberty::Table table;
   table.template_name = arc.at("template");
@@ -81,8 +88,7 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
     if (side.at("free").empty()) continue;
     std::string runs;
     for (const auto& name : side.at("run")) runs += (runs.empty() ? "" : "; ") + name.get<std::string>();
-    cell.comments.push_back(arc.at("related").get<std::string>() + " to " + arc.at("output").get<std::string>() +
-                            ": side states " + runs + " (" + side.at("rule").get<std::string>() + ")");
+    cell.comments.push_back(arc_title(arc) + ": side states " + runs + " (" + side.at("rule").get<std::string>() + ")");
   }
 
   // ADDED INDEX POINTS
@@ -96,8 +102,7 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
       added += (added.empty() ? "" : "; ") + std::string(axis) + " " + values;
     }
     if (!added.empty())
-      cell.comments.push_back(arc.at("related").get<std::string>() + " to " + arc.at("output").get<std::string>() +
-                              ": points added to the shipped grid, " + added);
+      cell.comments.push_back(arc_title(arc) + ": points added to the shipped grid, " + added);
   }
 
   // INPUTS
