@@ -1,4 +1,6 @@
 #include <CLI/CLI.hpp>
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -12,6 +14,7 @@
 #include "paths/paths.h"
 #include "report/gate.h"
 #include "common/error.h"
+#include "common/files.h"
 #include "spice/sweep.h"
 
 namespace fs = std::filesystem;
@@ -19,17 +22,18 @@ using nlohmann::json;
 
 namespace {
 
-int sweep_command(const fs::path& points_file, const fs::path& out_file, int workers, const fs::path& cache_dir,
-                  const fs::path& run_root) {
-  dd::spice::check_sweep_files(points_file, out_file);
-  std::ifstream in(points_file);
-  if (!in) throw dd::Error("cannot read " + points_file.string());
-  json items;
+json read_json(const fs::path& file) {
+  std::ifstream in(file);
+  if (!in) throw dd::Error("cannot read " + file.string());
   try {
-    items = json::parse(in);
+    return json::parse(in);
   } catch (const json::exception& error) {
-    throw dd::Error(points_file.string() + ": " + error.what());
+    throw dd::Error(file.string() + ": " + error.what());
   }
+}
+
+std::vector<dd::spice::Point> read_points(const fs::path& points_file) {
+  json items = read_json(points_file);
   if (!items.is_array()) throw dd::Error(points_file.string() + " is not a list of points");
   std::vector<dd::spice::Point> points;
   for (const auto& item : items) {
@@ -46,6 +50,19 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
     }
     points.push_back(point);
   }
+  return points;
+}
+
+void write_text(const fs::path& file, const std::string& text) {
+  std::ofstream out(file);
+  out << text;
+  if (!out) throw dd::Error("cannot write " + file.string());
+}
+
+int sweep_command(const fs::path& points_file, const fs::path& out_file, int workers, const fs::path& cache_dir,
+                  const fs::path& run_root) {
+  dd::spice::check_sweep_files(points_file, out_file);
+  std::vector<dd::spice::Point> points = read_points(points_file);
   dd::spice::SweepOptions options;
   options.workers = workers;
   options.cache_dir = cache_dir;
@@ -58,6 +75,64 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
   if (!out) throw dd::Error("cannot write " + out_file.string());
   std::fprintf(stderr, "sweep: %d points, %d runs, %.1f s CPU\n", stats.points, stats.runs, stats.cpu_seconds);
   return 0;
+}
+
+// Deck K of the folder is point K of the file
+std::string deck_name(size_t k) { return "point-" + std::to_string(k) + ".sp"; }
+
+int decks_command(const fs::path& points_file, const fs::path& folder) {
+  std::vector<dd::spice::Point> points = read_points(points_file);
+  dd::require_writable_folder(folder, "deck folder");
+  for (size_t k = 0; k < points.size(); ++k)
+    write_text(folder / deck_name(k), dd::spice::render_point_with_measures(points[k]));
+  std::fprintf(stderr, "decks: %zu decks in %s\n", points.size(), folder.c_str());
+  return 0;
+}
+
+// What ngspice printed for a deck is in a file of the deck's name with .log for .sp
+int compare_command(const fs::path& points_file, const fs::path& results_file, const fs::path& folder) {
+  const double agreement = 0.001;
+  std::vector<dd::spice::Point> points = read_points(points_file);
+  json results = read_json(results_file);
+  if (!results.is_array() || results.size() != points.size())
+    throw dd::Error(results_file.string() + " does not hold one result for each of the " +
+                    std::to_string(points.size()) + " points of " + points_file.string());
+
+  int figures = 0;
+  double largest = 0;
+  std::vector<std::string> problems;
+  for (size_t k = 0; k < points.size(); ++k) {
+    fs::path log = folder / fs::path(deck_name(k)).replace_extension(".log");
+    std::string where = points[k].label + " (" + log.string() + ")";
+    dd::spice::Result ours, plain;
+    try {
+      ours = results[k].get<dd::spice::Result>();
+      plain = dd::spice::read_measure_printout(points[k].request, dd::read_text(log), where);
+    } catch (const std::exception& error) {
+      std::string message = error.what();
+      problems.push_back(message.rfind(where, 0) == 0 ? message : where + ": " + message);
+      continue;
+    }
+    for (const auto& name : dd::spice::requested_values(points[k].request)) {
+      auto found = ours.find(name);
+      if (found == ours.end()) {
+        problems.push_back(points[k].label + ": the sweep gave no " + name);
+        continue;
+      }
+      double gap = std::fabs(plain.at(name) - found->second) / std::fabs(found->second);
+      ++figures;
+      largest = std::max(largest, gap);
+      if (gap <= agreement) continue;
+      char text[160];
+      std::snprintf(text, sizeof text, ": %s is %.6g s in the sweep and %.6g s in plain ngspice, %.3f %% apart",
+                    name.c_str(), found->second, plain.at(name), 100 * gap);
+      problems.push_back(points[k].label + text);
+    }
+  }
+  for (const auto& line : problems) std::fprintf(stderr, "compare: %s\n", line.c_str());
+  std::printf("compare: %zu points, %d figures, largest gap %.4f %% of the %.1f %% allowed, %zu problems\n",
+              points.size(), figures, 100 * largest, 100 * agreement, problems.size());
+  return problems.empty() ? 0 : 1;
 }
 
 // Every subcommand but sweep and worker reads config/, decks/ and signoff/ below the working folder
@@ -94,6 +169,29 @@ int main(int argc, char** argv) {
   sweep->add_option("--cache", cache_dir, "cache folder");
   sweep->add_flag("--no-cache", no_cache, "run every point");
   sweep->add_option("--run-root", run_root, "folder of the workers' run folders");
+
+  // POINTS
+  dd::cell::CharacteriseOptions points_options;
+  std::string points_cell, points_related;
+  fs::path points_out;
+  auto* points = app.add_subcommand("points", "grid points of one cell's arcs from one pin, as characterise runs them");
+  points->add_option("--cell", points_cell, "cell of config/cells.toml")->required();
+  points->add_option("--related", points_related, "related pin of the arcs")->required();
+  points->add_option("--corner", points_options.corner, "corner of config/corners.toml (default: tt)");
+  points->add_option("-o,--out", points_out, "points file for drivedelay sweep")->required();
+
+  // DECKS
+  fs::path deck_folder;
+  auto* decks = app.add_subcommand("decks", "render a points file into decks with .meas statements, point-K.sp");
+  decks->add_option("points", points_file, "JSON list of points")->required();
+  decks->add_option("-o,--out", deck_folder, "deck folder")->required();
+
+  // COMPARE
+  fs::path results_file, log_folder;
+  auto* compare = app.add_subcommand("compare", "sweep results against plain ngspice's .meas printouts, point-K.log");
+  compare->add_option("points", points_file, "JSON list of points")->required();
+  compare->add_option("results", results_file, "results of drivedelay sweep")->required();
+  compare->add_option("logs", log_folder, "folder of the printouts")->required();
 
   // WORKER
   fs::path jobs_file, run_dir;
@@ -145,11 +243,21 @@ int main(int argc, char** argv) {
   try {
     if (*worker) return dd::spice::worker_main(jobs_file, index, count, run_dir);
     if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
+    if (*decks) return decks_command(points_file, deck_folder);
+    if (*compare) return compare_command(points_file, results_file, log_folder);
     require_project_root();
     if (*characterise) {
       take_sample(characterise_cells, cell_list, characterise_corner, &characterise_options.cells,
                   &characterise_options.corner);
       dd::cell::characterise(characterise_options);
+      return 0;
+    }
+    if (*points) {
+      json list = json::array();
+      for (const auto& point : dd::cell::grid_points(points_options, points_cell, points_related))
+        list.push_back(dd::spice::point_to_json(point));
+      write_text(points_out, list.dump(1) + "\n");
+      std::fprintf(stderr, "points: %zu points in %s\n", list.size(), points_out.c_str());
       return 0;
     }
     if (*lib) {

@@ -90,6 +90,24 @@ spice::Point make_point(const Context& context, const ArcJob& job, const Stimulu
   return deck_point(context.settings, job.cell->name, job.subckt, job.pins, stimulus, title, transition, load, label);
 }
 
+Context make_context(const CharacteriseOptions& options) {
+  Context context;
+  context.kit = Kit::from_environment();
+  context.settings = load_settings(options.config_dir, options.corner);
+  context.shipped = liberty::read_shipped(context.kit.stdcell_liberty(context.settings.corner.liberty));
+  context.sweep.workers = options.workers;
+  context.sweep.cache_dir = options.cache_dir;
+  context.sweep.run_root = options.run_root;
+  context.sweep.corner = options.corner;
+  return context;
+}
+
+netlist::Subckt checked_subckt(const Context& context, const std::string& cell) {
+  netlist::Subckt spice = netlist::read_spice_subckt(context.kit.stdcell_spice(), cell);
+  netlist::check_agree(spice, netlist::read_cdl_subckt(context.kit.stdcell_cdl(), cell));
+  return spice;
+}
+
 void find_grid(const Context& context, ArcJob& job) {
   auto cell = context.shipped.cells.find(job.cell->name);
   if (cell == context.shipped.cells.end())
@@ -112,6 +130,25 @@ void find_grid(const Context& context, ArcJob& job) {
   }
   throw Error("the shipped library gives no " + type + " arc from " + job.arc->related + " to " + job.output + " of " +
               job.cell->name);
+}
+
+// One job an arc and output pin, on the shipped grid, with the legal side states
+std::vector<ArcJob> arc_jobs(const Context& context, const CellConfig& cell, const netlist::Subckt& spice) {
+  std::vector<ArcJob> jobs;
+  for (const auto& arc : cell.arcs) {
+    for (const auto& output : arc.outputs) {
+      ArcJob job;
+      job.cell = &cell;
+      job.arc = &arc;
+      job.output = output;
+      job.subckt = join_lines(spice.lines);
+      job.pins = pin_order(spice);
+      find_grid(context, job);
+      job.states = legal_side_states(arc, job.label());
+      jobs.push_back(job);
+    }
+  }
+  return jobs;
 }
 
 std::vector<TablePoint> probe_points(const ArcJob& job) {
@@ -137,9 +174,14 @@ struct Request {
   std::string kind;
 };
 
-// Every run state of each request's arc at its point; figures[request][state]
-std::vector<std::vector<Figures>> run_requests(Context& context, const std::vector<Request>& requests,
-                                               const std::string& phase, spice::SweepStats* stats) {
+// The runs that answer a list of requests, sorted by deck
+struct Runs {
+  std::vector<spice::Point> points;
+  std::vector<std::pair<size_t, size_t>> owner;  // request and run state, one entry each
+  std::vector<size_t> run_of;                     // the point that serves each entry
+};
+
+Runs plan_runs(const Context& context, const std::vector<Request>& requests) {
   std::vector<spice::Point> points;
   std::vector<std::pair<size_t, size_t>> owner;  // request, state
   for (size_t n = 0; n < requests.size(); ++n) {
@@ -179,22 +221,34 @@ std::vector<std::vector<Figures>> run_requests(Context& context, const std::vect
   for (size_t i = 0; i < order.size(); ++i) order[i] = i;
   std::stable_sort(order.begin(), order.end(),
                    [&](size_t a, size_t b) { return unique[a].fixed.at("TITLE") < unique[b].fixed.at("TITLE"); });
-  std::vector<spice::Point> sorted;
-  for (size_t i : order) sorted.push_back(unique[i]);
+  Runs runs;
+  std::vector<size_t> place(unique.size());
+  for (size_t i = 0; i < order.size(); ++i) {
+    runs.points.push_back(unique[order[i]]);
+    place[order[i]] = i;
+  }
+  runs.owner = owner;
+  for (size_t run : run_of) runs.run_of.push_back(place[run]);
+  return runs;
+}
+
+// Every run state of each request's arc at its point; figures[request][state]
+std::vector<std::vector<Figures>> run_requests(Context& context, const std::vector<Request>& requests,
+                                               const std::string& phase, spice::SweepStats* stats) {
+  Runs runs = plan_runs(context, requests);
   context.sweep.phase = phase;
-  auto sorted_results = spice::run_sweep(sorted, context.sweep, stats);
-  std::vector<spice::Result> results(unique.size());
-  for (size_t i = 0; i < order.size(); ++i) results[order[i]] = sorted_results[i];
+  auto results = spice::run_sweep(runs.points, context.sweep, stats);
 
   std::vector<std::vector<Figures>> figures(requests.size());
   std::vector<std::vector<std::pair<size_t, Figures>>> by_state(requests.size());
-  for (size_t i = 0; i < points.size(); ++i) {
+  for (size_t i = 0; i < runs.owner.size(); ++i) {
     // each request keeps the figures of its own output
     Figures own;
-    std::string prefix = requests[owner[i].first].job->output + ".";
-    for (const auto& [name, value] : results[run_of[i]])
+    auto [request, state] = runs.owner[i];
+    std::string prefix = requests[request].job->output + ".";
+    for (const auto& [name, value] : results[runs.run_of[i]])
       if (name.compare(0, prefix.size(), prefix) == 0) own[name] = value;
-    by_state[owner[i].first].emplace_back(owner[i].second, own);
+    by_state[request].emplace_back(state, own);
   }
   for (size_t n = 0; n < requests.size(); ++n) {
     std::sort(by_state[n].begin(), by_state[n].end(), [](const auto& a, const auto& b) { return a.first < b.first; });
@@ -220,15 +274,28 @@ std::pair<double, double> split_axes(const ArcJob& job, const TablePoint& centre
 
 }  // namespace
 
+std::vector<spice::Point> grid_points(const CharacteriseOptions& options, const std::string& cell_name,
+                                      const std::string& related) {
+  Context context = make_context(options);
+  auto cells = read_cells(options.config_dir / "cells.toml");
+  const CellConfig& cell = find_cell(cells, cell_name);
+  std::vector<ArcJob> jobs;
+  for (const auto& job : arc_jobs(context, cell, checked_subckt(context, cell.name)))
+    if (job.arc->related == related) jobs.push_back(job);
+  if (jobs.empty())
+    throw Error(cell.name + " has no arc from " + related + " in " + (options.config_dir / "cells.toml").string());
+
+  std::vector<Request> requests;
+  for (auto& job : jobs) {
+    for (size_t state = 0; state < job.states.size(); ++state) job.choice.run.push_back(state);
+    for (double x1 : job.index_1)
+      for (double x2 : job.index_2) requests.push_back({&job, {x1, x2}, "grid"});
+  }
+  return plan_runs(context, requests).points;
+}
+
 void characterise(const CharacteriseOptions& options) {
-  Context context;
-  context.kit = Kit::from_environment();
-  context.settings = load_settings(options.config_dir, options.corner);
-  context.shipped = liberty::read_shipped(context.kit.stdcell_liberty(context.settings.corner.liberty));
-  context.sweep.workers = options.workers;
-  context.sweep.cache_dir = options.cache_dir;
-  context.sweep.run_root = options.run_root;
-  context.sweep.corner = options.corner;
+  Context context = make_context(options);
 
   auto cells = read_cells(options.config_dir / "cells.toml");
   for (const auto& name : options.cells) find_cell(cells, name);
@@ -242,24 +309,8 @@ void characterise(const CharacteriseOptions& options) {
   std::vector<ArcJob> jobs;
   std::map<std::string, netlist::Subckt> subckts;
   for (const auto& name : options.cells) {
-    const CellConfig& cell = find_cell(cells, name);
-    netlist::Subckt spice = netlist::read_spice_subckt(context.kit.stdcell_spice(), name);
-    netlist::Subckt cdl = netlist::read_cdl_subckt(context.kit.stdcell_cdl(), name);
-    netlist::check_agree(spice, cdl);
-    subckts[name] = spice;
-    for (const auto& arc : cell.arcs) {
-      for (const auto& output : arc.outputs) {
-        ArcJob job;
-        job.cell = &cell;
-        job.arc = &arc;
-        job.output = output;
-        job.subckt = join_lines(spice.lines);
-        job.pins = pin_order(spice);
-        find_grid(context, job);
-        job.states = legal_side_states(arc, job.label());
-        jobs.push_back(job);
-      }
-    }
+    subckts[name] = checked_subckt(context, name);
+    for (const auto& job : arc_jobs(context, find_cell(cells, name), subckts[name])) jobs.push_back(job);
   }
 
   // SIDE-STATE PROBES

@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/sweep.h"
+
 namespace dd::cell {
 
 struct CharacteriseOptions {
@@ -21,5 +23,11 @@ struct CharacteriseOptions {
 // Runs the side-state probes, the NLDM grids, the validation points and the pin capacitances of
 // the cells, and writes one JSON file a cell with every measured figure in seconds and farads.
 void characterise(const CharacteriseOptions& options);
+
+// The grid points of a cell's arcs from one related pin as the grid phase runs them, each deck and
+// point once with the measures of every output that shares its transient. An arc with free side pins
+// gives every legal side state, since only the probes of characterise choose among them.
+std::vector<spice::Point> grid_points(const CharacteriseOptions& options, const std::string& cell,
+                                      const std::string& related);
 
 }  // namespace dd::cell

@@ -6,8 +6,11 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <fstream>
 #include <iostream>
@@ -45,11 +48,6 @@ std::map<std::string, std::string> all_values(const Point& point) {
 }
 
 std::string load_key(const Point& point) { return point.deck + "\n" + json(point.fixed).dump(); }
-
-json point_to_json(const Point& point) {
-  return json{{"deck", point.deck}, {"fixed", point.fixed}, {"parameters", point.parameters},
-              {"request", point.request}, {"label", point.label}};
-}
 
 Point point_from_json(const json& item) {
   Point point;
@@ -95,6 +93,16 @@ std::string listed(const std::set<std::string>& names) {
   return text;
 }
 
+std::string lower(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+// a bare node name is its voltage
+std::string voltage(const std::string& vector) {
+  return vector.find('(') == std::string::npos ? "v(" + vector + ")" : vector;
+}
+
 std::string describe_status(int status) {
   if (WIFSIGNALED(status)) {
     int signal = WTERMSIG(status);
@@ -126,6 +134,11 @@ int usable_cores() {
   CPU_ZERO(&set);
   if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
   return static_cast<int>(std::max(1L, sysconf(_SC_NPROCESSORS_ONLN)));
+}
+
+json point_to_json(const Point& point) {
+  return json{{"deck", point.deck}, {"fixed", point.fixed}, {"parameters", point.parameters},
+              {"request", point.request}, {"label", point.label}};
 }
 
 std::string render_point(const Point& point) {
@@ -165,6 +178,105 @@ std::vector<std::string> requested_values(const json& request) {
     }
   }
   return names;
+}
+
+std::vector<std::string> measure_statements(const json& request) {
+  double vdd = request.at("vdd");
+  measure::Thresholds t = thresholds_from(request);
+  std::vector<std::string> lines;
+  for (const auto& item : request.at("measures")) {
+    std::string name = item.at("name");
+    std::string kind = item.at("kind");
+    if (kind == "charge") throw Error(name + ": charge measures are not written as .meas statements");
+    if (kind != "arc") throw Error(name + ": unknown measure kind " + kind);
+    measure::Edge input_edge = measure::parse_edge(item.at("input_edge"));
+    measure::Edge output_edge = measure::parse_edge(item.at("output_edge"));
+    int occurrence = item.at("occurrence");
+    if (occurrence < 1) throw Error(name + ": the occurrence counts from 1");
+    bool rise = output_edge == measure::Edge::rise;
+    double input_level = (input_edge == measure::Edge::rise ? t.input_rise : t.input_fall) * vdd;
+    double output_level = (rise ? t.output_rise : t.output_fall) * vdd;
+    double first = (rise ? t.slew_lower_rise : t.slew_upper_fall) * vdd;
+    double second = (rise ? t.slew_upper_rise : t.slew_lower_fall) * vdd;
+    std::string input = voltage(item.at("input"));
+    std::string output = voltage(item.at("output"));
+    std::string out_edge = measure::edge_name(output_edge);
+
+    // rise=1 and fall=1 count output edges from the start of the transient, which finds the measured
+    // edge only in decks where each output edge happens once. A derated slew needs a param measure.
+    lines.push_back(".meas tran " + name + ".delay trig " + input + " val=" + format_number(input_level) + " " +
+                    measure::edge_name(input_edge) + "=" + std::to_string(occurrence) + " targ " + output +
+                    " val=" + format_number(output_level) + " " + out_edge + "=1");
+    lines.push_back(".meas tran " + name + ".slew_span trig " + output + " val=" + format_number(first) + " " +
+                    out_edge + "=1 targ " + output + " val=" + format_number(second) + " " + out_edge + "=1");
+    lines.push_back(".meas tran " + name + ".slew param='" + name + ".slew_span/" + format_number(t.derate) + "'");
+  }
+  return lines;
+}
+
+std::string render_point_with_measures(const Point& point) {
+  std::string text = render_point(point);
+  size_t end_line = std::string::npos;
+  for (size_t start = 0; start < text.size();) {
+    size_t stop = std::min(text.find('\n', start), text.size());
+    std::istringstream words(text.substr(start, stop - start));
+    std::string word, extra;
+    if (words >> word && !(words >> extra) && lower(word) == ".end") end_line = start;
+    start = stop + 1;
+  }
+  if (end_line == std::string::npos) throw Error(point.deck + ": no .end line to put the .meas statements before");
+  std::string statements;
+  for (const auto& line : measure_statements(point.request)) statements += line + "\n";
+  return text.insert(end_line, statements);
+}
+
+Result read_measure_printout(const json& request, const std::string& printout, const std::string& label) {
+  std::vector<std::string> names = requested_values(request);
+  std::map<std::string, std::string> wanted;  // ngspice prints names in lower case
+  for (const auto& name : names) wanted[lower(name)] = name;
+
+  // PRINTED VALUES
+  Result result;
+  std::map<std::string, std::string> problems;
+  std::istringstream lines(printout);
+  std::string line;
+  while (std::getline(lines, line)) {
+    size_t equals = line.find('=');
+    if (equals == std::string::npos) continue;
+    std::istringstream before(line.substr(0, equals));
+    std::istringstream after(line.substr(equals + 1));
+    std::string name, extra, value;
+    if (!(before >> name) || before >> extra || !(after >> value)) continue;
+    auto found = wanted.find(lower(name));
+    if (found == wanted.end()) continue;
+    char* end = nullptr;
+    double number = std::strtod(value.c_str(), &end);
+    if (end == value.c_str() || *end != '\0' || !std::isfinite(number)) {
+      problems[found->second] = "failed";
+      continue;
+    }
+    auto [place, fresh] = result.emplace(found->second, number);
+    if (!fresh && place->second != number) problems[found->second] = "is printed twice with different values";
+  }
+  for (const auto& name : names)
+    if (!result.count(name) && !problems.count(name)) problems[name] = "is missing";
+  if (problems.empty()) return result;
+
+  // MESSAGE
+  std::string message = label + ":";
+  for (const auto& [name, problem] : problems) message += " " + name + " " + problem + ",";
+  message.pop_back();
+  std::istringstream again(printout);
+  int quoted = 0;
+  while (std::getline(again, line) && quoted < 12) {
+    bool mentions = false;
+    for (const auto& [name, problem] : problems)
+      if (lower(line).find(lower(name)) != std::string::npos) mentions = true;
+    if (!mentions) continue;
+    message += "\n  " + line;
+    ++quoted;
+  }
+  throw Error(message);
 }
 
 Result measure_run(const json& request, const std::map<std::string, std::vector<double>>& vectors,

@@ -58,6 +58,9 @@ int worker_main(const std::filesystem::path& jobs_file, int index, int workers, 
 // Renders a point's deck with every placeholder filled.
 std::string render_point(const Point& point);
 
+// A point as the points file of `drivedelay sweep` holds it
+nlohmann::json point_to_json(const Point& point);
+
 // Measures one finished run. The request holds "vdd", "thresholds" and a list "measures" of
 //   {"name", "kind": "arc", "input", "input_edge", "occurrence", "output", "output_edge"}  -> NAME.delay, NAME.slew
 //   {"name", "kind": "charge", "current", "input", "input_edge", "occurrence", "settle"}  -> NAME.capacitance
@@ -68,6 +71,18 @@ std::vector<std::string> requested_vectors(const nlohmann::json& request);
 
 // Names of the values that measure_run() gives for a request, in the order of its measures
 std::vector<std::string> requested_values(const nlohmann::json& request);
+
+// The request as ngspice .meas statements that give the same NAME.delay and NAME.slew, for runs of
+// plain ngspice. The output edge is searched from the start of the transient, not from the input
+// edge, so they hold for decks in which each output edge happens once. Only arc measures have them.
+std::vector<std::string> measure_statements(const nlohmann::json& request);
+
+// The rendered deck with the request's .meas statements before its .end line
+std::string render_point_with_measures(const Point& point);
+
+// The requested values from what ngspice printed for the .meas statements of the request. A value
+// that is missing, failed or printed twice differently throws dd::Error naming the label and value.
+Result read_measure_printout(const nlohmann::json& request, const std::string& printout, const std::string& label);
 
 // Cores that this process may run on
 int usable_cores();

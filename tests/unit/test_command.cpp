@@ -3,6 +3,8 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <nlohmann/json.hpp>
+#include <set>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -98,4 +100,24 @@ TEST(Command, CornerOfTheCiSampleIsUsed) {
   Outcome outcome = run("characterise", folder);
   EXPECT_EQ(outcome.status, 1);
   EXPECT_TRUE(contains(outcome.output, "nokit_corner")) << outcome.output;
+}
+
+TEST(Command, PointsOfClockToQShareTheTransientOfBothOutputs) {
+  fs::path file = scratch("points") / "points.json";
+  Outcome outcome = run("points --cell sg13g2_dfrbp_1 --related CLK -o " + file.string());
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+  auto points = nlohmann::json::parse(dd::read_text(file));
+  std::set<std::pair<double, double>> grid;
+  for (const auto& point : points) {
+    grid.insert({point["parameters"]["TR"].get<double>(), point["parameters"]["CL"].get<double>()});
+    std::vector<std::string> names;
+    for (const auto& measure : point["request"]["measures"]) names.push_back(measure["name"]);
+    EXPECT_EQ(names, (std::vector<std::string>{"Q.rise", "Q.fall", "Q_N.fall", "Q_N.rise"})) << point["label"];
+  }
+  EXPECT_EQ(points.size(), 49u);
+  EXPECT_EQ(grid.size(), 49u);
+
+  outcome = run("points --cell sg13g2_dfrbp_1 --related D -o " + file.string());
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_TRUE(contains(outcome.output, "sg13g2_dfrbp_1 has no arc from D")) << outcome.output;
 }

@@ -154,6 +154,34 @@ TEST(Sweep, RequestedValuesFollowTheMeasures) {
   EXPECT_TRUE(test::contains(message, "point-01")) << message;
 }
 
+TEST(Sweep, MeasureStatementsOfArcRequests) {
+  measure::Thresholds thresholds;
+  thresholds.input_fall = 0.4;
+  thresholds.output_fall = 0.6;
+  thresholds.slew_lower_fall = 0.3;
+  thresholds.slew_upper_fall = 0.7;
+  thresholds.derate = 0.6;
+  nlohmann::json request = {{"vdd", 1.2},
+                            {"thresholds", cell::thresholds_to_json(thresholds)},
+                            {"measures",
+                             {{{"name", "Q.rise"}, {"kind", "arc"}, {"input", "d"}, {"input_edge", "rise"},
+                               {"occurrence", 1}, {"output", "q"}, {"output_edge", "rise"}},
+                              {{"name", "Q.fall"}, {"kind", "arc"}, {"input", "d"}, {"input_edge", "fall"},
+                               {"occurrence", 2}, {"output", "q"}, {"output_edge", "fall"}}}}};
+  std::vector<std::string> expected{
+      ".meas tran Q.rise.delay trig v(d) val=0.6 rise=1 targ v(q) val=0.6 rise=1",
+      ".meas tran Q.rise.slew_span trig v(q) val=0.24 rise=1 targ v(q) val=0.96 rise=1",
+      ".meas tran Q.rise.slew param='Q.rise.slew_span/0.6'",
+      ".meas tran Q.fall.delay trig v(d) val=0.48 fall=2 targ v(q) val=0.72 fall=1",
+      ".meas tran Q.fall.slew_span trig v(q) val=0.84 fall=1 targ v(q) val=0.36 fall=1",
+      ".meas tran Q.fall.slew param='Q.fall.slew_span/0.6'"};
+  EXPECT_EQ(spice::measure_statements(request), expected);
+
+  request["measures"][1]["kind"] = "power";
+  std::string message = test::error_of([&] { spice::measure_statements(request); });
+  EXPECT_TRUE(test::contains(message, "Q.fall: unknown measure kind power")) << message;
+}
+
 TEST(Sweep, KilledWorkerNamesEveryPointWithoutResult) {
   // worker 1 holds the odd points and is killed on point 5, after point 3 failed
   auto points = scripted_points(60);

@@ -34,5 +34,16 @@ Both install the missing Debian packages first (`scripts/setup`). The main job l
 | `drivedelay gate --method nldm` | unseen-point gate and pending-list gate |
 | `drivedelay paths` | STA arrivals of the small designs against transistor-level runs |
 | `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached |
+| `drivedelay points --cell C --related PIN -o OUT` | the grid points of one cell's arcs from one pin, as characterise runs them |
+| `drivedelay decks POINTS -o FOLDER` | each point as a deck with `.meas` statements for plain ngspice |
+| `drivedelay compare POINTS RESULTS FOLDER` | sweep results against the `.meas` printouts of plain ngspice, within 0.1 % |
 
 Cells default to the CI sample in `config/ci.toml`. Every phase prints its run count and CPU time; no test is timed.
+
+## Benchmark
+
+```
+taskset -c 2 bench/plain_ngspice.sh
+```
+
+The benchmark runs the 49 grid points of CLK to Q of sg13g2_dfrbp_1 twice. The first run is `drivedelay sweep` with one worker and a cold cache, two processes with its driver. The second gives each point's deck to its own plain `ngspice -b` process. Those run in a folder that holds the kit's `.spiceinit` and sets one thread as our worker does, with the same netlist, models and options. The plain decks carry `.meas` statements in place of our measurements. They search each output edge from the start of the transient, which is right because every output edge of these decks happens once. The script fails unless every delay and slew of every point agrees within 0.1 % between the two runs. It prints the number of points and processes of each run, their CPU time (user and system, children included) and the ratio of plain ngspice to ours. One core takes a few minutes. The benchmark is run by hand and is no part of CI or the tests. Its files stay in `build/bench`.
