@@ -96,13 +96,15 @@ int main(int argc, char** argv) {
   sweep->add_option("--run-root", run_root, "folder of the workers' run folders");
 
   // WORKER
-  fs::path jobs_file, run_dir;
-  int index = 0, count = 1;
-  auto* worker = app.add_subcommand("worker", "one sweep worker; started by the driver");
-  worker->add_option("--jobs", jobs_file)->required();
+  fs::path run_dir, worker_cache;
+  std::string worker_corner, simulator;
+  int index = 0;
+  auto* worker = app.add_subcommand("worker", "one worker of a pool; started by the driver");
   worker->add_option("--index", index)->required();
-  worker->add_option("--workers", count)->required();
   worker->add_option("--run-dir", run_dir)->required();
+  worker->add_option("--cache", worker_cache, "cache folder that results are stored in (default: none)");
+  worker->add_option("--corner", worker_corner, "corner of the cache context");
+  worker->add_option("--simulator", simulator, "simulator of the cache context");
 
   // CHARACTERISE
   dd::cell::CharacteriseOptions characterise_options;
@@ -143,7 +145,7 @@ int main(int argc, char** argv) {
   std::string command_line;
   for (int i = 0; i < argc; ++i) command_line += (i ? " " : "") + std::string(i ? argv[i] : "drivedelay");
   try {
-    if (*worker) return dd::spice::worker_main(jobs_file, index, count, run_dir);
+    if (*worker) return dd::spice::worker_main(index, run_dir, worker_cache, worker_corner, simulator);
     if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
     require_project_root();
     if (*characterise) {

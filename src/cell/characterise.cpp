@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <memory>
 #include <nlohmann/json.hpp>
 #include <set>
 
@@ -37,7 +38,7 @@ struct Context {
   Kit kit;
   DeckSettings settings;
   liberty::ShippedLibrary shipped;
-  spice::SweepOptions sweep;
+  std::unique_ptr<spice::WorkerPool> pool;  // serves every phase
 };
 
 // One transient kind of one arc: the arc, the output pin that it loads, and its grid
@@ -174,17 +175,7 @@ std::vector<std::vector<Figures>> run_requests(Context& context, const std::vect
     run_of[i] = found->second;
   }
 
-  // points of one deck stay together, so each worker loads a deck once
-  std::vector<size_t> order(unique.size());
-  for (size_t i = 0; i < order.size(); ++i) order[i] = i;
-  std::stable_sort(order.begin(), order.end(),
-                   [&](size_t a, size_t b) { return unique[a].fixed.at("TITLE") < unique[b].fixed.at("TITLE"); });
-  std::vector<spice::Point> sorted;
-  for (size_t i : order) sorted.push_back(unique[i]);
-  context.sweep.phase = phase;
-  auto sorted_results = spice::run_sweep(sorted, context.sweep, stats);
-  std::vector<spice::Result> results(unique.size());
-  for (size_t i = 0; i < order.size(); ++i) results[order[i]] = sorted_results[i];
+  auto results = context.pool->run(unique, phase, stats);
 
   std::vector<std::vector<Figures>> figures(requests.size());
   std::vector<std::vector<std::pair<size_t, Figures>>> by_state(requests.size());
@@ -225,10 +216,6 @@ void characterise(const CharacteriseOptions& options) {
   context.kit = Kit::from_environment();
   context.settings = load_settings(options.config_dir, options.corner);
   context.shipped = liberty::read_shipped(context.kit.stdcell_liberty(context.settings.corner.liberty));
-  context.sweep.workers = options.workers;
-  context.sweep.cache_dir = options.cache_dir;
-  context.sweep.run_root = options.run_root;
-  context.sweep.corner = options.corner;
 
   auto cells = read_cells(options.config_dir / "cells.toml");
   for (const auto& name : options.cells) find_cell(cells, name);
@@ -237,6 +224,12 @@ void characterise(const CharacteriseOptions& options) {
   if (!options.cache_dir.empty()) require_writable_folder(options.cache_dir, "the cache");
   auto pending_rows = report::read_pending(options.pending);
   auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
+  spice::SweepOptions sweep;
+  sweep.workers = options.workers;
+  sweep.cache_dir = options.cache_dir;
+  sweep.run_root = options.run_root;
+  sweep.corner = options.corner;
+  context.pool = std::make_unique<spice::WorkerPool>(sweep);
 
   // NETLISTS AND ARCS
   std::vector<ArcJob> jobs;
@@ -414,9 +407,9 @@ void characterise(const CharacteriseOptions& options) {
     }
   }
   spice::SweepStats capacitance_stats;
-  context.sweep.phase = "pin capacitance";
-  auto capacitance_results = spice::run_sweep(capacitance_points, context.sweep, &capacitance_stats);
+  auto capacitance_results = context.pool->run(capacitance_points, "pin capacitance", &capacitance_stats);
   print_phase("pin capacitance", capacitance_stats);
+  context.pool->finish();
 
   // WRITE
   size_t next_capacitance = 0;

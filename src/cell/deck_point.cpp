@@ -1,5 +1,8 @@
 #include "cell/deck_point.h"
 
+#include <cctype>
+#include <sstream>
+
 #include "common/error.h"
 #include "common/kit.h"
 #include "liberty/reader.h"
@@ -63,6 +66,31 @@ spice::Point common_point(const DeckSettings& settings, const std::string& deck,
   return point;
 }
 
+int device_count(const std::string& subckt) {
+  int count = 0;
+  std::istringstream lines(subckt);
+  std::string line;
+  while (std::getline(lines, line)) {
+    size_t first = line.find_first_not_of(" \t");
+    if (first != std::string::npos && std::isalpha(static_cast<unsigned char>(line[first]))) ++count;
+  }
+  return count;
+}
+
+// Hand-out cost of a run: the simulated time, which sets the number of time steps at the fixed
+// maximum step, times the cell's device count, which sets the work of each step
+double run_cost(const DeckSettings& settings, const Stimulus& stimulus, const std::string& subckt, double transition,
+                double settle) {
+  double simulated = settings.stimulus.start;
+  for (const auto& width : stimulus.step_widths) {
+    if (width == "ramp_rise") simulated += settings.thresholds.full_ramp(transition, measure::Edge::rise);
+    else if (width == "ramp_fall") simulated += settings.thresholds.full_ramp(transition, measure::Edge::fall);
+    else simulated += settings.stimulus.sharp;
+    simulated += settle;
+  }
+  return simulated * device_count(subckt);
+}
+
 }  // namespace
 
 spice::Point deck_point(const DeckSettings& settings, const std::string& cell, const std::string& subckt,
@@ -72,6 +100,8 @@ spice::Point deck_point(const DeckSettings& settings, const std::string& cell, c
   point.fixed["SETTLE_PER_FARAD"] = format_number(settings.stimulus.settle_per_farad);
   point.fixed["LOADS"] = stimulus.loads;
   point.parameters = {{"TR", transition * settings.time_unit}, {"CL", load * settings.capacitance_unit}};
+  double settle = settings.stimulus.settle + point.parameters["CL"] * settings.stimulus.settle_per_farad;
+  point.cost = run_cost(settings, stimulus, subckt, point.parameters["TR"], settle);
   return point;
 }
 
@@ -81,6 +111,7 @@ spice::Point capacitance_point(const DeckSettings& settings, const std::string& 
   if (!stimulus.loads.empty()) throw Error(label + ": a pin capacitance run loads no output");
   spice::Point point = common_point(settings, "decks/pin_capacitance.sp", cell, subckt, pins, stimulus, title, label);
   point.parameters = {{"TR", transition * settings.time_unit}};
+  point.cost = run_cost(settings, stimulus, subckt, point.parameters["TR"], settings.stimulus.settle);
   return point;
 }
 

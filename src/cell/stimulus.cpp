@@ -67,6 +67,7 @@ Stimulus build(const CellConfig& cell, const Levels& start, const std::vector<St
     times << ".param t" << k + 2 << "={t" << k + 1 << "+" << widths[k] << "+settle}\n";
   times << ".param tstop={t" << steps.size() + 1 << "}";
   stimulus.times = times.str();
+  stimulus.step_widths = widths;
 
   // SOURCES
   std::ostringstream sources;

@@ -30,6 +30,7 @@ std::string state_name(const Levels& levels);
 // Deck text pieces and measurements of one transient
 struct Stimulus {
   std::string times;    // .param lines t1 ... tstop
+  std::vector<std::string> step_widths;  // each step's edge: ramp_rise, ramp_fall or sharp
   std::string sources;  // one PWL source a pin
   std::string saves;
   std::string loads;

@@ -1,11 +1,14 @@
 #include "spice/sweep.h"
 
+#include <fcntl.h>
 #include <poll.h>
 #include <sched.h>
 #include <sys/resource.h>
+#include <sys/socket.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstring>
@@ -117,6 +120,36 @@ void print_progress(const std::string& phase, int done, int total, bool final) {
   std::fflush(stderr);
 }
 
+double cpu_seconds() {
+  rusage usage{};
+  getrusage(RUSAGE_SELF, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
+}
+
+// False when the worker's end is closed; MSG_NOSIGNAL keeps that from raising SIGPIPE in the driver
+bool send_line(int fd, const std::string& line) {
+  size_t sent = 0;
+  while (sent < line.size()) {
+    ssize_t count = send(fd, line.data() + sent, line.size() - sent, MSG_NOSIGNAL);
+    if (count < 0 && errno == EINTR) continue;
+    if (count < 0) return false;
+    sent += static_cast<size_t>(count);
+  }
+  return true;
+}
+
+void check_costs(const std::vector<Point>& points) {
+  std::vector<std::string> refused;
+  for (const auto& point : points)
+    if (!std::isfinite(point.cost) || point.cost < 0)
+      refused.push_back(point.label + ": cost " + (std::isnan(point.cost) ? "NaN" : format_number(point.cost)) +
+                        " is not a finite number of zero or more");
+  if (refused.empty()) return;
+  std::string message = std::to_string(refused.size()) + " points have no usable cost, so nothing ran:";
+  for (const auto& line : refused) message += "\n  " + line;
+  throw Error(message);
+}
+
 }  // namespace
 
 fs::path self_executable() { return fs::read_symlink("/proc/self/exe"); }
@@ -205,53 +238,63 @@ Result measure_run(const json& request, const std::map<std::string, std::vector<
 
 // WORKER
 
-int worker_main(const fs::path& jobs_file, int index, int workers, const fs::path& run_dir) {
-  std::ifstream in(jobs_file);
-  if (!in) {
-    std::fprintf(stderr, "worker %d: cannot read %s\n", index, jobs_file.c_str());
+int worker_main(int index, const fs::path& run_dir, const fs::path& cache_dir, const std::string& corner,
+                const std::string& simulator) {
+  int command_fd = dup(3);
+  FILE* commands = command_fd < 0 ? nullptr : fdopen(command_fd, "r");
+  FILE* answers = commands ? fdopen(3, "w") : nullptr;
+  if (!answers) {
+    std::fprintf(stderr, "worker %d: descriptor 3 is not open; workers are started by a worker pool\n", index);
     return 2;
   }
-  json jobs = json::parse(in);
-  FILE* channel = fdopen(3, "w");
-  if (!channel) {
-    std::fprintf(stderr, "worker %d: descriptor 3 is not open; workers are started by drivedelay sweep\n", index);
-    return 2;
-  }
-
-  // templates are read before the session moves into its run folder
-  std::vector<std::pair<int, Point>> mine;
-  std::vector<std::string> keys;
-  for (size_t k = static_cast<size_t>(index); k < jobs.size(); k += static_cast<size_t>(workers)) {
-    mine.emplace_back(static_cast<int>(k), point_from_json(jobs[k]));
-    keys.push_back(jobs[k].value("key", ""));
-    deck_template(mine.back().second.deck);
-  }
-  fs::path cache_dir = jobs.empty() ? fs::path() : fs::path(jobs[0].value("cache_dir", ""));
-  CacheContext context;
-  std::unique_ptr<Cache> cache;
 
   Kit kit = Kit::from_environment();
+  std::unique_ptr<Cache> cache;
   if (!cache_dir.empty()) {
+    CacheContext context;
     context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};
     context.spiceinit = kit.spiceinit();
-    context.corner = jobs[0].value("corner", "");
-    context.simulator = jobs[0].value("simulator", "");
+    context.corner = corner;
+    context.simulator = simulator;
     cache = std::make_unique<Cache>(cache_dir, context);
   }
-  fs::path absolute_run = fs::absolute(run_dir);
-  Session session(absolute_run, kit);
+  Session session(fs::absolute(run_dir), kit);
 
   std::string loaded;
-  for (size_t n = 0; n < mine.size(); ++n) {
-    const auto& [k, point] = mine[n];
-    std::fprintf(channel, "start %d\n", k);
-    std::fflush(channel);
+  double reported = 0;
+  char* buffer = nullptr;
+  size_t capacity = 0;
+  ssize_t length;
+  while ((length = getline(&buffer, &capacity, commands)) > 0) {
+    std::string line(buffer, static_cast<size_t>(length));
+    if (line.back() == '\n') line.pop_back();
+    if (line == "cpu") {
+      double now = cpu_seconds();
+      std::fprintf(answers, "cpu %.6f\n", now - reported);
+      std::fflush(answers);
+      reported = now;
+      continue;
+    }
+
+    std::istringstream words(line);
+    std::string tag;
+    long k = -1;
+    words >> tag >> k;
+    if (tag != "run" || !words || k < 0) {
+      std::fprintf(stderr, "worker %d: '%.80s' is neither run K {point} nor cpu\n", index, line.c_str());
+      return 2;
+    }
+    std::string text;
+    std::getline(words, text);
     try {
-      std::string key = load_key(point);
-      if (key != loaded) {
+      json item = json::parse(text);
+      Point point = point_from_json(item);
+      std::string key = item.at("key");
+      std::string deck = load_key(point);
+      if (deck != loaded) {
         loaded.clear();
         session.load(render_point(point));
-        loaded = key;
+        loaded = deck;
       } else {
         for (const auto& [name, value] : point.parameters) {
           std::string lower = name;
@@ -264,18 +307,20 @@ int worker_main(const fs::path& jobs_file, int index, int workers, const fs::pat
       auto vectors = session.vectors(requested_vectors(point.request));
       session.destroy_plots();
       Result result = measure_run(point.request, vectors, point.label);
-      if (cache && !keys[n].empty()) cache->store(keys[n], requested_values(point.request), result, point.label);
-      std::fprintf(channel, "done %d %s\n", k, json(result).dump().c_str());
+      if (cache && !key.empty()) cache->store(key, requested_values(point.request), result, point.label);
+      std::fprintf(answers, "done %ld %s\n", k, json(result).dump().c_str());
     } catch (const std::exception& error) {
       loaded.clear();
       std::string message = error.what();
       for (char& c : message)
         if (c == '\n') c = '|';
-      std::fprintf(channel, "fail %d %s\n", k, message.c_str());
+      std::fprintf(answers, "fail %ld %s\n", k, message.c_str());
     }
-    std::fflush(channel);
+    std::fflush(answers);
   }
-  std::fclose(channel);
+  std::free(buffer);
+  std::fclose(commands);
+  std::fclose(answers);
   return 0;
 }
 
@@ -318,10 +363,159 @@ void check_sweep_files(const fs::path& points_file, const fs::path& out_file) {
   require_writable_folder(fs::absolute(out_file).parent_path(), "sweep output folder");
 }
 
+// HAND-OUT
+
+std::optional<size_t> next_point(const std::vector<double>& costs, const std::vector<int>& decks,
+                                 const std::vector<bool>& taken, int loaded, const std::set<int>& held) {
+  if (decks.size() != costs.size() || taken.size() != costs.size())
+    throw Error("the hand-out needs a cost, a deck and a taken flag for every point");
+  std::optional<size_t> costliest, own, unheld;
+  auto costlier = [&](size_t i, const std::optional<size_t>& best) { return !best || costs[i] > costs[*best]; };
+  for (size_t i = 0; i < costs.size(); ++i) {
+    if (taken[i]) continue;
+    if (costlier(i, costliest)) costliest = i;
+    if (decks[i] == loaded && costlier(i, own)) own = i;
+    if (!held.count(decks[i]) && costlier(i, unheld)) unheld = i;
+  }
+  if (own) return own;
+  if (unheld && 2 * costs[*unheld] >= costs[*costliest]) return unheld;
+  return costliest;
+}
+
 // DRIVER
 
-std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats) {
+struct WorkerPool::State {
+  struct Worker {
+    int index = 0;
+    pid_t pid = 0;
+    int fd = -1;
+    std::string buffer;
+    std::string loaded;  // load key of the deck it holds
+
+    // within a batch
+    bool open = true;
+    int current = -1;
+    bool reporting = false;
+    bool unreachable = false;  // a command could not be sent, so it is waited for to end
+  };
+
+  SweepOptions options;
+  fs::path executable;
+  fs::path run_root;
+  fs::path cache_dir;
+  CacheContext context;
+  std::unique_ptr<Cache> cache;
+  int limit = 1;
+  int started = 0;
+  std::vector<Worker> workers;
+  bool finished = false;
+
+  void start_worker();
+  std::vector<std::string> end_workers();
+};
+
+void WorkerPool::State::start_worker() {
+  int index = started++;
+  std::vector<std::string> args{executable.string(), "worker", "--index", std::to_string(index), "--run-dir",
+                                (run_root / ("w" + std::to_string(index))).string(), "--corner", context.corner,
+                                "--simulator", context.simulator};
+  if (!cache_dir.empty()) {
+    args.push_back("--cache");
+    args.push_back(cache_dir.string());
+  }
+  std::vector<char*> argv;
+  for (auto& arg : args) argv.push_back(arg.data());
+  argv.push_back(nullptr);
+
+  // close-on-exec keeps every other worker's socket out of this one, so each sees its own end
+  int fds[2];
+  if (socketpair(AF_UNIX, SOCK_STREAM | SOCK_CLOEXEC, 0, fds) != 0)
+    throw Error(std::string("cannot open a socket to a worker (") + std::strerror(errno) + ")");
+  pid_t pid = fork();
+  if (pid < 0) {
+    close(fds[0]);
+    close(fds[1]);
+    throw Error(std::string("cannot start a worker (") + std::strerror(errno) + ")");
+  }
+  if (pid == 0) {
+    // commands and results travel on descriptor 3, so whatever a library prints on stdout can't mix with them
+    if (fds[1] == 3) fcntl(3, F_SETFD, 0);
+    else dup2(fds[1], 3);
+    execv(argv[0], argv.data());
+    std::perror("execv");
+    _exit(127);
+  }
+  close(fds[1]);
+  Worker worker;
+  worker.index = index;
+  worker.pid = pid;
+  worker.fd = fds[0];
+  workers.push_back(worker);
+}
+
+std::vector<std::string> WorkerPool::State::end_workers() {
+  for (auto& worker : workers) close(worker.fd);
+  std::vector<std::string> endings;
+  for (const auto& worker : workers) {
+    int status = 0;
+    if (waitpid(worker.pid, &status, 0) < 0)
+      endings.push_back("worker " + std::to_string(worker.index) + " could not be waited for (" + std::strerror(errno) +
+                        ")");
+    else if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+      endings.push_back("worker " + std::to_string(worker.index) + " " + describe_status(status) +
+                        " after its last batch");
+  }
+  workers.clear();
+  return endings;
+}
+
+WorkerPool::WorkerPool(const SweepOptions& options) : state_(std::make_unique<State>()) {
+  State& state = *state_;
+  state.options = options;
+  Kit kit = Kit::from_environment();
+  state.context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};
+  state.context.spiceinit = kit.spiceinit();
+  state.context.corner = options.corner;
+  state.context.simulator = "ngspice " + ngspice_version() + " num_threads=1";
+
+  // FOLDERS
+  if (!options.cache_dir.empty()) require_writable_folder(fs::absolute(options.cache_dir), "cache folder");
+  require_writable_folder(fs::absolute(options.run_root), "run folder");
+  state.run_root = fs::absolute(options.run_root);
+  if (!options.cache_dir.empty()) {
+    state.cache_dir = fs::absolute(options.cache_dir);
+    state.cache = std::make_unique<Cache>(state.cache_dir, state.context);
+  }
+  state.limit = options.workers > 0 ? options.workers : usable_cores();
+  state.executable = options.executable.empty() ? self_executable() : fs::absolute(options.executable);
+}
+
+WorkerPool::~WorkerPool() {
+  if (state_ && !state_->finished) state_->end_workers();
+}
+
+void WorkerPool::finish() {
+  State& state = *state_;
+  if (state.finished) return;
+  state.finished = true;
+  std::vector<std::string> endings = state.end_workers();
+  if (endings.empty()) return;
+  std::string message = std::to_string(endings.size()) + " workers did not end cleanly:";
+  for (const auto& line : endings) message += "\n  " + line;
+  throw Error(message);
+}
+
+std::vector<int> WorkerPool::worker_processes() const {
+  std::vector<int> ids;
+  for (const auto& worker : state_->workers) ids.push_back(static_cast<int>(worker.pid));
+  return ids;
+}
+
+std::vector<Result> WorkerPool::run(const std::vector<Point>& points, const std::string& phase, SweepStats* stats) {
+  State& state = *state_;
+  if (state.finished) throw Error(phase + ": the worker pool has ended");
   check_transition_and_load(points);
+  check_costs(points);
   std::vector<std::set<std::string>> expected;
   for (const auto& point : points) {
     try {
@@ -333,41 +527,36 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   }
   std::vector<Result> results(points.size());
 
-  Kit kit = Kit::from_environment();
-  CacheContext context;
-  context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};
-  context.spiceinit = kit.spiceinit();
-  context.corner = options.corner;
-  context.simulator = "ngspice " + ngspice_version() + " num_threads=1";
-
-  // FOLDERS
-  if (!options.cache_dir.empty()) require_writable_folder(fs::absolute(options.cache_dir), "cache folder");
-  require_writable_folder(fs::absolute(options.run_root), "run folder");
-  std::unique_ptr<Cache> cache;
-  if (!options.cache_dir.empty()) cache = std::make_unique<Cache>(fs::absolute(options.cache_dir), context);
-
   // CACHE LOOKUP
-  json jobs = json::array();
-  std::vector<size_t> job_point;
+  struct Job {
+    size_t point;
+    std::string text;  // the point as the worker reads it
+    std::string deck;  // load key
+    std::string where;
+  };
+  std::vector<Job> jobs;
+  std::vector<double> costs;
+  std::vector<int> decks;
+  std::map<std::string, int> deck_numbers;
   for (size_t i = 0; i < points.size(); ++i) {
     Point point = points[i];
     point.deck = fs::absolute(point.deck).string();
     std::string text = render_point(point);
-    std::string key = cache ? cache->key(text, point.request.dump()) : "";
-    if (cache) {
-      auto hit = cache->find(key, {expected[i].begin(), expected[i].end()});
+    std::string key = state.cache ? state.cache->key(text, point.request.dump()) : "";
+    if (state.cache) {
+      auto hit = state.cache->find(key, {expected[i].begin(), expected[i].end()});
       if (hit) {
         results[i] = *hit;
         continue;
       }
     }
-    json job = point_to_json(point);
-    job["key"] = key;
-    job["cache_dir"] = cache ? fs::absolute(options.cache_dir).string() : "";
-    job["corner"] = context.corner;
-    job["simulator"] = context.simulator;
-    jobs.push_back(job);
-    job_point.push_back(i);
+    json item = point_to_json(point);
+    item["key"] = key;
+    std::string deck = load_key(point);
+    int number = deck_numbers.emplace(deck, static_cast<int>(deck_numbers.size())).first->second;
+    jobs.push_back({i, item.dump(), deck, point.deck + ", " + point.label});
+    costs.push_back(point.cost);
+    decks.push_back(number);
   }
 
   int total = static_cast<int>(jobs.size());
@@ -377,88 +566,94 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   }
   if (total == 0) return results;
 
-  int workers = options.workers > 0 ? options.workers : usable_cores();
-  workers = std::min(workers, total);
-
-  fs::path jobs_file = fs::absolute(options.run_root) / ("jobs-" + std::to_string(getpid()) + ".json");
-  {
-    std::ofstream out(jobs_file);
-    out << jobs.dump();
-    if (!out) throw Error("cannot write " + jobs_file.string());
-  }
-
   // START WORKERS
-  fs::path executable = options.executable.empty() ? self_executable() : fs::absolute(options.executable);
-  struct Worker {
-    pid_t pid = 0;
-    int fd = -1;
-    std::string buffer;
-    int current = -1;
-    bool open = true;
-  };
-  std::vector<Worker> pool(static_cast<size_t>(workers));
-  for (int w = 0; w < workers; ++w) {
-    int pipe_fds[2];
-    if (pipe(pipe_fds) != 0) throw Error("cannot open a pipe to a worker");
-    fs::path run_dir = fs::absolute(options.run_root) / ("w" + std::to_string(w));
-    std::vector<std::string> args{executable.string(), "worker", "--jobs", jobs_file.string(), "--index",
-                                  std::to_string(w), "--workers", std::to_string(workers), "--run-dir",
-                                  run_dir.string()};
-    pid_t pid = fork();
-    if (pid < 0) throw Error("cannot start a worker");
-    if (pid == 0) {
-      // results travel on descriptor 3, so whatever a library prints on stdout can't mix with them
-      dup2(pipe_fds[1], 3);
-      if (pipe_fds[0] != 3) close(pipe_fds[0]);
-      if (pipe_fds[1] != 3) close(pipe_fds[1]);
-      std::vector<char*> argv;
-      for (auto& arg : args) argv.push_back(arg.data());
-      argv.push_back(nullptr);
-      execv(argv[0], argv.data());
-      std::perror("execv");
-      _exit(127);
-    }
-    close(pipe_fds[1]);
-    pool[static_cast<size_t>(w)].pid = pid;
-    pool[static_cast<size_t>(w)].fd = pipe_fds[0];
+  while (static_cast<int>(state.workers.size()) < std::min(state.limit, total)) state.start_worker();
+  for (auto& worker : state.workers) {
+    worker.open = true;
+    worker.current = -1;
+    worker.reporting = false;
+    worker.unreachable = false;
   }
 
-  // COLLECT
+  // HAND OUT AND COLLECT
   enum class Outcome { none, done, failed };
   std::vector<Outcome> outcome(jobs.size(), Outcome::none);
-  std::vector<std::string> failures;
+  std::vector<bool> taken(jobs.size(), false);
+  std::map<size_t, std::string> failures;  // by point, so the message does not depend on the hand-out
   std::vector<std::string> unreadable;
-  auto where = [&](size_t job) {
-    return jobs[job]["deck"].get<std::string>() + ", " + jobs[job]["label"].get<std::string>();
-  };
+  std::map<int, std::string> endings;  // by worker
+  double cpu = 0;
   int done = 0;
-  int open_workers = workers;
-  if (options.progress) print_progress(options.phase, 0, total, false);
-  while (open_workers > 0) {
+  using Worker = State::Worker;
+  auto name_of = [](const Worker& worker) { return "worker " + std::to_string(worker.index); };
+
+  auto deck_of = [&](const Worker& worker) {
+    auto found = deck_numbers.find(worker.loaded);
+    return found == deck_numbers.end() ? -1 : found->second;
+  };
+
+  // a free worker takes the next point, or reports its CPU time when none is left
+  auto hand_out = [&](Worker& worker) {
+    std::set<int> held;
+    for (const auto& other : state.workers)
+      if (&other != &worker && other.open) held.insert(deck_of(other));
+    auto next = next_point(costs, decks, taken, deck_of(worker), held);
+    std::string line = next ? "run " + std::to_string(*next) + " " + jobs[*next].text + "\n" : "cpu\n";
+    if (!send_line(worker.fd, line)) {
+      worker.unreachable = true;
+      return;
+    }
+    if (next) {
+      taken[*next] = true;
+      worker.current = static_cast<int>(*next);
+      worker.loaded = jobs[*next].deck;
+    } else {
+      worker.reporting = true;
+    }
+  };
+  auto waiting = [](const Worker& worker) {
+    return worker.open && (worker.current >= 0 || worker.reporting || worker.unreachable);
+  };
+
+  if (state.options.progress) print_progress(phase, 0, total, false);
+  for (auto& worker : state.workers) hand_out(worker);
+  while (true) {
     std::vector<pollfd> fds;
     std::vector<size_t> owners;
-    for (size_t w = 0; w < pool.size(); ++w) {
-      if (!pool[w].open) continue;
-      fds.push_back({pool[w].fd, POLLIN, 0});
+    for (size_t w = 0; w < state.workers.size(); ++w) {
+      if (!waiting(state.workers[w])) continue;
+      fds.push_back({state.workers[w].fd, POLLIN, 0});
       owners.push_back(w);
     }
+    if (fds.empty()) break;
     if (poll(fds.data(), fds.size(), -1) < 0) {
       if (errno == EINTR) continue;
       throw Error("poll on the workers failed");
     }
     for (size_t f = 0; f < fds.size(); ++f) {
       if (!(fds[f].revents & (POLLIN | POLLHUP | POLLERR))) continue;
-      Worker& worker = pool[owners[f]];
+      Worker& worker = state.workers[owners[f]];
       char chunk[65536];
       ssize_t count = read(worker.fd, chunk, sizeof chunk);
+      if (count < 0 && errno == EINTR) continue;
+
+      // ENDED WORKER
       if (count <= 0) {
         if (!worker.buffer.empty())
-          unreadable.push_back("worker " + std::to_string(owners[f]) + " left an unfinished line: " + worker.buffer);
+          unreadable.push_back(name_of(worker) + " left an unfinished line: " + worker.buffer);
         close(worker.fd);
         worker.open = false;
-        --open_workers;
+        int status = 0;
+        std::string ending = name_of(worker);
+        if (waitpid(worker.pid, &status, 0) < 0) ending += " could not be waited for (" + std::string(std::strerror(errno)) + ")";
+        else ending += " " + describe_status(status);
+        if (worker.current >= 0) ending += " while on " + jobs[static_cast<size_t>(worker.current)].where;
+        else if (worker.reporting) ending += " before it reported its CPU time";
+        else ending += " between points";
+        endings[worker.index] = ending;
         continue;
       }
+
       worker.buffer.append(chunk, static_cast<size_t>(count));
       size_t newline;
       while ((newline = worker.buffer.find('\n')) != std::string::npos) {
@@ -466,35 +661,44 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
         worker.buffer.erase(0, newline + 1);
         std::istringstream words(line);
         std::string tag;
-        int k = -1;
-        words >> tag >> k;
-        bool known = words && (tag == "start" || tag == "done" || tag == "fail") && k >= 0 && k < total &&
-                     static_cast<size_t>(k % workers) == owners[f];
-        if (!known) {
-          unreadable.push_back("worker " + std::to_string(owners[f]) + " sent a line that is not one of its points: " +
-                               line);
+        words >> tag;
+
+        // CPU REPORT
+        if (tag == "cpu" && worker.reporting) {
+          double seconds = -1;
+          words >> seconds;
+          std::string rest;
+          if (!words || (words >> rest) || !std::isfinite(seconds) || seconds < 0) {
+            unreadable.push_back(name_of(worker) + " reported a CPU time that cannot be read: " + line);
+          } else {
+            cpu += seconds;
+            worker.reporting = false;
+          }
           continue;
         }
-        size_t job = static_cast<size_t>(k);
+
+        // ANSWER
+        long k = -1;
+        words >> k;
+        bool answer = (tag == "done" || tag == "fail") && words && k >= 0 && k == worker.current;
+        if (!answer) {
+          if ((tag == "done" || tag == "fail") && k >= 0 && k < total && outcome[static_cast<size_t>(k)] != Outcome::none)
+            unreadable.push_back(name_of(worker) + " answered " + jobs[static_cast<size_t>(k)].where + " again");
+          else
+            unreadable.push_back(name_of(worker) + " sent a line that answers no command of its own: " + line);
+          continue;
+        }
+        const Job& job = jobs[static_cast<size_t>(k)];
+        size_t i = job.point;
         std::string rest;
         std::getline(words, rest);
-        if (tag == "start") {
-          worker.current = k;
-          continue;
-        }
-        worker.current = -1;
-        if (outcome[job] != Outcome::none) {
-          unreadable.push_back("worker " + std::to_string(owners[f]) + " answered " + where(job) + " twice");
-          continue;
-        }
-        size_t i = job_point[job];
         if (tag == "done") {
           std::string problem;
           try {
             Result result = json::parse(rest).get<Result>();
             if (names_of(result) == expected[i]) {
               results[i] = result;
-              outcome[job] = Outcome::done;
+              outcome[static_cast<size_t>(k)] = Outcome::done;
             } else {
               problem =
                   " the run gave " + listed(names_of(result)) + " but the request asks for " + listed(expected[i]);
@@ -503,50 +707,26 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
             problem = " the result cannot be read (" + std::string(error.what()) + ")";
           }
           if (!problem.empty()) {
-            failures.push_back(where(job) + ":" + problem);
-            outcome[job] = Outcome::failed;
+            failures[i] = job.where + ":" + problem;
+            outcome[static_cast<size_t>(k)] = Outcome::failed;
           }
         } else {
-          failures.push_back(where(job) + ":" + rest);
-          outcome[job] = Outcome::failed;
+          worker.loaded.clear();
+          failures[i] = job.where + ":" + rest;
+          outcome[static_cast<size_t>(k)] = Outcome::failed;
         }
+        worker.current = -1;
         ++done;
-        if (options.progress) print_progress(options.phase, done, total, false);
+        if (state.options.progress) print_progress(phase, done, total, false);
+        hand_out(worker);
       }
     }
   }
-  if (options.progress) print_progress(options.phase, done, total, true);
-
-  // REAP
-  std::vector<std::string> endings;
-  for (size_t w = 0; w < pool.size(); ++w) {
-    const Worker& worker = pool[w];
-    int status = 0;
-    rusage usage{};
-    if (wait4(worker.pid, &status, 0, &usage) < 0) {
-      endings.push_back("worker " + std::to_string(w) + " could not be waited for (" + std::strerror(errno) + ")");
-      continue;
-    }
-    if (stats)
-      stats->cpu_seconds += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-                            usage.ru_stime.tv_usec * 1e-6;
-    int own = 0;
-    int missing = 0;
-    for (size_t job = w; job < jobs.size(); job += pool.size()) {
-      ++own;
-      if (outcome[job] == Outcome::none) ++missing;
-    }
-    bool clean = WIFEXITED(status) && WEXITSTATUS(status) == 0;
-    if (clean && missing == 0) continue;
-    std::string ending = "worker " + std::to_string(w);
-    if (missing > 0)
-      ending += " (" + std::to_string(missing) + " of its " + std::to_string(own) + " points without a result)";
-    ending += " " + describe_status(status);
-    if (worker.current >= 0) ending += " while on " + where(static_cast<size_t>(worker.current));
-    else if (!clean) ending += missing > 0 ? " between points" : " after its last point";
-    endings.push_back(ending);
-  }
-  fs::remove(jobs_file);
+  if (state.options.progress) print_progress(phase, done, total, true);
+  if (stats) stats->cpu_seconds += cpu;
+  state.workers.erase(std::remove_if(state.workers.begin(), state.workers.end(),
+                                     [](const Worker& worker) { return !worker.open; }),
+                      state.workers.end());
 
   // REPORT
   std::vector<size_t> unanswered;
@@ -557,19 +737,30 @@ std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptio
   const size_t shown = 20;
   std::string message = std::to_string(failures.size()) + " of " + std::to_string(total) + " runs failed and " +
                         std::to_string(unanswered.size()) + " points got no result";
-  if (!options.phase.empty()) message = options.phase + ": " + message;
-  for (const auto& line : endings) message += "\n  " + line;
+  if (!phase.empty()) message = phase + ": " + message;
+  for (const auto& [index, line] : endings) message += "\n  " + line;
   for (const auto& line : unreadable) message += "\n  " + line;
-  for (size_t n = 0; n < failures.size() && n < shown; ++n) message += "\n  " + failures[n];
+  size_t listed_failures = 0;
+  for (const auto& [point, line] : failures)
+    if (listed_failures++ < shown) message += "\n  " + line;
   if (failures.size() > shown) message += "\n  and " + std::to_string(failures.size() - shown) + " more failed runs";
   if (!unanswered.empty()) {
     message += "\n  points without a result:";
     for (size_t n = 0; n < unanswered.size() && n < shown; ++n)
-      message += "\n    " + jobs[unanswered[n]]["label"].get<std::string>();
+      message += "\n    " + points[jobs[unanswered[n]].point].label;
     if (unanswered.size() > shown)
       message += "\n    and " + std::to_string(unanswered.size() - shown) + " more";
   }
   throw Error(message);
+}
+
+std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats) {
+  // refused points leave no run folder behind
+  check_transition_and_load(points);
+  WorkerPool pool(options);
+  std::vector<Result> results = pool.run(points, options.phase, stats);
+  pool.finish();
+  return results;
 }
 
 }  // namespace dd::spice

@@ -2,7 +2,10 @@
 
 #include <filesystem>
 #include <map>
+#include <memory>
 #include <nlohmann/json.hpp>
+#include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -19,6 +22,7 @@ struct Point {
   std::map<std::string, double> parameters;
   nlohmann::json request;
   std::string label;  // names the cell, arc and point in messages
+  double cost = 0;    // estimated run time in any unit the batch shares; 0 when unknown
 };
 
 using Result = std::map<std::string, double>;
@@ -39,9 +43,44 @@ struct SweepStats {
   double cpu_seconds = 0;  // workers' user and system time
 };
 
-// Runs every point, cached, on N worker processes: point k goes to worker k mod N and results come
-// back in point order. Any failed run throws dd::Error naming its deck and point, and a point that
-// gets no result at all is named as well, with the worker it was left by.
+// Which point a free worker takes next, of those not yet taken. It keeps to the deck it has loaded,
+// costliest point first, while that deck has points left, since a load takes 0.2 s and longer the
+// more loads the session has done. Then it opens the deck with the costliest point of those that no
+// other worker holds, unless a point of a held deck costs more than twice as much; that point, or
+// the costliest of all when every deck is held, comes next. Equal costs go in point order. `decks`
+// numbers the decks that points share apart from their stepped values, `loaded` is the worker's
+// deck (-1: none) and `held` those of the other workers. Nothing when every point is taken.
+std::optional<size_t> next_point(const std::vector<double>& costs, const std::vector<int>& decks,
+                                 const std::vector<bool>& taken, int loaded, const std::set<int>& held);
+
+// Worker processes that serve many batches of points, such as the phases of one characterisation.
+// A worker keeps its ngspice session, its loaded deck and its cache context from batch to batch.
+class WorkerPool {
+ public:
+  // Refuses an unwritable run or cache folder; the workers start with the first batch that has runs.
+  explicit WorkerPool(const SweepOptions& options);
+  ~WorkerPool();
+  WorkerPool(const WorkerPool&) = delete;
+  WorkerPool& operator=(const WorkerPool&) = delete;
+
+  // Runs every point that the cache does not answer, costliest first on whichever worker is free,
+  // and gives the results in point order. Any failed run throws dd::Error naming its deck and point
+  // once the batch is over, and every point that got no result is named and counted, with the
+  // worker that left it. `stats` gains the batch's points, runs and the CPU time that the workers
+  // report for it.
+  std::vector<Result> run(const std::vector<Point>& points, const std::string& phase, SweepStats* stats = nullptr);
+
+  // Ends the workers; throws when one does not exit cleanly.
+  void finish();
+
+  std::vector<int> worker_processes() const;  // process ids of the live workers
+
+ private:
+  struct State;
+  std::unique_ptr<State> state_;
+};
+
+// One batch on a pool of its own
 std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats = nullptr);
 
 // Every deck steps TR as the input transition in seconds and CL as the load in farads. A point whose
@@ -52,8 +91,12 @@ void check_transition_and_load(const std::vector<Point>& points);
 // spelling or link, and its folder must take a new file.
 void check_sweep_files(const std::filesystem::path& points_file, const std::filesystem::path& out_file);
 
-// Body of `drivedelay worker`.
-int worker_main(const std::filesystem::path& jobs_file, int index, int workers, const std::filesystem::path& run_dir);
+// Body of `drivedelay worker`. The worker takes commands on descriptor 3 and answers on it:
+//   run K {point}  ->  done K {result}  or  fail K message
+//   cpu            ->  cpu SECONDS, its user and system time since the last report
+// and exits when the driver closes the descriptor. An empty cache folder stores nothing.
+int worker_main(int index, const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
+                const std::string& corner, const std::string& simulator);
 
 // Renders a point's deck with every placeholder filled.
 std::string render_point(const Point& point);

@@ -155,41 +155,58 @@ TEST(Sweep, RequestedValuesFollowTheMeasures) {
 }
 
 TEST(Sweep, KilledWorkerNamesEveryPointWithoutResult) {
-  // worker 1 holds the odd points and is killed on point 5, after point 3 failed
+  // the worker given doomed-05 is killed on it and the other worker takes every later point
   auto points = scripted_points(60);
+  points[3].label = "failing-03";
+  points[5].label = "doomed-05";
   std::string message = test::error_of([&] { spice::run_sweep(points, scripted("killed.sh", 2, "killed")); });
-  EXPECT_TRUE(test::contains(message, "1 of 60 runs failed")) << message;
-  EXPECT_TRUE(test::contains(message, "28 points got no result")) << message;
+  EXPECT_TRUE(test::contains(message, "1 of 60 runs failed and 1 points got no result")) << message;
   EXPECT_TRUE(test::contains(message, "signal 9")) << message;
   EXPECT_TRUE(test::contains(message, "while on")) << message;
-  EXPECT_TRUE(test::contains(message, "inverter.sp, point-05")) << message;
-  EXPECT_TRUE(test::contains(message, "point-03: y does not cross 0.6 V")) << message;
-  for (int k = 5; k <= 43; k += 2) EXPECT_TRUE(test::contains(message, label_of(k))) << label_of(k) << "\n" << message;
-  EXPECT_TRUE(test::contains(message, "and 8 more")) << message;
-  EXPECT_FALSE(test::contains(message, "point-45")) << message;
+  EXPECT_TRUE(test::contains(message, "inverter.sp, doomed-05")) << message;
+  EXPECT_TRUE(test::contains(message, "failing-03: y does not cross 0.6 V")) << message;
+  EXPECT_TRUE(test::contains(message, "points without a result:\n    doomed-05")) << message;
   EXPECT_FALSE(test::contains(message, "point-04")) << message;
+  EXPECT_FALSE(test::contains(message, "point-06")) << message;
+}
+
+TEST(Sweep, PointsLeftWhenEveryWorkerIsKilledAreNamedAndCounted) {
+  // the two workers are killed on doomed-30 and doomed-31, so doomed-32 and later are never given out
+  auto points = scripted_points(60);
+  points[3].label = "failing-03";
+  for (int k = 30; k < 60; ++k) points[static_cast<size_t>(k)].label = "doomed-" + std::to_string(k);
+  std::string message = test::error_of([&] { spice::run_sweep(points, scripted("killed.sh", 2, "all-killed")); });
+  EXPECT_TRUE(test::contains(message, "1 of 60 runs failed and 30 points got no result")) << message;
+  EXPECT_TRUE(test::contains(message, "doomed-30\n")) << message;
+  EXPECT_TRUE(test::contains(message, "doomed-31\n")) << message;
+  for (int k = 30; k < 50; ++k)
+    EXPECT_TRUE(test::contains(message, "    doomed-" + std::to_string(k) + "\n")) << k << "\n" << message;
+  EXPECT_TRUE(test::contains(message, "and 10 more")) << message;
+  EXPECT_FALSE(test::contains(message, "doomed-50")) << message;
+  EXPECT_FALSE(test::contains(message, "point-29")) << message;
 }
 
 TEST(Sweep, CleanWorkerThatSkipsPointsIsAnError) {
   auto points = scripted_points(6);
   std::string message = test::error_of([&] { spice::run_sweep(points, scripted("skips.sh", 2, "skips")); });
   EXPECT_TRUE(test::contains(message, "0 of 6 runs failed")) << message;
-  EXPECT_TRUE(test::contains(message, "2 points got no result")) << message;
-  EXPECT_TRUE(test::contains(message, "exited with status 0")) << message;
+  EXPECT_TRUE(test::contains(message, "1 points got no result")) << message;
+  EXPECT_TRUE(test::contains(message, "exited with status 0 while on")) << message;
   EXPECT_TRUE(test::contains(message, "point-02")) << message;
-  EXPECT_TRUE(test::contains(message, "point-03")) << message;
+  EXPECT_FALSE(test::contains(message, "point-03")) << message;
   EXPECT_FALSE(test::contains(message, "point-04")) << message;
 }
 
 TEST(Sweep, GarbledWorkerLinesAreErrors) {
   auto points = scripted_points(3);
   std::string message = test::error_of([&] { spice::run_sweep(points, scripted("garbled.sh", 1, "garbled")); });
-  EXPECT_TRUE(test::contains(message, "2 of 3 runs failed")) << message;
+  EXPECT_TRUE(test::contains(message, "2 of 3 runs failed and 0 points got no result")) << message;
   EXPECT_TRUE(test::contains(message, "point-00: the result cannot be read")) << message;
   EXPECT_TRUE(test::contains(message, "point-01: the run gave y.delay but the request asks for y.delay, y.slew"))
       << message;
   EXPECT_TRUE(test::contains(message, "progress 2 of 3")) << message;
-  EXPECT_TRUE(test::contains(message, "unfinished line: start 2")) << message;
+  EXPECT_TRUE(test::contains(message, "unfinished line: cpu 0.0")) << message;
+  EXPECT_TRUE(test::contains(message, "exited with status 0 before it reported its CPU time")) << message;
   EXPECT_FALSE(test::contains(message, "point-02")) << message;
 }
 

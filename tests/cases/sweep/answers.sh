@@ -1,18 +1,25 @@
 #!/bin/sh
-# Stands in for `drivedelay worker` and answers each of its points with y.delay = (K + 1) ps
+# Stands in for `drivedelay worker`: answers point-N with y.delay = (N + 1) ps, reports 0.25 s of
+# CPU time a batch and lists the labels it was given, in order, in its run folder's file handed
 while [ $# -gt 0 ]; do
   case "$1" in
-    --jobs) jobs=$2; shift 2 ;;
-    --index) index=$2; shift 2 ;;
-    --workers) workers=$2; shift 2 ;;
+    --run-dir) run_dir=$2; shift 2 ;;
     *) shift ;;
   esac
 done
-total=$(grep -o '"label":' "$jobs" | wc -l)
+mkdir -p "$run_dir"
 
-k=$index
-while [ "$k" -lt "$total" ]; do
-  echo "start $k" >&3
-  printf 'done %d {"y.delay":%d.0e-12,"y.slew":%d.5e-12}\n' "$k" $((k + 1)) $((k + 1)) >&3
-  k=$((k + workers))
+while read -r command k point <&3; do
+  if [ "$command" = cpu ]; then
+    echo "cpu 0.25" >&3
+    continue
+  fi
+  label=$(printf '%s\n' "$point" | sed -n 's/.*"label":"\([^"]*\)".*/\1/p')
+  echo "$label" >> "$run_dir/handed"
+  n=$(printf '%s\n' "$label" | sed -n 's/^point-0*\([0-9][0-9]*\)$/\1/p')
+  if [ -z "$n" ]; then
+    echo "fail $k the label $label is not point-N" >&3
+    continue
+  fi
+  printf 'done %d {"y.delay":%d.0e-12,"y.slew":%d.5e-12}\n' "$k" $((n + 1)) $((n + 1)) >&3
 done

@@ -1,23 +1,9 @@
 #!/bin/sh
-# Stands in for `drivedelay worker`, answers every other one of its points and exits 0
-while [ $# -gt 0 ]; do
-  case "$1" in
-    --jobs) jobs=$2; shift 2 ;;
-    --index) index=$2; shift 2 ;;
-    --workers) workers=$2; shift 2 ;;
-    *) shift ;;
+# Stands in for `drivedelay worker`, answers its points but exits 0 when it is given point-02
+while read -r command k point <&3; do
+  case "$command $point" in
+    cpu*) echo "cpu 0" >&3 ;;
+    *'"label":"point-02"'*) exit 0 ;;
+    *) printf 'done %d {"y.delay":1.0e-12,"y.slew":1.5e-12}\n' "$k" >&3 ;;
   esac
 done
-total=$(grep -o '"label":' "$jobs" | wc -l)
-
-n=0
-k=$index
-while [ "$k" -lt "$total" ]; do
-  if [ $((n % 2)) -eq 0 ]; then
-    echo "start $k" >&3
-    printf 'done %d {"y.delay":%d.0e-12,"y.slew":%d.5e-12}\n' "$k" $((k + 1)) $((k + 1)) >&3
-  fi
-  n=$((n + 1))
-  k=$((k + workers))
-done
-exit 0

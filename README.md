@@ -36,3 +36,5 @@ Both install the missing Debian packages first (`scripts/setup`). The main job l
 | `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached |
 
 Cells default to the CI sample in `config/ci.toml`. Every phase prints its run count and CPU time; no test is timed.
+
+All phases of `characterise` run on one set of workers, which keep their ngspice session and loaded deck from phase to phase. A worker keeps to its loaded deck, costliest point first (simulated time times device count); a free worker then opens the deck with the costliest point that no other worker holds, or helps with a held deck when that has a point more than twice as costly.
