@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <memory>
 #include <nlohmann/json.hpp>
 #include <set>
 
@@ -37,7 +38,7 @@ struct Context {
   Kit kit;
   DeckSettings settings;
   liberty::ShippedLibrary shipped;
-  spice::SweepOptions sweep;
+  std::unique_ptr<spice::WorkerPool> pool;  // serves every phase
 };
 
 // One transient kind of one arc: the arc, the output pin that it loads, and its grid
@@ -95,10 +96,6 @@ Context make_context(const CharacteriseOptions& options) {
   context.kit = Kit::from_environment();
   context.settings = load_settings(options.config_dir, options.corner);
   context.shipped = liberty::read_shipped(context.kit.stdcell_liberty(context.settings.corner.liberty));
-  context.sweep.workers = options.workers;
-  context.sweep.cache_dir = options.cache_dir;
-  context.sweep.run_root = options.run_root;
-  context.sweep.corner = options.corner;
   return context;
 }
 
@@ -236,8 +233,7 @@ Runs plan_runs(const Context& context, const std::vector<Request>& requests) {
 std::vector<std::vector<Figures>> run_requests(Context& context, const std::vector<Request>& requests,
                                                const std::string& phase, spice::SweepStats* stats) {
   Runs runs = plan_runs(context, requests);
-  context.sweep.phase = phase;
-  auto results = spice::run_sweep(runs.points, context.sweep, stats);
+  auto results = context.pool->run(runs.points, phase, stats);
 
   std::vector<std::vector<Figures>> figures(requests.size());
   std::vector<std::vector<std::pair<size_t, Figures>>> by_state(requests.size());
@@ -304,6 +300,12 @@ void characterise(const CharacteriseOptions& options) {
   if (!options.cache_dir.empty()) require_writable_folder(options.cache_dir, "the cache");
   auto pending_rows = report::read_pending(options.pending);
   auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
+  spice::SweepOptions sweep;
+  sweep.workers = options.workers;
+  sweep.cache_dir = options.cache_dir;
+  sweep.run_root = options.run_root;
+  sweep.corner = options.corner;
+  context.pool = std::make_unique<spice::WorkerPool>(sweep);
 
   // NETLISTS AND ARCS
   std::vector<ArcJob> jobs;
@@ -465,9 +467,9 @@ void characterise(const CharacteriseOptions& options) {
     }
   }
   spice::SweepStats capacitance_stats;
-  context.sweep.phase = "pin capacitance";
-  auto capacitance_results = spice::run_sweep(capacitance_points, context.sweep, &capacitance_stats);
+  auto capacitance_results = context.pool->run(capacitance_points, "pin capacitance", &capacitance_stats);
   print_phase("pin capacitance", capacitance_stats);
+  context.pool->finish();
 
   // WRITE
   size_t next_capacitance = 0;
