@@ -13,5 +13,5 @@ X1 {PINS} {CELL}
 {LOADS}
 .save {SAVES}
 .option reltol={RELTOL} trtol={TRTOL}
-.tran 1p {tstop} 0 {MAXSTEP}
+.tran {PRINT_STEP} {tstop} 0 {MAXSTEP}
 .end

@@ -12,5 +12,5 @@ VVSS vss 0 0
 X1 {PINS} {CELL}
 .save {SAVES}
 .option reltol={RELTOL} trtol={TRTOL}
-.tran 1p {tstop} 0 {MAXSTEP}
+.tran {PRINT_STEP} {tstop} 0 {MAXSTEP}
 .end

@@ -116,6 +116,19 @@ int main(int argc, char** argv) {
   characterise->add_option("--cache", characterise_options.cache_dir, "cache folder");
   characterise->add_option("--out", characterise_options.out_dir, "folder of the measured figures");
 
+  // STEPS
+  dd::cell::StepsOptions steps_options;
+  std::string reference_setting = "max_step_ps=1,print_step_ps=1,reltol=1e-5,trtol=1";
+  std::vector<std::string> candidate_settings;
+  auto* steps = app.add_subcommand("steps", "time points and delay and slew gaps of step settings against a reference run");
+  auto* steps_cells = steps->add_option("--cells", cell_list, "comma-separated cells (default: the CI sample)");
+  auto* steps_corner = steps->add_option("--corner", steps_options.corner, "corner (default: the CI sample's)");
+  steps->add_option("--reference", reference_setting, "keys of [stimulus] that the reference runs replace");
+  steps->add_option("--candidate", candidate_settings, "keys of [stimulus] that a candidate replaces, one option a candidate");
+  steps->add_option("-j,--workers", steps_options.workers, "worker processes (default: the number of cores)");
+  steps->add_option("--cache", steps_options.cache_dir, "cache of the side-state probes and the reference");
+  steps->add_option("--out", steps_options.out_file, "every run's figures");
+
   // LIBERTY
   dd::cell::LibraryOptions library_options;
   std::string method = "nldm";
@@ -150,6 +163,13 @@ int main(int argc, char** argv) {
       take_sample(characterise_cells, cell_list, characterise_corner, &characterise_options.cells,
                   &characterise_options.corner);
       dd::cell::characterise(characterise_options);
+      return 0;
+    }
+    if (*steps) {
+      take_sample(steps_cells, cell_list, steps_corner, &steps_options.cells, &steps_options.corner);
+      steps_options.reference = dd::cell::parse_setting(reference_setting);
+      for (const auto& text : candidate_settings) steps_options.candidates.push_back(dd::cell::parse_setting(text));
+      dd::cell::transient_steps(steps_options);
       return 0;
     }
     if (*lib) {

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <numeric>
 #include <nlohmann/json.hpp>
 #include <set>
 
@@ -218,35 +219,25 @@ std::pair<double, double> split_axes(const ArcJob& job, const TablePoint& centre
   return cell_split(job.index_1, job.index_2, tables, centre, simulated, limits, fraction);
 }
 
-}  // namespace
-
-void characterise(const CharacteriseOptions& options) {
+Context make_context(const fs::path& config_dir, const std::string& corner) {
   Context context;
   context.kit = Kit::from_environment();
-  context.settings = load_settings(options.config_dir, options.corner);
+  context.settings = load_settings(config_dir, corner);
   context.shipped = liberty::read_shipped(context.kit.stdcell_liberty(context.settings.corner.liberty));
-  context.sweep.workers = options.workers;
-  context.sweep.cache_dir = options.cache_dir;
-  context.sweep.run_root = options.run_root;
-  context.sweep.corner = options.corner;
+  context.sweep.corner = corner;
+  return context;
+}
 
-  auto cells = read_cells(options.config_dir / "cells.toml");
-  for (const auto& name : options.cells) find_cell(cells, name);
-  fs::path folder = options.out_dir / options.corner;
-  require_writable_folder(folder, "the folder of the measured figures");
-  if (!options.cache_dir.empty()) require_writable_folder(options.cache_dir, "the cache");
-  auto pending_rows = report::read_pending(options.pending);
-  auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
-
-  // NETLISTS AND ARCS
+// NETLISTS AND ARCS
+std::vector<ArcJob> arc_jobs(const Context& context, const std::vector<CellConfig>& cells,
+                             const std::vector<std::string>& names, std::map<std::string, netlist::Subckt>* subckts) {
   std::vector<ArcJob> jobs;
-  std::map<std::string, netlist::Subckt> subckts;
-  for (const auto& name : options.cells) {
+  for (const auto& name : names) {
     const CellConfig& cell = find_cell(cells, name);
     netlist::Subckt spice = netlist::read_spice_subckt(context.kit.stdcell_spice(), name);
     netlist::Subckt cdl = netlist::read_cdl_subckt(context.kit.stdcell_cdl(), name);
     netlist::check_agree(spice, cdl);
-    subckts[name] = spice;
+    (*subckts)[name] = spice;
     for (const auto& arc : cell.arcs) {
       for (const auto& output : arc.outputs) {
         ArcJob job;
@@ -261,34 +252,56 @@ void characterise(const CharacteriseOptions& options) {
       }
     }
   }
+  return jobs;
+}
 
-  // SIDE-STATE PROBES
-  {
-    std::vector<Request> probes;
-    for (auto& job : jobs) {
-      job.choice.run.clear();
-      for (size_t state = 0; state < job.states.size(); ++state) job.choice.run.push_back(state);
-      if (job.states.size() < 2) continue;
-      for (const auto& probe : probe_points(job)) probes.push_back({&job, probe, "probe"});
-    }
-    spice::SweepStats stats;
-    auto figures = run_requests(context, probes, "side-state probes", &stats);
-    print_phase("side-state probes", stats);
-    for (size_t n = 0; n < probes.size(); ++n) {
-      auto& probe = probes[n].job->probe;
-      probe.resize(figures[n].size());
-      for (size_t state = 0; state < figures[n].size(); ++state) probe[state].push_back(figures[n][state]);
-    }
-    for (auto& job : jobs) {
-      if (job.states.size() < 2) {
-        job.choice.groups = {{0}};
-        job.choice.single = true;
-        continue;
-      }
-      job.choice = pick_side_states(job.probe, context.settings.stimulus.side_state_band,
-                                    context.settings.stimulus.side_state_floor);
-    }
+// SIDE-STATE PROBES
+void choose_side_states(Context& context, std::vector<ArcJob>& jobs) {
+  std::vector<Request> probes;
+  for (auto& job : jobs) {
+    job.choice.run.clear();
+    for (size_t state = 0; state < job.states.size(); ++state) job.choice.run.push_back(state);
+    if (job.states.size() < 2) continue;
+    for (const auto& probe : probe_points(job)) probes.push_back({&job, probe, "probe"});
   }
+  spice::SweepStats stats;
+  auto figures = run_requests(context, probes, "side-state probes", &stats);
+  print_phase("side-state probes", stats);
+  for (size_t n = 0; n < probes.size(); ++n) {
+    auto& probe = probes[n].job->probe;
+    probe.resize(figures[n].size());
+    for (size_t state = 0; state < figures[n].size(); ++state) probe[state].push_back(figures[n][state]);
+  }
+  for (auto& job : jobs) {
+    if (job.states.size() < 2) {
+      job.choice.groups = {{0}};
+      job.choice.single = true;
+      continue;
+    }
+    job.choice = pick_side_states(job.probe, context.settings.stimulus.side_state_band,
+                                  context.settings.stimulus.side_state_floor);
+  }
+}
+
+}  // namespace
+
+void characterise(const CharacteriseOptions& options) {
+  Context context = make_context(options.config_dir, options.corner);
+  context.sweep.workers = options.workers;
+  context.sweep.cache_dir = options.cache_dir;
+  context.sweep.run_root = options.run_root;
+
+  auto cells = read_cells(options.config_dir / "cells.toml");
+  for (const auto& name : options.cells) find_cell(cells, name);
+  fs::path folder = options.out_dir / options.corner;
+  require_writable_folder(folder, "the folder of the measured figures");
+  if (!options.cache_dir.empty()) require_writable_folder(options.cache_dir, "the cache");
+  auto pending_rows = report::read_pending(options.pending);
+  auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
+
+  std::map<std::string, netlist::Subckt> subckts;
+  std::vector<ArcJob> jobs = arc_jobs(context, cells, options.cells, &subckts);
+  choose_side_states(context, jobs);
 
   // GRID
   report::Limits limits = report::read_limits(options.limits);
@@ -550,6 +563,146 @@ void characterise(const CharacteriseOptions& options) {
     fs::rename(temporary, path);
     std::printf("wrote %s\n", path.c_str());
   }
+}
+
+// TRANSIENT STEPS
+
+namespace {
+
+std::string setting_text(const StepSetting& setting) {
+  if (setting.empty()) return "as configured";
+  std::string text;
+  for (const auto& [key, value] : setting) text += (text.empty() ? "" : ",") + key + "=" + format_number(value);
+  return text;
+}
+
+}  // namespace
+
+void transient_steps(const StepsOptions& options) {
+  Context context = make_context(options.config_dir, options.corner);
+  context.sweep.workers = options.workers;
+  context.sweep.cache_dir = options.cache_dir;
+  context.sweep.run_root = options.run_root;
+  auto cells = read_cells(options.config_dir / "cells.toml");
+  for (const auto& name : options.cells) find_cell(cells, name);
+  require_writable_folder(fs::absolute(options.out_file).parent_path(), "the folder of the step study");
+  std::map<std::string, netlist::Subckt> subckts;
+  std::vector<ArcJob> jobs = arc_jobs(context, cells, options.cells, &subckts);
+  choose_side_states(context, jobs);
+
+  // RUNS
+  // the outputs of one arc share a deck, so one run serves them all
+  struct Member {
+    const ArcJob* job;
+    const Levels* state;
+  };
+  struct Run {
+    std::vector<Member> members;
+    TablePoint point;
+    std::string label;
+  };
+  std::vector<Run> runs;
+  {
+    std::map<std::string, size_t> by_deck;
+    for (const auto& job : jobs)
+      for (size_t s : job.choice.run) {
+        const Levels& state = job.states[s];
+        Stimulus stimulus = arc_stimulus(*job.cell, *job.arc, job.output, state, context.settings.stimulus.start);
+        for (const auto& probe : probe_points(job)) {
+          spice::Point point = make_point(context, job, stimulus, title_of(job, state, options.corner), probe.transition,
+                                          probe.load, "");
+          std::string key = json(point.fixed).dump() + json(point.parameters).dump();
+          auto [found, fresh] = by_deck.emplace(key, runs.size());
+          char where[64];
+          std::snprintf(where, sizeof where, " at %.5g ns, %.5g pF", probe.transition, probe.load);
+          if (fresh) runs.push_back({{}, probe, job.cell->name + " from " + job.arc->related + " " + state_name(state) + where});
+          runs[found->second].members.push_back({&job, &state});
+        }
+      }
+    std::stable_sort(runs.begin(), runs.end(), [](const Run& a, const Run& b) { return a.label < b.label; });
+  }
+
+  auto sweep = [&](const StepSetting& setting, const std::string& phase, bool cached, spice::SweepStats* stats) {
+    DeckSettings settings = context.settings;
+    settings.stimulus = read_stimulus(options.config_dir / "characterisation.toml", setting);
+    std::vector<spice::Point> points;
+    for (const auto& run : runs) {
+      spice::Point merged;
+      for (const auto& member : run.members) {
+        const ArcJob& job = *member.job;
+        Stimulus stimulus = arc_stimulus(*job.cell, *job.arc, job.output, *member.state, settings.stimulus.start);
+        spice::Point point = deck_point(settings, job.cell->name, job.subckt, job.pins, stimulus,
+                                        title_of(job, *member.state, options.corner), run.point.transition,
+                                        run.point.load, run.label);
+        if (merged.deck.empty()) {
+          merged = point;
+          merged.request["measures"].push_back({{"name", "run"}, {"kind", "time_points"}});
+        } else {
+          auto& measures = merged.request["measures"];
+          for (const auto& measure : point.request.at("measures"))
+            if (std::find(measures.begin(), measures.end(), measure) == measures.end()) measures.push_back(measure);
+        }
+      }
+      points.push_back(merged);
+    }
+    spice::SweepOptions sweep = context.sweep;
+    if (!cached) sweep.cache_dir.clear();
+    sweep.phase = phase;
+    return spice::run_sweep(points, sweep, stats);
+  };
+
+  // REFERENCE
+  spice::SweepStats reference_stats;
+  auto reference = sweep(options.reference, "step reference", true, &reference_stats);
+
+  // CANDIDATES
+  json report = json::array();
+  auto record = [&](const StepSetting& setting, const std::vector<spice::Result>& results, const spice::SweepStats& stats,
+                    bool is_reference) {
+    std::vector<double> counts;
+    double worst_delay = 0, worst_slew = 0;
+    std::string delay_at = "-", slew_at = "-";
+    json figures = json::array();
+    for (size_t r = 0; r < runs.size(); ++r) {
+      counts.push_back(results[r].at("run.time_points"));
+      figures.push_back({{"run", runs[r].label}, {"figures", results[r]}});
+      for (const auto& [name, value] : reference[r]) {
+        bool delay = name.size() > 6 && name.compare(name.size() - 6, 6, ".delay") == 0;
+        bool slew = name.size() > 5 && name.compare(name.size() - 5, 5, ".slew") == 0;
+        if (!delay && !slew) continue;
+        double gap = results[r].at(name) / value - 1;
+        double& worst = delay ? worst_delay : worst_slew;
+        if (std::fabs(gap) <= std::fabs(worst)) continue;
+        worst = gap;
+        (delay ? delay_at : slew_at) = runs[r].label + " " + name;
+      }
+    }
+    std::vector<double> sorted = counts;
+    std::sort(sorted.begin(), sorted.end());
+    double mean = std::accumulate(counts.begin(), counts.end(), 0.0) / static_cast<double>(counts.size());
+    double median = 0.5 * (sorted[(sorted.size() - 1) / 2] + sorted[sorted.size() / 2]);
+    double cpu = stats.runs > 0 ? stats.cpu_seconds / stats.runs : 0;
+    std::printf("%-60s %5zu runs %8.0f mean %8.0f median time points  delay %+7.3f %%  slew %+7.3f %%  %s\n",
+                setting_text(setting).c_str(), runs.size(), mean, median, 100 * worst_delay, 100 * worst_slew,
+                stats.runs > 0 ? (format_number(std::round(cpu * 1000) / 1000) + " s CPU a run").c_str() : "cached");
+    if (!is_reference) std::printf("    worst delay: %s\n    worst slew:  %s\n", delay_at.c_str(), slew_at.c_str());
+    std::fflush(stdout);
+    report.push_back({{"setting", setting}, {"reference", is_reference}, {"mean_time_points", mean},
+                      {"median_time_points", median}, {"worst_delay_gap", worst_delay}, {"worst_slew_gap", worst_slew},
+                      {"worst_delay_at", delay_at}, {"worst_slew_at", slew_at}, {"runs", stats.runs},
+                      {"cpu_seconds", stats.cpu_seconds}, {"figures", figures}});
+  };
+  record(options.reference, reference, reference_stats, true);
+  for (size_t c = 0; c < options.candidates.size(); ++c) {
+    spice::SweepStats stats;
+    auto results = sweep(options.candidates[c], "step candidate " + std::to_string(c + 1), false, &stats);
+    record(options.candidates[c], results, stats, false);
+  }
+
+  std::ofstream out(options.out_file);
+  out << report.dump(1) << "\n";
+  if (!out) throw Error("cannot write " + options.out_file.string());
+  std::printf("wrote %s\n", options.out_file.c_str());
 }
 
 }  // namespace dd::cell

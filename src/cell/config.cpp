@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <limits>
 #include <set>
 #include <toml++/toml.hpp>
@@ -250,14 +251,16 @@ std::map<std::string, CornerConfig> read_corners(const std::filesystem::path& pa
   return out;
 }
 
-StimulusConfig read_stimulus(const std::filesystem::path& path) {
-  const toml::table file = parse(path);
+StimulusConfig read_stimulus(const std::filesystem::path& path, const std::map<std::string, double>& overrides) {
+  toml::table file = parse(path);
+  if (toml::table* stimulus = file["stimulus"].as_table())
+    for (const auto& [key, value] : overrides) stimulus->insert_or_assign(key, value);
   View view(file);
   std::string where = path.string() + ":";
   known_keys(file, {"stimulus", "capacitance", "side_states", "validation", "refinement"}, path.string());
   known_keys(table_at(view["stimulus"], where + " [stimulus]"),
-             {"start_ns", "sharp_ns", "settle_ns", "settle_ns_per_pf", "max_step_ps", "reltol", "trtol"}, where + " [stimulus]");
-  known_keys(table_at(view["capacitance"], where + " [capacitance]"), {"transition_index", "settle_ns"}, where + " [capacitance]");
+             {"start_ns", "sharp_ns", "settle_ns", "settle_ns_per_pf", "max_step_ps", "print_step_ps", "reltol", "trtol"}, where + " [stimulus]");
+  known_keys(table_at(view["capacitance"], where + " [capacitance]"), {"transition_index", "settle_ns", "max_step_ps"}, where + " [capacitance]");
   known_keys(table_at(view["side_states"], where + " [side_states]"), {"band", "band_ps"}, where + " [side_states]");
   known_keys(table_at(view["validation"], where + " [validation]"),
              {"seed", "points_per_arc", "interval_margin", "last_interval_points"}, where + " [validation]");
@@ -269,7 +272,8 @@ StimulusConfig read_stimulus(const std::filesystem::path& path) {
   s.sharp = in_range(stimulus["sharp_ns"], where + " stimulus.sharp_ns", 0, 1, true) * 1e-9;
   s.settle = in_range(stimulus["settle_ns"], where + " stimulus.settle_ns", 0, 100, true) * 1e-9;
   s.settle_per_farad = in_range(stimulus["settle_ns_per_pf"], where + " stimulus.settle_ns_per_pf", 0, 1000) * 1e-9 / 1e-12;
-  s.max_step = in_range(stimulus["max_step_ps"], where + " stimulus.max_step_ps", 0, 100, true) * 1e-12;
+  s.max_step = in_range(stimulus["max_step_ps"], where + " stimulus.max_step_ps", 0, 1000, true) * 1e-12;
+  s.print_step = in_range(stimulus["print_step_ps"], where + " stimulus.print_step_ps", 0, 1000, true) * 1e-12;
   s.reltol = in_range(stimulus["reltol"], where + " stimulus.reltol", 0, 0.01, true);
   s.trtol = in_range(stimulus["trtol"], where + " stimulus.trtol", 0, 10, true);
 
@@ -277,6 +281,8 @@ StimulusConfig read_stimulus(const std::filesystem::path& path) {
   s.capacitance_transition_index =
       static_cast<int>(count_in_range(capacitance["transition_index"], where + " capacitance.transition_index", 0, 31));
   s.capacitance_settle = in_range(capacitance["settle_ns"], where + " capacitance.settle_ns", 0, 100, true) * 1e-9;
+  s.capacitance_max_step =
+      in_range(capacitance["max_step_ps"], where + " capacitance.max_step_ps", 0, 1000, true) * 1e-12;
   if (s.capacitance_settle >= s.settle)
     throw Error(where + " capacitance.settle_ns must end inside the stimulus slot of settle_ns");
 
@@ -321,6 +327,27 @@ std::vector<std::string> parse_cell_list(const std::string& text) {
     begin = comma + 1;
   }
   return cells;
+}
+
+std::map<std::string, double> parse_setting(const std::string& text) {
+  std::map<std::string, double> setting;
+  if (text.empty()) return setting;
+  size_t begin = 0;
+  while (begin <= text.size()) {
+    size_t comma = std::min(text.find(',', begin), text.size());
+    std::string item = text.substr(begin, comma - begin);
+    size_t equals = item.find('=');
+    std::string key = item.substr(0, equals);
+    std::string value = equals == std::string::npos ? "" : item.substr(equals + 1);
+    char* end = nullptr;
+    double number = value.empty() ? 0 : std::strtod(value.c_str(), &end);
+    if (key.empty() || value.empty() || *end != '\0' || !std::isfinite(number))
+      throw Error("setting '" + text + "': '" + item + "' is not KEY=NUMBER");
+    if (setting.count(key)) throw Error("setting '" + text + "' gives " + key + " twice");
+    setting[key] = number;
+    begin = comma + 1;
+  }
+  return setting;
 }
 
 std::map<std::string, int> deasserted_controls(const CellConfig& cell) {

@@ -52,10 +52,12 @@ struct StimulusConfig {
   double settle = 0;
   double settle_per_farad = 0;  // seconds per farad
   double max_step = 0;
+  double print_step = 0;
   double reltol = 0;
   double trtol = 0;
   int capacitance_transition_index = 0;
   double capacitance_settle = 0;
+  double capacitance_max_step = 0;
   double side_state_band = 0;
   double side_state_floor = 0;  // seconds
   int refine_rounds = 0;
@@ -73,11 +75,15 @@ struct CiSample {
 
 std::vector<CellConfig> read_cells(const std::filesystem::path& path);
 std::map<std::string, CornerConfig> read_corners(const std::filesystem::path& path);
-StimulusConfig read_stimulus(const std::filesystem::path& path);
+// `overrides` replace keys of [stimulus] before the file is checked, as a study of the transient steps needs
+StimulusConfig read_stimulus(const std::filesystem::path& path, const std::map<std::string, double>& overrides = {});
 CiSample read_ci_sample(const std::filesystem::path& path);
 
 // A --cells list, refused when a name is empty or repeated
 std::vector<std::string> parse_cell_list(const std::string& text);
+
+// A setting such as "max_step_ps=20,trtol=0.5"; the empty text is the configuration as it is
+std::map<std::string, double> parse_setting(const std::string& text);
 
 // Level of each asynchronous control (the cell's clear and preset) that leaves the cell operating
 std::map<std::string, int> deasserted_controls(const CellConfig& cell);

@@ -55,6 +55,7 @@ spice::Point common_point(const DeckSettings& settings, const std::string& deck,
       {"RELTOL", format_number(settings.stimulus.reltol)},
       {"TRTOL", format_number(settings.stimulus.trtol)},
       {"MAXSTEP", format_number(settings.stimulus.max_step)},
+      {"PRINT_STEP", format_number(settings.stimulus.print_step)},
   };
   point.request = {{"vdd", settings.corner.vdd},
                    {"thresholds", thresholds_to_json(settings.thresholds)},
@@ -80,6 +81,7 @@ spice::Point capacitance_point(const DeckSettings& settings, const std::string& 
                                double transition, const std::string& label) {
   if (!stimulus.loads.empty()) throw Error(label + ": a pin capacitance run loads no output");
   spice::Point point = common_point(settings, "decks/pin_capacitance.sp", cell, subckt, pins, stimulus, title, label);
+  point.fixed["MAXSTEP"] = format_number(settings.stimulus.capacitance_max_step);
   point.parameters = {{"TR", transition * settings.time_unit}};
   return point;
 }

@@ -143,6 +143,7 @@ std::vector<std::string> requested_vectors(const json& request) {
   };
   for (const auto& measure : request.at("measures")) {
     std::string kind = measure.at("kind");
+    if (kind == "time_points") continue;
     add(measure.at("input"));
     if (kind == "arc") add(measure.at("output"));
     else if (kind == "charge") add(measure.at("current"));
@@ -160,6 +161,8 @@ std::vector<std::string> requested_values(const json& request) {
       names.push_back(name + ".slew");
     } else if (kind == "charge") {
       names.push_back(name + ".capacitance");
+    } else if (kind == "time_points") {
+      names.push_back(name + ".time_points");
     } else {
       throw Error(name + ": unknown measure kind " + kind);
     }
@@ -176,6 +179,10 @@ Result measure_run(const json& request, const std::map<std::string, std::vector<
     std::string name = item.at("name");
     std::string kind = item.at("kind");
     std::string what = label + " " + name;
+    if (kind == "time_points") {
+      result[name + ".time_points"] = static_cast<double>(vectors.at("time").size());
+      continue;
+    }
     measure::Waveform input = waveform(vectors, item.at("input"));
     measure::Edge input_edge = measure::parse_edge(item.at("input_edge"));
     int occurrence = item.at("occurrence");

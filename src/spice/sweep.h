@@ -61,6 +61,7 @@ std::string render_point(const Point& point);
 // Measures one finished run. The request holds "vdd", "thresholds" and a list "measures" of
 //   {"name", "kind": "arc", "input", "input_edge", "occurrence", "output", "output_edge"}  -> NAME.delay, NAME.slew
 //   {"name", "kind": "charge", "current", "input", "input_edge", "occurrence", "settle"}  -> NAME.capacitance
+//   {"name", "kind": "time_points"}  -> NAME.time_points, the accepted time points of the run
 // with vectors named as ngspice names them, such as v(q) or i(vclk).
 Result measure_run(const nlohmann::json& request, const std::map<std::string, std::vector<double>>& vectors,
                    const std::string& label);

@@ -73,8 +73,8 @@ TEST(Config, ValuesJustPastTheirRange) {
   EXPECT_EQ(read_stimulus(variant("characterisation.toml", "rounds = 3", "rounds = 0")).refine_rounds, 0);
   EXPECT_TRUE(contains(stimulus_error("fraction = 0.8", "fraction = 1.01"), "refinement.fraction"));
   EXPECT_TRUE(contains(stimulus_error("fraction = 0.8", "fraction = 0"), "refinement.fraction"));
-  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5", "max_step_ps = 0"), "max_step_ps"));
-  EXPECT_TRUE(contains(stimulus_error("reltol = 1e-5", "reltol = -1e-5"), "reltol"));
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 200", "max_step_ps = 0"), "max_step_ps"));
+  EXPECT_TRUE(contains(stimulus_error("reltol = 1.5e-6", "reltol = -1.5e-6"), "reltol"));
   EXPECT_TRUE(contains(stimulus_error("points_per_arc = 16", "points_per_arc = 0"), "points_per_arc"));
   EXPECT_TRUE(contains(stimulus_error("last_interval_points = 4", "last_interval_points = 17"), "last_interval_points"));
   EXPECT_EQ(read_stimulus(variant("characterisation.toml", "last_interval_points = 4", "last_interval_points = 16"))
@@ -86,10 +86,46 @@ TEST(Config, ValuesJustPastTheirRange) {
   EXPECT_TRUE(contains(stimulus_error("transition_index = 0", "transition_index = -1"), "transition_index"));
   EXPECT_TRUE(contains(stimulus_error("seed = 20261220", "seed = -4"), "validation.seed"));
   EXPECT_TRUE(contains(stimulus_error("rounds = 3", "rounds = 3.5"), "whole number"));
-  EXPECT_TRUE(contains(stimulus_error("reltol = 1e-5", "reltol = \"1e-5\""), "reltol"));
+  EXPECT_TRUE(contains(stimulus_error("reltol = 1.5e-6", "reltol = \"1.5e-6\""), "reltol"));
 
   std::string message = error_of([] { read_corners(variant("corners.toml", "vdd = 1.2", "vdd = 0")); });
   EXPECT_TRUE(contains(message, "vdd")) << message;
+}
+
+TEST(Config, StepKeysJustPastTheirRange) {
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_step_ps = 0"), "stimulus.print_step_ps is 0"));
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_step_ps = 1000.5"), "stimulus.print_step_ps is 1000.5"));
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 200", "max_step_ps = 1000.5"), "stimulus.max_step_ps is 1000.5"));
+  EXPECT_DOUBLE_EQ(read_stimulus(variant("characterisation.toml", "print_step_ps = 200", "print_step_ps = 1000")).print_step,
+                   1e-9);
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_steps_ps = 200"), "unknown key 'print_steps_ps'"));
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5 ", "max_step_ps = 0 "), "capacitance.max_step_ps is 0"));
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5 ", "max_step_ps = 1000.5 "), "capacitance.max_step_ps is 1000.5"));
+  EXPECT_DOUBLE_EQ(read_stimulus("config/characterisation.toml").capacitance_max_step, 5e-12);
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5 ", "max_steps_ps = 5 "), "[capacitance]: unknown key 'max_steps_ps'"));
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_step_ps = \"200\""), "print_step_ps"));
+}
+
+TEST(Config, StepOverridesAreCheckedLikeTheFile) {
+  StimulusConfig configured = read_stimulus("config/characterisation.toml");
+  StimulusConfig reference = read_stimulus("config/characterisation.toml", {{"max_step_ps", 1}, {"reltol", 1e-5}});
+  EXPECT_DOUBLE_EQ(reference.max_step, 1e-12);
+  EXPECT_DOUBLE_EQ(reference.reltol, 1e-5);
+  EXPECT_DOUBLE_EQ(reference.print_step, configured.print_step);
+  EXPECT_TRUE(contains(error_of([] { read_stimulus("config/characterisation.toml", {{"max_step_ps", 0}}); }),
+                       "stimulus.max_step_ps is 0"));
+  EXPECT_TRUE(contains(error_of([] { read_stimulus("config/characterisation.toml", {{"maxstep_ps", 1}}); }),
+                       "unknown key 'maxstep_ps'"));
+}
+
+TEST(Config, SettingIsKeysAndNumbers) {
+  EXPECT_EQ(parse_setting("max_step_ps=20,trtol=0.5"), (std::map<std::string, double>{{"max_step_ps", 20}, {"trtol", 0.5}}));
+  EXPECT_EQ(parse_setting("reltol=1.5e-6"), (std::map<std::string, double>{{"reltol", 1.5e-6}}));
+  EXPECT_TRUE(parse_setting("").empty());
+  for (const char* text : {"max_step_ps", "max_step_ps=", "=20", "max_step_ps=fast", "max_step_ps=20,", "reltol=nan",
+                           "max_step_ps=20;trtol=1"})
+    EXPECT_TRUE(contains(error_of([&] { parse_setting(text); }), "is not KEY=NUMBER")) << text;
+  EXPECT_TRUE(contains(error_of([] { parse_setting("trtol=1,trtol=2"); }), "gives trtol twice"));
 }
 
 TEST(Config, CellEntriesAreChecked) {

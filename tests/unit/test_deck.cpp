@@ -39,5 +39,5 @@ TEST(Deck, ArcTemplateHasTitleCornerAndStep) {
   EXPECT_TRUE(deck.parameters().count("TR"));
   EXPECT_TRUE(deck.parameters().count("CL"));
   EXPECT_NE(deck.text().find(".lib cornerMOSlv.lib {CORNER}"), std::string::npos);
-  EXPECT_NE(deck.text().find(".tran 1p {tstop} 0 {MAXSTEP}"), std::string::npos);
+  EXPECT_NE(deck.text().find(".tran {PRINT_STEP} {tstop} 0 {MAXSTEP}"), std::string::npos);
 }

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 
 #include "cell/config.h"
 #include "cell/deck_point.h"
@@ -111,6 +112,41 @@ TEST(Session, InverterDelayAgainstOneStepRun) {
   for (const auto& [name, value] : fine) {
     if (name.find(".delay") != std::string::npos) EXPECT_NEAR(coarse.at(name), value, 0.005 * value) << name;
     else EXPECT_NEAR(coarse.at(name), value, std::max(0.05 * value, 2e-12)) << name;
+  }
+}
+
+TEST(Session, PinCapacitanceAgainstOnePicosecondStep) {
+  // a second simulation of the same deck at 1 ps steps with the tolerances of doc/transient_steps.md's reference
+  cell::DeckSettings settings = cell::load_settings("config", "tt");
+  auto cells = cell::read_cells("config/cells.toml");
+  const cell::CellConfig& dff = cell::find_cell(cells, "sg13g2_dfrbp_1");
+  Kit kit = Kit::from_environment();
+  auto subckt = netlist::read_spice_subckt(kit.stdcell_spice(), dff.name);
+  std::string text, pins;
+  for (const auto& line : subckt.lines) text += line + "\n";
+  for (const auto& port : subckt.ports) pins += (pins.empty() ? "" : " ") + cell::node(port);
+
+  cell::Levels operating{{"CLK", 0}, {"D", 0}, {"RESET_B", 1}};
+  for (const std::string pin : {"CLK", "D", "RESET_B"}) {
+    cell::Levels others = operating;
+    others.erase(pin);
+    cell::Stimulus stimulus = cell::capacitance_stimulus(dff, pin, others, settings.stimulus.capacitance_settle,
+                                                         settings.stimulus.start);
+    spice::Point point = cell::capacitance_point(settings, dff.name, text, pins, stimulus, "dfrbp_1 " + pin, 0.0186,
+                                                 "dfrbp_1 " + pin);
+    test::session().load(spice::render_point(point));
+    spice::Result configured = run_loaded(point);
+    point.fixed["MAXSTEP"] = "1e-12";
+    point.fixed["PRINT_STEP"] = "1e-12";
+    point.fixed["RELTOL"] = "1e-05";
+    point.fixed["TRTOL"] = "1";
+    test::session().load(spice::render_point(point));
+    spice::Result fine = run_loaded(point);
+    for (const auto& [name, value] : fine) {
+      std::printf("%s of sg13g2_dfrbp_1: %.5g fF configured, %.5g fF at 1 ps\n", name.c_str(), configured.at(name) * 1e15,
+                  value * 1e15);
+      EXPECT_NEAR(configured.at(name), value, 0.001 * value) << name;
+    }
   }
 }
 

@@ -14,6 +14,7 @@
 #include "common/files.h"
 #include "helpers.h"
 #include "netlist/netlist.h"
+#include "spice/deck.h"
 #include "spice/sweep.h"
 #include "spice_fixture.h"
 
@@ -48,6 +49,14 @@ spice::Point clock_to_q(const cell::DeckSettings& deck, double transition, doubl
   spice::Point point = cell::deck_point(deck, dff.name, text, pins, stimulus, "dfrbp_1 CLK to Q " + max_step, transition,
                                         load, "dfrbp_1 CLK to Q");
   point.fixed["MAXSTEP"] = max_step;
+  return point;
+}
+
+// Tolerances of the reference of doc/transient_steps.md
+spice::Point reference_tolerances(spice::Point point) {
+  point.fixed["PRINT_STEP"] = "1e-12";
+  point.fixed["RELTOL"] = "1e-05";
+  point.fixed["TRTOL"] = "1";
   return point;
 }
 
@@ -152,6 +161,16 @@ TEST(Sweep, RequestedValuesFollowTheMeasures) {
   points[1].request = {{"vdd", 1.2}};
   message = test::error_of([&] { spice::run_sweep(points, scripted("answers.sh", 1, "no-measures")); });
   EXPECT_TRUE(test::contains(message, "point-01")) << message;
+}
+
+TEST(Sweep, TimePointsNeedOnlyTheTimeVector) {
+  nlohmann::json request = {{"vdd", 1.2},
+                            {"thresholds", cell::thresholds_to_json(measure::Thresholds{})},
+                            {"measures", {{{"name", "run"}, {"kind", "time_points"}}}}};
+  EXPECT_EQ(spice::requested_vectors(request), std::vector<std::string>{"time"});
+  EXPECT_EQ(spice::requested_values(request), std::vector<std::string>{"run.time_points"});
+  spice::Result result = spice::measure_run(request, {{"time", {0, 1e-12, 3e-12, 7e-12}}}, "four points");
+  EXPECT_EQ(result, (spice::Result{{"run.time_points", 4}}));
 }
 
 TEST(Sweep, KilledWorkerNamesEveryPointWithoutResult) {
@@ -324,11 +343,12 @@ TEST(Sweep, SteppedParameterMustSetItsOwnParam) {
 
 TEST(Sweep, CellDelayAtGridCornersAgainstOnePicosecondStep) {
   // a second simulation of the same deck at 1 ps maximum step, at the fastest and slowest corners
+  // with the tolerances of finding O3
   cell::DeckSettings deck = settings();
   std::vector<spice::Point> points;
   for (auto [transition, load] : {std::pair{0.0186, 0.001}, std::pair{2.5074, 0.3}}) {
-    points.push_back(clock_to_q(deck, transition, load, "5e-12"));
-    points.push_back(clock_to_q(deck, transition, load, "1e-12"));
+    points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "5e-12")));
+    points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "1e-12")));
   }
   auto results = spice::run_sweep(points, options_with(2, "step"));
   for (size_t k = 0; k < points.size(); k += 2) {
@@ -339,6 +359,33 @@ TEST(Sweep, CellDelayAtGridCornersAgainstOnePicosecondStep) {
       // delays to 0.5 %; the 15 to 19 ps slews of the fastest corner to 1.5 %, which reltol 1e-5 and
       // trtol 1 reach and reltol 1e-4 (1.9 % and 3.4 %) does not
       double share = name.find(".delay") != std::string::npos ? 0.005 : 0.015;
+      EXPECT_NEAR(results[k].at(name), value, share * std::fabs(value)) << name << " at corner " << k / 2;
+    }
+  }
+}
+
+TEST(Sweep, ClockToQAtConfiguredStepsAgainstOnePicosecondStep) {
+  // the configured step control against a second simulation of the same deck at 1 ps steps, at the
+  // fastest and slowest corners of the grid
+  cell::DeckSettings deck = settings();
+  std::string configured = spice::format_number(deck.stimulus.max_step);
+  std::vector<spice::Point> points;
+  for (auto [transition, load] : {std::pair{0.0186, 0.001}, std::pair{2.5074, 0.3}}) {
+    points.push_back(clock_to_q(deck, transition, load, configured));
+    points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "1e-12")));
+  }
+  for (auto& point : points) point.request["measures"].push_back({{"name", "run"}, {"kind", "time_points"}});
+  auto results = spice::run_sweep(points, options_with(2, "configured-step"));
+  for (size_t k = 0; k < points.size(); k += 2) {
+    std::printf("corner %zu: %.0f time points configured, %.0f at 1 ps\n", k / 2, results[k].at("run.time_points"),
+                results[k + 1].at("run.time_points"));
+    EXPECT_LT(results[k].at("run.time_points"), results[k + 1].at("run.time_points")) << "corner " << k / 2;
+    for (const auto& [name, value] : results[k + 1]) {
+      if (name == "run.time_points") continue;
+      double gap = results[k].at(name) - value;
+      std::printf("%s at corner %zu: configured %.3f ps, 1 ps step %.3f ps, gap %.3f %%\n", name.c_str(), k / 2,
+                  results[k].at(name) * 1e12, value * 1e12, 100 * gap / value);
+      double share = name.find(".delay") != std::string::npos ? 0.001 : 0.005;
       EXPECT_NEAR(results[k].at(name), value, share * std::fabs(value)) << name << " at corner " << k / 2;
     }
   }

@@ -34,5 +34,6 @@ Both install the missing Debian packages first (`scripts/setup`). The main job l
 | `drivedelay gate --method nldm` | unseen-point gate and pending-list gate |
 | `drivedelay paths` | STA arrivals of the small designs against transistor-level runs |
 | `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached |
+| `drivedelay steps --candidate KEY=VALUE,...` | time points and delay and slew gaps of transient step settings against a 1 ps run (`doc/transient_steps.md`) |
 
 Cells default to the CI sample in `config/ci.toml`. Every phase prints its run count and CPU time; no test is timed.
