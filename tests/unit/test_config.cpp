@@ -73,7 +73,7 @@ TEST(Config, ValuesJustPastTheirRange) {
   EXPECT_EQ(read_stimulus(variant("characterisation.toml", "rounds = 3", "rounds = 0")).refine_rounds, 0);
   EXPECT_TRUE(contains(stimulus_error("fraction = 0.8", "fraction = 1.01"), "refinement.fraction"));
   EXPECT_TRUE(contains(stimulus_error("fraction = 0.8", "fraction = 0"), "refinement.fraction"));
-  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 200", "max_step_ps = 0"), "max_step_ps"));
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 1000", "max_step_ps = 0"), "max_step_ps"));
   EXPECT_TRUE(contains(stimulus_error("reltol = 1.5e-6", "reltol = -1.5e-6"), "reltol"));
   EXPECT_TRUE(contains(stimulus_error("points_per_arc = 16", "points_per_arc = 0"), "points_per_arc"));
   EXPECT_TRUE(contains(stimulus_error("last_interval_points = 4", "last_interval_points = 17"), "last_interval_points"));
@@ -93,17 +93,17 @@ TEST(Config, ValuesJustPastTheirRange) {
 }
 
 TEST(Config, StepKeysJustPastTheirRange) {
-  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_step_ps = 0"), "stimulus.print_step_ps is 0"));
-  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_step_ps = 1000.5"), "stimulus.print_step_ps is 1000.5"));
-  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 200", "max_step_ps = 1000.5"), "stimulus.max_step_ps is 1000.5"));
-  EXPECT_DOUBLE_EQ(read_stimulus(variant("characterisation.toml", "print_step_ps = 200", "print_step_ps = 1000")).print_step,
-                   1e-9);
-  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_steps_ps = 200"), "unknown key 'print_steps_ps'"));
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 1000", "print_step_ps = 0"), "stimulus.print_step_ps is 0"));
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 1000", "print_step_ps = 1000.5"), "stimulus.print_step_ps is 1000.5"));
+  EXPECT_TRUE(contains(stimulus_error("max_step_ps = 1000", "max_step_ps = 1000.5"), "stimulus.max_step_ps is 1000.5"));
+  EXPECT_DOUBLE_EQ(read_stimulus(variant("characterisation.toml", "print_step_ps = 1000", "print_step_ps = 0.5")).print_step,
+                   0.5e-12);
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 1000", "print_steps_ps = 1000"), "unknown key 'print_steps_ps'"));
   EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5 ", "max_step_ps = 0 "), "capacitance.max_step_ps is 0"));
   EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5 ", "max_step_ps = 1000.5 "), "capacitance.max_step_ps is 1000.5"));
   EXPECT_DOUBLE_EQ(read_stimulus("config/characterisation.toml").capacitance_max_step, 5e-12);
   EXPECT_TRUE(contains(stimulus_error("max_step_ps = 5 ", "max_steps_ps = 5 "), "[capacitance]: unknown key 'max_steps_ps'"));
-  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 200", "print_step_ps = \"200\""), "print_step_ps"));
+  EXPECT_TRUE(contains(stimulus_error("print_step_ps = 1000", "print_step_ps = \"1000\""), "print_step_ps"));
 }
 
 TEST(Config, StepOverridesAreCheckedLikeTheFile) {
