@@ -161,6 +161,41 @@ TEST(Session, InverterDelayAgainstOneStepRun) {
   }
 }
 
+TEST(Session, PinCapacitanceAgainstOnePicosecondStep) {
+  // a second simulation of the same deck at 1 ps steps with the tolerances of doc/transient_steps.md's reference
+  cell::DeckSettings settings = cell::load_settings("config", "tt");
+  auto cells = cell::read_cells("config/cells.toml");
+  const cell::CellConfig& dff = cell::find_cell(cells, "sg13g2_dfrbp_1");
+  Kit kit = Kit::from_environment();
+  auto subckt = netlist::read_spice_subckt(kit.stdcell_spice(), dff.name);
+  std::string text, pins;
+  for (const auto& line : subckt.lines) text += line + "\n";
+  for (const auto& port : subckt.ports) pins += (pins.empty() ? "" : " ") + cell::node(port);
+
+  cell::Levels operating{{"CLK", 0}, {"D", 0}, {"RESET_B", 1}};
+  for (const std::string pin : {"CLK", "D", "RESET_B"}) {
+    cell::Levels others = operating;
+    others.erase(pin);
+    cell::Stimulus stimulus = cell::capacitance_stimulus(dff, pin, others, settings.stimulus.capacitance_settle,
+                                                         settings.stimulus.start);
+    spice::Point point = cell::capacitance_point(settings, dff.name, text, pins, stimulus, "dfrbp_1 " + pin, 0.0186,
+                                                 "dfrbp_1 " + pin);
+    test::session().load(spice::render_point(point));
+    spice::Result configured = run_loaded(point);
+    point.fixed["MAXSTEP"] = "1e-12";
+    point.fixed["PRINT_STEP"] = "1e-12";
+    point.fixed["RELTOL"] = "1e-05";
+    point.fixed["TRTOL"] = "1";
+    test::session().load(spice::render_point(point));
+    spice::Result fine = run_loaded(point);
+    for (const auto& [name, value] : fine) {
+      std::printf("%s of sg13g2_dfrbp_1: %.5g fF configured, %.5g fF at 1 ps\n", name.c_str(), configured.at(name) * 1e15,
+                  value * 1e15);
+      EXPECT_NEAR(configured.at(name), value, 0.001 * value) << name;
+    }
+  }
+}
+
 TEST(Session, OperatingPinCapacitanceAgainstCurrentSource) {
   // Second method: a 1 uA source takes the pin across the supply in t, so C = 1 uA * t / 1.2 V. The
   // 1 Gohm resistor that holds the pin before the step carries at most 1.2 nA, 0.1 % of the source.
