@@ -452,3 +452,45 @@ small designs timed.
        would write 2.13 fF, which signoff's bench would then refuse, so its item would stand under a tool row.
      - The signoff capacitance items; the per-state values in the data file.
      - no
+
+Findings of the transient-cost work
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - T1
+     - The settling window of 0.6 ns plus 10 ns/pF left a heavily loaded output short of its rail when the next
+       edge came. The falling delay after a rise at 0.3 pF and 18.6 ps came out 0.94 % short of a run with
+       60 ns/pF (Q_N of sg13g2_sdfbbp_1 from SET_B), and the 1 ps step reference shared the window, so no step
+       test could show it.
+     - medium
+     - 30 ns/pF, within 0.057 % of the 60 ns/pF run on every delay at the five probes of every arc. With the long
+       maximum step this costs 2.5 % more time points.
+     - The settle table of doc/transient_steps.md, made by ``drivedelay steps``.
+     - yes
+   * - T2
+     - A 5 ps maximum step held every transient to about 2,500 time points, most of them in quiet settling
+       windows, and still left fast slews up to 1.45 % above a 1 ps run.
+     - medium
+     - A 1000 ps maximum and print step with reltol 1.5e-6: about 700 time points a run, delays within 0.033 %
+       and slews within 0.40 % of the 1 ps run at the five probes of every arc. The pin-capacitance deck keeps
+       5 ps, because a 200 ps step moved a charge by 0.6 %.
+     - Sweep.ClockToQAtConfiguredStepsAgainstOnePicosecondStep, Session.PinCapacitanceAgainstOnePicosecondStep.
+     - yes
+   * - T3
+     - An ngspice session grows with every deck it loads. Over 147 runs of one worker, a new deck for every run
+       cost 39 s of CPU more than three decks stepped by alterparam (about 0.27 s a load), and one probe saw a
+       load get about 1.7 ms slower for every earlier load.
+     - low
+     - The worker pool keeps a worker on its loaded deck while that deck has points, so a worker loads each
+       deck about once. Workers are not restarted after a count of loads.
+     - The pool's hand-out tests; CI prints each phase's runs and CPU time.
+     - partly

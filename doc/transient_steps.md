@@ -2,7 +2,7 @@
 
 ## Design
 
-Every arc deck now runs its transient with a 1000 ps maximum step, a 1000 ps print step, reltol 1.5e-6 and trtol 1. The settling windows stay as they were, 0.6 ns plus 10 ns/pF after every edge. The pin-capacitance deck keeps a 5 ps maximum step of its own (`max_step_ps` in `[capacitance]`).
+Every arc deck now runs its transient with a 1000 ps maximum step, a 1000 ps print step, reltol 1.5e-6 and trtol 1. The settling window after every edge is 0.6 ns plus 30 ns/pF of load, three times the first one, because the first left heavily loaded falls unsettled (see below). The pin-capacitance deck keeps a 5 ps maximum step of its own (`max_step_ps` in `[capacitance]`).
 
 The old 5 ps maximum step set most of the time points, because it held the step short through the long quiet settling windows, and still left the 15 to 75 ps slews at the smallest load up to 1.45 % above the 1 ps run. A long maximum step by itself moves the gaps little (1.40 % in slew at 200 ps), since the breakpoints at every PWL corner still stop the step at each edge. What samples a fast edge densely enough is the truncation-error test, and its tolerance scales with the product of reltol and trtol: reltol 1e-5 with trtol 0.15 gave nearly the same time points and gaps (697 against 698 a run) as reltol 1.5e-6 with trtol 1. Of the settings that held every delay within 0.1 % and every slew within 0.5 % of the 1 ps run, this one took the fewest time points, 684 a run on average against 2557 before, and about a third of the CPU time. Every slew gap that mattered sits at the smallest load of a grid, 1 fF, so the four corners and the centre of each grid cover the worst of it.
 
@@ -44,7 +44,25 @@ The print step moves the time points by about 1 % once a maximum step is given, 
 
 ## Settling windows
 
-The settling windows give little to gain once the maximum step is long, because ngspice crosses a quiet window in a few steps. They can't be shortened either. With 8 ns/pF instead of 10 ns/pF, the falling delays after a rise of a 0.3 pF output with a 18.6 ps input come out up to 2.0 % short (Q_N of sg13g2_sdfbbp_1 from SET_B, Q of sg13g2_dllrq_1 and sg13g2_dlhq_1, GCLK of sg13g2_slgcp_1). With 15 ns/pF the same delays come out up to 0.9 % longer. The present window therefore leaves these falls slightly unsettled, and the 1 ps reference shares that, so this study can't show it. It is left open here.
+The settling window after every edge is 0.6 ns plus 30 ns/pF of load. With the long maximum step a quiet window costs ngspice a few steps, so a longer window is cheap, and it must be long enough that the output has reached its rail before the next edge. The 10 ns/pF of the first tables was not. In the study above, 8 ns/pF made the falling delays after a rise of a 0.3 pF output with an 18.6 ps input up to 2.0 % shorter and 15 ns/pF up to 0.9 % longer (Q_N of sg13g2_sdfbbp_1 from SET_B, Q of sg13g2_dllrq_1 and sg13g2_dlhq_1, GCLK of sg13g2_slgcp_1), and the 1 ps reference shared the window, so that table could not show the error.
+
+A second run of the same tool compared settle windows against a reference of 60 ns/pF, all at the chosen step settings. The table comes from this command at commit 45b847d (the merge of the step study), with the figures in `build/data/settle_study.json`.
+
+```
+taskset -c 2-7 build/drivedelay steps -j 6 --cache build/steps-cache --out build/data/settle_study.json \
+  --reference settle_ns_per_pf=60 --candidate settle_ns_per_pf=10 --candidate settle_ns_per_pf=20 \
+  --candidate settle_ns_per_pf=30 --candidate settle_ns_per_pf=40
+```
+
+| settle per pF | time points, mean | worst delay gap | worst slew gap | where the worst delay gap lies |
+|---|---|---|---|---|
+| 60 ns (reference) | 721 | | | |
+| 10 ns (before) | 684 | -0.943 % | -0.249 % | Q_N fall of sg13g2_sdfbbp_1 from SET_B at 18.6 ps, 0.3 pF |
+| 20 ns | 694 | -0.082 % | -0.226 % | Q fall of sg13g2_dlhq_1 from D at 329.4 ps, 64.8 fF |
+| **30 ns (chosen)** | **701** | **-0.057 %** | **-0.152 %** | Q fall of sg13g2_dlhq_1 from D at 329.4 ps, 64.8 fF |
+| 40 ns | 708 | +0.033 % | -0.221 % | Q fall of sg13g2_dllrq_1 from GATE_N at 329.4 ps, 64.8 fF |
+
+From 20 ns/pF on the gaps no longer shrink in step with the window, and the slew gaps of a few tenths of a percent are the step sequence moving fast slews, as in the first table. We keep 30 ns/pF, which adds 2.5 % to the time points of 10 ns/pF.
 
 ## Tests
 
