@@ -105,19 +105,6 @@ std::string expand_environment(std::string text) {
   return text;
 }
 
-std::set<std::string> names_of(const std::map<std::string, double>& values) {
-  std::set<std::string> names;
-  for (const auto& [name, value] : values) names.insert(name);
-  return names;
-}
-
-std::string listed(const std::set<std::string>& names) {
-  if (names.empty()) return "no values";
-  std::string text;
-  for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
-  return text;
-}
-
 // JSON of a map lists the names in order and writes each double so that it reads back the same,
 // so an entry's values give the same text again after a round trip through the file.
 std::string values_checksum(const std::map<std::string, double>& values) {
@@ -132,6 +119,19 @@ fs::path libngspice_path() {
 }
 
 }  // namespace
+
+std::set<std::string> names_of(const std::map<std::string, double>& values) {
+  std::set<std::string> names;
+  for (const auto& [name, value] : values) names.insert(name);
+  return names;
+}
+
+std::string listed(const std::set<std::string>& names) {
+  if (names.empty()) return "no values";
+  std::string text;
+  for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
+  return text;
+}
 
 std::string sha256_hex(const std::string& data) {
   unsigned char digest[EVP_MAX_MD_SIZE];

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -17,6 +18,10 @@ std::vector<std::filesystem::path> opened_files(const std::string& deck_text,
 std::vector<std::filesystem::path> osdi_libraries(const std::filesystem::path& spiceinit);
 
 std::string sha256_hex(const std::string& data);
+
+// The names of a set of measured values, and such names as a list for messages
+std::set<std::string> names_of(const std::map<std::string, double>& values);
+std::string listed(const std::set<std::string>& names);
 
 // What decides a result besides the deck text: the simulator and the files around it.
 struct CacheContext {

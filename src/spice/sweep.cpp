@@ -82,19 +82,6 @@ measure::Waveform waveform(const std::map<std::string, std::vector<double>>& vec
   return {vectors.at("time"), found->second};
 }
 
-std::set<std::string> names_of(const Result& result) {
-  std::set<std::string> names;
-  for (const auto& [name, value] : result) names.insert(name);
-  return names;
-}
-
-std::string listed(const std::set<std::string>& names) {
-  if (names.empty()) return "no values";
-  std::string text;
-  for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
-  return text;
-}
-
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
