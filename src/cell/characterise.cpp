@@ -214,19 +214,11 @@ Runs plan_runs(const Context& context, const std::vector<Request>& requests) {
     run_of[i] = found->second;
   }
 
-  // points of one deck stay together, so each worker loads a deck once
-  std::vector<size_t> order(unique.size());
-  for (size_t i = 0; i < order.size(); ++i) order[i] = i;
-  std::stable_sort(order.begin(), order.end(),
-                   [&](size_t a, size_t b) { return unique[a].fixed.at("TITLE") < unique[b].fixed.at("TITLE"); });
+  // the pool's hand-out keeps the points of one deck on one worker
   Runs runs;
-  std::vector<size_t> place(unique.size());
-  for (size_t i = 0; i < order.size(); ++i) {
-    runs.points.push_back(unique[order[i]]);
-    place[order[i]] = i;
-  }
+  runs.points = unique;
   runs.owner = owner;
-  for (size_t run : run_of) runs.run_of.push_back(place[run]);
+  runs.run_of = run_of;
   return runs;
 }
 
