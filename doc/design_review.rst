@@ -484,6 +484,9 @@ Findings of the transient-cost work
        and slews within 0.40 % of the 1 ps run at the five probes of every arc. The pin-capacitance deck keeps
        5 ps, because a 200 ps step moved a charge by 0.6 %.
      - Sweep.ClockToQAtConfiguredStepsAgainstOnePicosecondStep, Session.PinCapacitanceAgainstOnePicosecondStep.
+       In the CI run of commit 2845960 the unseen-point gate's worst figures moved by at most 0.18 percentage
+       point on 21 of the 23 arcs, and by 0.46 and 0.38 on CLK to Q of sg13g2_sdfbbp_1 without and with SCE
+       (3.46 % to 3.92 %, and 3.54 % to 3.92 %, at a cell centre).
      - yes
    * - T3
      - An ngspice session grows with every deck it loads. Over 147 runs of one worker, a new deck for every run
@@ -491,6 +494,8 @@ Findings of the transient-cost work
        load get about 1.7 ms slower for every earlier load.
      - low
      - The worker pool keeps a worker on its loaded deck while that deck has points, so a worker loads each
-       deck about once. Workers are not restarted after a count of loads.
+       deck about once. Workers are not restarted after a count of loads, so the pin-capacitance runs, one deck
+       each and last in a characterisation, pay for it: 174 s of CPU in the CI run of commit e664755 with fresh
+       workers, 255 s in that of commit 2845960 at the end of one long-lived pool.
      - The pool's hand-out tests; CI prints each phase's runs and CPU time.
      - partly
