@@ -494,8 +494,9 @@ Findings of the transient-cost work
        load get about 1.7 ms slower for every earlier load.
      - low
      - The worker pool keeps a worker on its loaded deck while that deck has points, so a worker loads each
-       deck about once. Workers are not restarted after a count of loads, so the pin-capacitance runs, one deck
-       each and last in a characterisation, pay for it: 174 s of CPU in the CI run of commit e664755 with fresh
-       workers, 255 s in that of commit 2845960 at the end of one long-lived pool.
-     - The pool's hand-out tests; CI prints each phase's runs and CPU time.
-     - partly
+       deck about once, and a worker replaces its own image after 40 loads, keeping its process, its socket and
+       its CPU account. Without that, the pin-capacitance runs, one deck each and last in a characterisation,
+       paid for the growth: 174 s of CPU in the CI run of commit e664755 with fresh workers, 255 s in that of
+       commit 2845960 at the end of one long-lived pool.
+     - Pool.WorkerStartsAfreshAfterItsLoadsAndKeepsItsAccount; CI prints each phase's runs and CPU time.
+     - yes

@@ -194,15 +194,17 @@ int main(int argc, char** argv) {
   compare->add_option("logs", log_folder, "folder of the printouts")->required();
 
   // WORKER
-  fs::path run_dir, worker_cache;
-  std::string worker_corner, simulator;
-  int index = 0;
+  dd::spice::WorkerSettings worker_settings;
   auto* worker = app.add_subcommand("worker", "one worker of a pool; started by the driver");
-  worker->add_option("--index", index)->required();
-  worker->add_option("--run-dir", run_dir)->required();
-  worker->add_option("--cache", worker_cache, "cache folder that results are stored in (default: none)");
-  worker->add_option("--corner", worker_corner, "corner of the cache context");
-  worker->add_option("--simulator", simulator, "simulator of the cache context");
+  worker->add_option("--index", worker_settings.index)->required();
+  worker->add_option("--run-dir", worker_settings.run_dir)->required();
+  worker->add_option("--cache", worker_settings.cache_dir, "cache folder that results are stored in (default: none)");
+  worker->add_option("--corner", worker_settings.corner, "corner of the cache context");
+  worker->add_option("--simulator", worker_settings.simulator, "simulator of the cache context");
+  worker->add_option("--loads", worker_settings.loads, "deck loads after which the worker starts afresh (0: never)")
+      ->check(CLI::NonNegativeNumber);
+  worker->add_option("--reported", worker_settings.reported, "CPU seconds that an earlier image already reported")
+      ->check(CLI::NonNegativeNumber);
 
   // CHARACTERISE
   dd::cell::CharacteriseOptions characterise_options;
@@ -256,7 +258,7 @@ int main(int argc, char** argv) {
   std::string command_line;
   for (int i = 0; i < argc; ++i) command_line += (i ? " " : "") + std::string(i ? argv[i] : "drivedelay");
   try {
-    if (*worker) return dd::spice::worker_main(index, run_dir, worker_cache, worker_corner, simulator);
+    if (*worker) return dd::spice::worker_main(worker_settings);
     if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
     if (*decks) return decks_command(points_file, deck_folder);
     if (*compare) return compare_command(points_file, results_file, log_folder);

@@ -343,8 +343,27 @@ Result measure_run(const json& request, const std::map<std::string, std::vector<
 
 // WORKER
 
-int worker_main(int index, const fs::path& run_dir, const fs::path& cache_dir, const std::string& corner,
-                const std::string& simulator) {
+namespace {
+
+std::vector<std::string> worker_arguments(const fs::path& executable, const WorkerSettings& settings) {
+  std::vector<std::string> args{executable.string(), "worker", "--index", std::to_string(settings.index), "--run-dir",
+                                settings.run_dir.string(), "--corner", settings.corner, "--simulator", settings.simulator,
+                                "--loads", std::to_string(settings.loads)};
+  if (!settings.cache_dir.empty()) {
+    args.push_back("--cache");
+    args.push_back(settings.cache_dir.string());
+  }
+  char reported[32];
+  std::snprintf(reported, sizeof reported, "%.6f", settings.reported);
+  args.push_back("--reported");
+  args.push_back(reported);
+  return args;
+}
+
+}  // namespace
+
+int worker_main(const WorkerSettings& settings) {
+  int index = settings.index;
   int command_fd = dup(3);
   FILE* commands = command_fd < 0 ? nullptr : fdopen(command_fd, "r");
   FILE* answers = commands ? fdopen(3, "w") : nullptr;
@@ -355,18 +374,19 @@ int worker_main(int index, const fs::path& run_dir, const fs::path& cache_dir, c
 
   Kit kit = Kit::from_environment();
   std::unique_ptr<Cache> cache;
-  if (!cache_dir.empty()) {
+  if (!settings.cache_dir.empty()) {
     CacheContext context;
     context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};
     context.spiceinit = kit.spiceinit();
-    context.corner = corner;
-    context.simulator = simulator;
-    cache = std::make_unique<Cache>(cache_dir, context);
+    context.corner = settings.corner;
+    context.simulator = settings.simulator;
+    cache = std::make_unique<Cache>(settings.cache_dir, context);
   }
-  Session session(fs::absolute(run_dir), kit);
+  Session session(fs::absolute(settings.run_dir), kit);
 
   std::string loaded;
-  double reported = 0;
+  int loads = 0;
+  double reported = settings.reported;
   char* buffer = nullptr;
   size_t capacity = 0;
   ssize_t length;
@@ -400,6 +420,7 @@ int worker_main(int index, const fs::path& run_dir, const fs::path& cache_dir, c
         loaded.clear();
         session.load(render_point(point));
         loaded = deck;
+        ++loads;
       } else {
         for (const auto& [name, value] : point.parameters) {
           std::string lower = name;
@@ -422,6 +443,21 @@ int worker_main(int index, const fs::path& run_dir, const fs::path& cache_dir, c
       std::fprintf(answers, "fail %ld %s\n", k, message.c_str());
     }
     std::fflush(answers);
+
+    // FRESH IMAGE
+    // The driver sends the next command only after this answer, so nothing is buffered unread here.
+    if (settings.loads > 0 && loads >= settings.loads) {
+      WorkerSettings next = settings;
+      next.reported = reported;
+      std::vector<std::string> args = worker_arguments(self_executable(), next);
+      std::vector<char*> argv;
+      for (auto& arg : args) argv.push_back(arg.data());
+      argv.push_back(nullptr);
+      close(command_fd);
+      execv(argv[0], argv.data());
+      std::fprintf(stderr, "worker %d: cannot start afresh (%s)\n", index, std::strerror(errno));
+      return 2;
+    }
   }
   std::free(buffer);
   std::fclose(commands);
@@ -521,13 +557,14 @@ struct WorkerPool::State {
 
 void WorkerPool::State::start_worker() {
   int index = started++;
-  std::vector<std::string> args{executable.string(), "worker", "--index", std::to_string(index), "--run-dir",
-                                (run_root / ("w" + std::to_string(index))).string(), "--corner", context.corner,
-                                "--simulator", context.simulator};
-  if (!cache_dir.empty()) {
-    args.push_back("--cache");
-    args.push_back(cache_dir.string());
-  }
+  WorkerSettings settings;
+  settings.index = index;
+  settings.run_dir = run_root / ("w" + std::to_string(index));
+  settings.cache_dir = cache_dir;
+  settings.corner = context.corner;
+  settings.simulator = context.simulator;
+  settings.loads = options.loads_per_worker;
+  std::vector<std::string> args = worker_arguments(executable, settings);
   std::vector<char*> argv;
   for (auto& arg : args) argv.push_back(arg.data());
   argv.push_back(nullptr);

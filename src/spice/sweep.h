@@ -35,6 +35,7 @@ struct SweepOptions {
   std::string phase;  // printed with the progress count
   std::filesystem::path executable;  // drivedelay itself; empty: this process's binary
   bool progress = true;
+  int loads_per_worker = 40;  // a worker starts afresh after this many deck loads; 0: never
 };
 
 struct SweepStats {
@@ -94,9 +95,20 @@ void check_sweep_files(const std::filesystem::path& points_file, const std::file
 // Body of `drivedelay worker`. The worker takes commands on descriptor 3 and answers on it:
 //   run K {point}  ->  done K {result}  or  fail K message
 //   cpu            ->  cpu SECONDS, its user and system time since the last report
-// and exits when the driver closes the descriptor. An empty cache folder stores nothing.
-int worker_main(int index, const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
-                const std::string& corner, const std::string& simulator);
+// and exits when the driver closes the descriptor. An empty cache folder stores nothing. An ngspice
+// session slows with every deck it loads, so after `loads` loads (0: never) the worker answers and then
+// replaces its own image with a fresh one, keeping its process, its descriptor and its CPU account,
+// whose reported part it hands on as `reported`.
+struct WorkerSettings {
+  int index = 0;
+  std::filesystem::path run_dir;
+  std::filesystem::path cache_dir;
+  std::string corner;
+  std::string simulator;
+  int loads = 0;
+  double reported = 0;  // CPU seconds already reported by an earlier image of this process
+};
+int worker_main(const WorkerSettings& settings);
 
 // Renders a point's deck with every placeholder filled.
 std::string render_point(const Point& point);

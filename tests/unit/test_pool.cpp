@@ -314,3 +314,42 @@ TEST(Pool, ReusedPoolKeepsMemoryFlatAndItsFigures) {
     EXPECT_EQ(second[k], fresh[k]) << "point " << k;
   }
 }
+
+TEST(Pool, WorkerStartsAfreshAfterItsLoadsAndKeepsItsAccount) {
+  auto points = inverter_points(3);
+  auto fresh = spice::run_sweep(points, pool_options(1, "loads-fresh"));
+
+  spice::SweepOptions options = pool_options(1, "loads");
+  options.loads_per_worker = 1;
+  spice::WorkerPool pool(options);
+  spice::SweepStats stats;
+  auto first = pool.run(points, "first batch", &stats);
+  std::vector<int> processes = pool.worker_processes();
+  ASSERT_EQ(processes.size(), 1u);
+  auto second = pool.run(points, "second batch", &stats);
+  EXPECT_EQ(pool.worker_processes(), processes);
+
+  // the same process now runs an image that was handed the CPU time of the first batch
+  std::ifstream command_line("/proc/" + std::to_string(processes[0]) + "/cmdline");
+  std::string arguments((std::istreambuf_iterator<char>(command_line)), std::istreambuf_iterator<char>());
+  size_t at = arguments.find(std::string("--reported") + '\0');
+  ASSERT_NE(at, std::string::npos) << arguments;
+  EXPECT_GT(std::stod(arguments.substr(at + 11)), 0);
+
+  // what the worker reported over both batches equals its process's whole CPU time, so no image
+  // counted another's
+  std::ifstream stat("/proc/" + std::to_string(processes[0]) + "/stat");
+  std::string text((std::istreambuf_iterator<char>(stat)), std::istreambuf_iterator<char>());
+  std::istringstream fields(text.substr(text.rfind(')') + 2));
+  std::vector<std::string> field;
+  for (std::string word; fields >> word;) field.push_back(word);
+  ASSERT_GT(field.size(), 13u);
+  double process_cpu = (std::stod(field[11]) + std::stod(field[12])) / static_cast<double>(sysconf(_SC_CLK_TCK));
+  EXPECT_NEAR(stats.cpu_seconds, process_cpu, 0.05) << "reported " << stats.cpu_seconds << " s";
+  pool.finish();
+
+  for (size_t k = 0; k < points.size(); ++k) {
+    EXPECT_EQ(first[k], fresh[k]) << "point " << k;
+    EXPECT_EQ(second[k], fresh[k]) << "point " << k;
+  }
+}

@@ -41,7 +41,7 @@ Both install the missing Debian packages first (`scripts/setup`). The main job l
 
 Cells default to the CI sample in `config/ci.toml`. Every phase prints its run count and CPU time; no test is timed.
 
-All phases of `characterise` run on one set of workers, which keep their ngspice session and loaded deck from phase to phase. A worker keeps to its loaded deck, costliest point first (simulated time times device count); a free worker then opens the deck with the costliest point that no other worker holds, or helps with a held deck when that has a point more than twice as costly.
+All phases of `characterise` run on one set of workers, which keep their ngspice session and loaded deck from phase to phase. An ngspice session slows with every deck it loads, so a worker starts a fresh image of itself in the same process after 40 loads. A worker keeps to its loaded deck, costliest point first (simulated time times device count); a free worker then opens the deck with the costliest point that no other worker holds, or helps with a held deck when that has a point more than twice as costly.
 
 ## Benchmark
 
