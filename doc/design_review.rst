@@ -442,7 +442,7 @@ small designs timed.
        that a run follows the path that STA reports, so a path that the design can't sensitize is compared
        with another one.
      - The path gate in every CI run. No test yet checks that a run follows STA's path.
-     - partly
+     - partly (plan:case:path-sensitization)
    * - C4
      - D of sg13g2_sdfbbp_1 loads 2.13 fF with SCE low and 1.20 to 1.29 fF with SCE high. The operating
        states keep both modes, so 1.685 fF is written, 21 % below the load in functional mode. Signoff's bench
@@ -451,7 +451,7 @@ small designs timed.
      - None yet. Taking a data pin from the states whose scan enable selects it (and a scan input from the others)
        would write 2.13 fF, which signoff's bench would then refuse, so its item would stand under a tool row.
      - The signoff capacitance items; the per-state values in the data file.
-     - no
+     - no (plan:case:scan-data-capacitance)
 
 Findings of the transient-cost work
 -----------------------------------

@@ -105,6 +105,11 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
       cell.comments.push_back(arc_title(arc) + ": points added to the shipped grid, " + added);
   }
 
+  auto pin_attributes = [&](const std::string& name) {
+    auto found = config.pin_attributes.find(name);
+    return found == config.pin_attributes.end() ? std::vector<std::pair<std::string, std::string>>{} : found->second;
+  };
+
   // INPUTS
   double last_transition = 0;
   double last_load = 0;
@@ -134,8 +139,7 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
     pin.rise_capacitance_range = range("rise");
     pin.fall_capacitance_range = range("fall");
     pin.max_transition = last_transition;
-    auto extra = config.pin_attributes.find(name);
-    if (extra != config.pin_attributes.end()) pin.attributes = extra->second;
+    pin.attributes = pin_attributes(name);
     cell.pins.push_back(pin);
   }
 
@@ -146,8 +150,7 @@ liberty::Cell nldm_cell(const json& data, const CellConfig& config, const libert
     pin.direction = "output";
     pin.function = function;
     pin.max_capacitance = last_load;
-    auto extra = config.pin_attributes.find(name);
-    if (extra != config.pin_attributes.end()) pin.attributes = extra->second;
+    pin.attributes = pin_attributes(name);
     for (const auto& arc : data.at("arcs")) {
       if (arc.at("output") != name) continue;
       std::string related = arc.at("related");

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cctype>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -26,6 +27,18 @@ inline std::string subckt_text(const std::string& cell) {
   std::string text;
   for (const auto& line : netlist::read_spice_subckt(kit.stdcell_spice(), cell).lines) text += line + "\n";
   return text;
+}
+
+// Port order of a cell's subcircuit as the cell decks connect it, node names in lower case
+inline std::string port_order(const std::string& cell) {
+  Kit kit = Kit::from_environment();
+  std::string pins;
+  for (const auto& port : netlist::read_spice_subckt(kit.stdcell_spice(), cell).ports) {
+    std::string node = port;
+    for (char& c : node) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    pins += (pins.empty() ? "" : " ") + node;
+  }
+  return pins;
 }
 
 using dd::read_text;

@@ -166,11 +166,8 @@ TEST(Session, PinCapacitanceAgainstOnePicosecondStep) {
   cell::DeckSettings settings = cell::load_settings("config", "tt");
   auto cells = cell::read_cells("config/cells.toml");
   const cell::CellConfig& dff = cell::find_cell(cells, "sg13g2_dfrbp_1");
-  Kit kit = Kit::from_environment();
-  auto subckt = netlist::read_spice_subckt(kit.stdcell_spice(), dff.name);
-  std::string text, pins;
-  for (const auto& line : subckt.lines) text += line + "\n";
-  for (const auto& port : subckt.ports) pins += (pins.empty() ? "" : " ") + cell::node(port);
+  std::string text = test::subckt_text(dff.name);
+  std::string pins = test::port_order(dff.name);
 
   cell::Levels operating{{"CLK", 0}, {"D", 0}, {"RESET_B", 1}};
   for (const std::string pin : {"CLK", "D", "RESET_B"}) {
@@ -202,11 +199,8 @@ TEST(Session, OperatingPinCapacitanceAgainstCurrentSource) {
   cell::DeckSettings settings = cell::load_settings("config", "tt");
   auto cells = cell::read_cells("config/cells.toml");
   const cell::CellConfig& dff = cell::find_cell(cells, "sg13g2_dfrbp_1");
-  Kit kit = Kit::from_environment();
-  auto subckt = netlist::read_spice_subckt(kit.stdcell_spice(), dff.name);
-  std::string text, pins;
-  for (const auto& line : subckt.lines) text += line + "\n";
-  for (const auto& port : subckt.ports) pins += (pins.empty() ? "" : " ") + cell::node(port);
+  std::string text = test::subckt_text(dff.name);
+  std::string pins = test::port_order(dff.name);
 
   cell::Levels operating{{"CLK", 0}, {"RESET_B", 1}};
   cell::Stimulus stimulus = cell::capacitance_stimulus(dff, "D", operating, settings.stimulus.capacitance_settle,

@@ -40,11 +40,8 @@ cell::DeckSettings settings() { return cell::load_settings("config", "tt"); }
 spice::Point clock_to_q(const cell::DeckSettings& deck, double transition, double load, const std::string& max_step) {
   auto cells = cell::read_cells("config/cells.toml");
   const cell::CellConfig& dff = cell::find_cell(cells, "sg13g2_dfrbp_1");
-  Kit kit = Kit::from_environment();
-  auto subckt = netlist::read_spice_subckt(kit.stdcell_spice(), dff.name);
-  std::string text, pins;
-  for (const auto& line : subckt.lines) text += line + "\n";
-  for (const auto& port : subckt.ports) pins += (pins.empty() ? "" : " ") + cell::node(port);
+  std::string text = test::subckt_text(dff.name);
+  std::string pins = test::port_order(dff.name);
   auto stimulus = cell::arc_stimulus(dff, dff.arcs.at(0), "Q", {}, deck.stimulus.start);
   spice::Point point = cell::deck_point(deck, dff.name, text, pins, stimulus, "dfrbp_1 CLK to Q " + max_step, transition,
                                         load, "dfrbp_1 CLK to Q");
