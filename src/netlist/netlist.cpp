@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "common/error.h"
@@ -167,7 +168,8 @@ Device read_device(const Statement& statement, const fs::path& file, const std::
       throw Error(context + ": device " + words[0] + " has " + words[i] + " among its parameters");
     const std::string key = lower(words[i].substr(0, equals));
     const std::string text = words[i].substr(equals + 1);
-    if (key != "w" && key != "l" && key != "ng" && key != "m") continue;
+    static const std::set<std::string> read_keys{"w", "l", "ng", "m", "ad", "as", "pd", "ps"};
+    if (!read_keys.count(key)) continue;
 
     double value = 0;
     try {
@@ -182,6 +184,14 @@ Device read_device(const Statement& statement, const fs::path& file, const std::
     } else if (key == "l") {
       device.l = value;
       has_l = true;
+    } else if (key == "ad") {
+      device.ad = value;
+    } else if (key == "as") {
+      device.as = value;
+    } else if (key == "pd") {
+      device.pd = value;
+    } else if (key == "ps") {
+      device.ps = value;
     } else if (key == "ng") {
       device.ng = whole_count(value, "ng", context);
     } else {
@@ -384,6 +394,28 @@ void check_agree(const Subckt& spice, const Subckt& cdl) {
 }
 
 // LEF
+
+DeviceRule device_rule(const Subckt& cell) {
+  auto near = [](double a, double b) { return std::fabs(a - b) <= 1e-6 * std::fabs(b); };
+  DeviceRule rule;
+  for (const auto& device : cell.devices) {
+    if (device.ng != 1) continue;
+    std::string what = "cell " + cell.name + ", device " + device.name;
+    if (device.ad <= 0 || device.as <= 0 || device.pd <= 0 || device.ps <= 0)
+      throw Error(what + " lacks a positive ad, as, pd or ps");
+    if (rule.length == 0) {
+      rule.length = device.l;
+      rule.diffusion = device.ad / device.w;
+    }
+    double w = device.w, d = rule.diffusion;
+    if (!near(device.l, rule.length) || !near(device.ad, d * w) || !near(device.as, d * w) ||
+        !near(device.pd, 2 * (w + d)) || !near(device.ps, 2 * (w + d)))
+      throw Error(what + " breaks the rule of l = " + std::to_string(rule.length) + " m, ad = as = " +
+                  std::to_string(d) + " m times w, pd = ps = 2 (w + " + std::to_string(d) + " m)");
+  }
+  if (rule.length == 0) throw Error("cell " + cell.name + " has no single-finger device to read the device rule from");
+  return rule;
+}
 
 double lef_area(const fs::path& lef_file, const std::string& cell) {
   const auto lines = read_lines(lef_file, "LEF");

@@ -216,3 +216,26 @@ TEST(NetlistNumber, TextIsRefused) {
 }
 
 }  // namespace
+
+// DEVICE RULE
+
+TEST(NetlistKit, DeviceRuleOfTheStudyCells) {
+  for (const char* cell : {"sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1",
+                           "sg13g2_slgcp_1", "sg13g2_inv_1"}) {
+    auto rule = dd::netlist::device_rule(dd::netlist::read_spice_subckt(kit().stdcell_spice(), cell));
+    EXPECT_NEAR(rule.length, 130e-9, 1e-15) << cell;
+    EXPECT_NEAR(rule.diffusion, 0.34e-6, 1e-12) << cell;
+  }
+}
+
+TEST(NetlistCases, DeviceRuleBrokenPerimeter) {
+  auto cell = dd::netlist::read_spice_subckt(cases / "rule_broken.spice", "rule_broken");
+  std::string message = error_of([&] { dd::netlist::device_rule(cell); });
+  EXPECT_TRUE(contains(message, "device P0 breaks the rule")) << message;
+}
+
+TEST(NetlistCases, DeviceRuleNeedsDiffusion) {
+  auto cell = dd::netlist::read_spice_subckt(cases / "tiny_inv.spice", "tiny_inv");
+  std::string message = error_of([&] { dd::netlist::device_rule(cell); });
+  EXPECT_TRUE(contains(message, "device p0 lacks a positive ad")) << message;
+}
