@@ -12,6 +12,7 @@
 #include "cell/config.h"
 #include "cell/nldm_library.h"
 #include "paths/paths.h"
+#include "primitive/primitives.h"
 #include "report/gate.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -193,6 +194,19 @@ int main(int argc, char** argv) {
   compare->add_option("results", results_file, "results of drivedelay sweep")->required();
   compare->add_option("logs", log_folder, "folder of the printouts")->required();
 
+  // PRIMITIVES
+  dd::primitive::PrimitiveOptions primitive_options;
+  fs::path primitive_points_file;
+  auto* primitives = app.add_subcommand("primitives", "points and tables of the primitive sweeps");
+  primitives->require_subcommand(1);
+  auto* primitives_corner = primitives->add_option("--corner", primitive_options.corner, "corner (default: the CI sample's)");
+  auto* primitive_points = primitives->add_subcommand("points", "every primitive point as a points file for drivedelay sweep");
+  primitive_points->add_option("-o,--out", primitive_points_file, "points file")->required();
+  auto* primitive_tables = primitives->add_subcommand("tables", "the sweep's results as one CSV table a primitive and class");
+  primitive_tables->add_option("points", primitive_points_file, "points file of drivedelay primitives points")->required();
+  primitive_tables->add_option("results", results_file, "results of drivedelay sweep")->required();
+  primitive_tables->add_option("--out", primitive_options.out_dir, "folder of the tables");
+
   // WORKER
   dd::spice::WorkerSettings worker_settings;
   auto* worker = app.add_subcommand("worker", "one worker of a pool; started by the driver");
@@ -263,6 +277,14 @@ int main(int argc, char** argv) {
     if (*decks) return decks_command(points_file, deck_folder);
     if (*compare) return compare_command(points_file, results_file, log_folder);
     require_project_root();
+    if (*primitives) {
+      auto sample = dd::cell::read_ci_sample("config/ci.toml");
+      primitive_options.cells = sample.cells;
+      if (primitives_corner->count() == 0) primitive_options.corner = sample.corner;
+      if (*primitive_points) dd::primitive::write_sweep_points(primitive_options, primitive_points_file);
+      if (*primitive_tables) dd::primitive::write_tables(primitive_options, primitive_points_file, results_file);
+      return 0;
+    }
     if (*characterise) {
       take_sample(characterise_cells, cell_list, characterise_corner, &characterise_options.cells,
                   &characterise_options.corner);

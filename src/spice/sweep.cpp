@@ -191,6 +191,7 @@ std::vector<std::string> requested_values(const json& request) {
     if (kind == "arc") {
       names.push_back(name + ".delay");
       names.push_back(name + ".slew");
+      if (measure.contains("start")) names.push_back(name + ".from_start");
     } else if (kind == "charge") {
       names.push_back(name + ".capacitance");
     } else if (kind == "time_points") {
@@ -232,6 +233,12 @@ std::vector<std::string> measure_statements(const json& request) {
     lines.push_back(".meas tran " + name + ".slew_span trig " + output + " val=" + format_number(first) + " " +
                     out_edge + "=1 targ " + output + " val=" + format_number(second) + " " + out_edge + "=1");
     lines.push_back(".meas tran " + name + ".slew param='" + name + ".slew_span/" + format_number(t.derate) + "'");
+    if (item.contains("start")) {
+      lines.push_back(".meas tran " + name + ".output_time when " + output + "=" + format_number(output_level) + " " +
+                      out_edge + "=1");
+      lines.push_back(".meas tran " + name + ".from_start param='" + name + ".output_time-" +
+                      format_number(item.at("start").get<double>()) + "'");
+    }
   }
   return lines;
 }
@@ -323,6 +330,8 @@ Result measure_run(const json& request, const std::map<std::string, std::vector<
                                         measure::parse_edge(item.at("output_edge")), vdd, thresholds, what);
       result[name + ".delay"] = timing.delay;
       result[name + ".slew"] = timing.slew;
+      if (item.contains("start"))
+        result[name + ".from_start"] = timing.input_time + timing.delay - item.at("start").get<double>();
     } else if (kind == "charge") {
       measure::Waveform current = waveform(vectors, item.at("current"));
       double settle = item.at("settle");

@@ -118,6 +118,7 @@ nlohmann::json point_to_json(const Point& point);
 
 // Measures one finished run. The request holds "vdd", "thresholds" and a list "measures" of
 //   {"name", "kind": "arc", "input", "input_edge", "occurrence", "output", "output_edge"}  -> NAME.delay, NAME.slew
+//     and, with "start" (seconds), NAME.from_start: the output's threshold crossing less that time
 //   {"name", "kind": "charge", "current", "input", "input_edge", "occurrence", "settle"}  -> NAME.capacitance
 //   {"name", "kind": "time_points"}  -> NAME.time_points, the accepted time points of the run
 // with vectors named as ngspice names them, such as v(q) or i(vclk).

@@ -1,6 +1,10 @@
 #pragma once
 
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+
 #include <cctype>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -12,6 +16,7 @@
 #include "common/kit.h"
 #include "netlist/netlist.h"
 #include "spice/session.h"
+#include "spice/sweep.h"
 
 namespace dd::test {
 
@@ -42,6 +47,32 @@ inline std::string port_order(const std::string& cell) {
 }
 
 using dd::read_text;
+
+// What plain ngspice -b prints for the point's deck with its .meas statements, in a folder that
+// holds the kit's .spiceinit and sets one thread, as the worker's session starts
+inline std::string run_plain(const spice::Point& point, const std::string& name) {
+  namespace fs = std::filesystem;
+  fs::path folder = fs::absolute("build/test/plain-" + name + "-" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  fs::copy_file(Kit::from_environment().spiceinit(), folder / ".spiceinit");
+  std::ofstream(folder / ".spiceinit", std::ios::app) << "set num_threads=1\n";
+  std::ofstream(folder / "deck.sp") << spice::render_point_with_measures(point);
+
+  std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1";
+  FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) {
+    ADD_FAILURE() << "cannot start " << command;
+    return {};
+  }
+  std::string output;
+  char buffer[4096];
+  size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) output.append(buffer, count);
+  int status = pclose(pipe);
+  EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << command << "\n" << output;
+  return output;
+}
 
 inline long resident_kib() {
   std::ifstream status("/proc/self/status");

@@ -37,31 +37,6 @@ spice::Point inverter_point(double transition, double load) {
   return point;
 }
 
-// What plain ngspice -b prints for the point's deck with its .meas statements, in a folder that
-// holds the kit's .spiceinit and sets one thread, as the worker's session starts
-std::string run_plain(const spice::Point& point, const std::string& name) {
-  fs::path folder = fs::absolute("build/test/plain-" + name + "-" + std::to_string(getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  fs::copy_file(Kit::from_environment().spiceinit(), folder / ".spiceinit");
-  std::ofstream(folder / ".spiceinit", std::ios::app) << "set num_threads=1\n";
-  std::ofstream(folder / "deck.sp") << spice::render_point_with_measures(point);
-
-  std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) {
-    ADD_FAILURE() << "cannot start " << command;
-    return {};
-  }
-  std::string output;
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) output.append(buffer, count);
-  int status = pclose(pipe);
-  EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << command << "\n" << output;
-  return output;
-}
-
 spice::Result run_loaded(const spice::Point& point) {
   auto& session = test::session();
   session.run();
@@ -95,14 +70,14 @@ TEST(Session, InverterFiguresAgreeWithPlainNgspice) {
   spice::Point point = inverter_point(174e-12, 39e-15);
   test::session().load(spice::render_point(point));
   spice::Result ours = run_loaded(point);
-  spice::Result plain = spice::read_measure_printout(point.request, run_plain(point, "agree"), point.label);
+  spice::Result plain = spice::read_measure_printout(point.request, test::run_plain(point, "agree"), point.label);
   ASSERT_EQ(plain.size(), ours.size());
   for (const auto& [name, value] : ours) EXPECT_NEAR(plain.at(name), value, 1e-3 * std::fabs(value)) << name;
 
   // the input falls once
   point.request["measures"][1]["occurrence"] = 2;
   std::string message = test::error_of(
-      [&] { spice::read_measure_printout(point.request, run_plain(point, "missing"), point.label); });
+      [&] { spice::read_measure_printout(point.request, test::run_plain(point, "missing"), point.label); });
   EXPECT_TRUE(test::contains(message, "inverter: y.rise.delay is missing")) << message;
   EXPECT_FALSE(test::contains(message, "y.fall")) << message;
 }

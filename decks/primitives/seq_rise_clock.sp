@@ -1,0 +1,28 @@
+* SeqRise, clock mode: a transmission gate opens onto an inverter whose PMOS holds its output high
+.lib cornerMOSlv.lib {CORNER}
+.param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
+.param weq={WEQ} wparallel={WPARALLEL} wop={WOP}
+.param lch={CHANNEL_LENGTH} ldiff={DIFFUSION}
+.temp {TEMPERATURE}
+
+.subckt nch d g s b w=1u
+XM d g s b sg13_lv_nmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)} ps={2*(w+ldiff)}
+.ends
+.subckt pch d g s b w=1u
+XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)} ps={2*(w+ldiff)}
+.ends
+
+VVDD vdd 0 {vdd}
+VIN in 0 PWL({INPUT_WAVE})
+VINB inb 0 PWL({COMPLEMENT_WAVE})
+XINV inverted 0 vdd vdd pch w={2*weq}
+XOP inverted 0 0 0 nch w={wop}
+XSW out in inverted vdd pch w={2*weq}
+XPARALLEL out inb inverted 0 nch w={wparallel}
+CL out 0 {cl}
+CEQ out 0 {ceq}
+.ic v(out)=0
+.save v(in) v(out)
+.option reltol={RELTOL} trtol={TRTOL}
+.tran {PRINT_STEP} {tstop} 0 {MAXSTEP}
+.end

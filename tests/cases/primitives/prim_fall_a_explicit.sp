@@ -1,0 +1,26 @@
+* PrimFallA with its conducting stack as two explicit devices, w1 next to the switching device and w2 next to the rail
+.lib cornerMOSlv.lib {CORNER}
+.param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
+.param wsw={WSW} w1={W1} w2={W2} wop={WOP}
+.param lch={CHANNEL_LENGTH} ldiff={DIFFUSION}
+.temp {TEMPERATURE}
+
+.subckt nch d g s b w=1u
+XM d g s b sg13_lv_nmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)} ps={2*(w+ldiff)}
+.ends
+.subckt pch d g s b w=1u
+XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)} ps={2*(w+ldiff)}
+.ends
+
+VVDD vdd 0 {vdd}
+VIN in 0 PWL({INPUT_WAVE})
+XSW out in stack1 0 nch w={wsw}
+XLOW1 stack1 vdd stack2 0 nch w={w1}
+XLOW2 stack2 vdd 0 0 nch w={w2}
+XOP out in vdd vdd pch w={wop}
+CL out 0 {cl}
+CEQ out 0 {ceq}
+.save v(in) v(out)
+.option reltol={RELTOL} trtol={TRTOL}
+.tran {PRINT_STEP} {tstop} 0 {MAXSTEP}
+.end

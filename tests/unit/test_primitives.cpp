@@ -1,0 +1,350 @@
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "cell/config.h"
+#include "helpers.h"
+#include "primitive/primitives.h"
+#include "spice/deck.h"
+#include "spice/sweep.h"
+#include "spice_fixture.h"
+
+namespace {
+
+namespace fs = std::filesystem;
+using namespace dd::primitive;
+using dd::test::contains;
+using dd::test::error_of;
+
+const fs::path cases = fs::path(DD_SOURCE_DIR) / "tests/cases/primitives";
+
+PrimitiveOptions options() {
+  PrimitiveOptions options;
+  auto sample = dd::cell::read_ci_sample("config/ci.toml");
+  options.corner = sample.corner;
+  options.cells = sample.cells;
+  return options;
+}
+
+const SweepSetup& setup() {
+  static const SweepSetup loaded = read_setup(options());
+  return loaded;
+}
+
+dd::spice::SweepOptions sweep_options(const std::string& name) {
+  dd::spice::SweepOptions options;
+  options.workers = 2;
+  options.cache_dir.clear();
+  options.run_root = "build/test/primitives-" + name + "-" + std::to_string(getpid());
+  options.executable = DD_BINARY;
+  options.progress = false;
+  fs::remove_all(options.run_root);
+  return options;
+}
+
+PrimitivePoint point_of(const std::string& primitive, RangeClass range_class, std::vector<double> values) {
+  return {primitive, range_class, PointSet::fit, 0, std::move(values)};
+}
+
+dd::spice::Point deck_point(const std::string& primitive, RangeClass range_class, std::vector<double> values,
+                            const std::string& label) {
+  auto point = sweep_point(find_primitive(primitive), point_of(primitive, range_class, std::move(values)),
+                           setup().settings, setup().context, setup().shape);
+  point.label = label;
+  return point;
+}
+
+double gap(double ours, double reference) { return std::fabs(ours - reference) / std::fabs(reference); }
+
+}  // namespace
+
+// RANDOM DRAWS
+
+TEST(PrimitivePoints, UnitDrawUsesTheTop53Bits) {
+  EXPECT_EQ(unit_draw(0), 0.0);
+  EXPECT_EQ(unit_draw(1ull << 63), 0.5);
+  EXPECT_EQ(unit_draw(~0ull), 1.0 - std::ldexp(1.0, -53));
+  EXPECT_EQ(unit_draw((1ull << 11) - 1), 0.0);
+}
+
+TEST(PrimitivePoints, BoundedDrawStaysBelowItsBound) {
+  std::mt19937_64 generator(7);
+  EXPECT_TRUE(contains(error_of([&] { bounded_draw(generator, 0); }), "bound of at least 1"));
+  EXPECT_EQ(bounded_draw(generator, 1), 0u);
+  std::set<uint64_t> seen;
+  for (int k = 0; k < 200; ++k) {
+    uint64_t value = bounded_draw(generator, 3);
+    ASSERT_LT(value, 3u);
+    seen.insert(value);
+  }
+  EXPECT_EQ(seen.size(), 3u);
+}
+
+TEST(PrimitivePoints, HypercubeHoldsOnePointAStratum) {
+  const int points = 97, dimensions = 6;
+  auto cube = latin_hypercube(points, dimensions, 11);
+  ASSERT_EQ(cube.size(), static_cast<size_t>(points));
+  for (int d = 0; d < dimensions; ++d) {
+    std::set<int> strata;
+    for (const auto& point : cube) {
+      ASSERT_GE(point[d], 0.0);
+      ASSERT_LT(point[d], 1.0);
+      strata.insert(static_cast<int>(point[d] * points));
+    }
+    EXPECT_EQ(strata.size(), static_cast<size_t>(points)) << "dimension " << d;
+  }
+}
+
+// The first points of one seed, from the raw generator output; a standard library whose distributions
+// differ gives the same numbers.
+TEST(PrimitivePoints, HypercubeOfAFixedSeed) {
+  auto cube = latin_hypercube(3, 2, 20261221);
+  auto again = latin_hypercube(3, 2, 20261221);
+  EXPECT_EQ(cube, again);
+  std::mt19937_64 generator(20261221);
+  std::vector<int> strata{0, 1, 2};
+  for (int k = 2; k > 0; --k) std::swap(strata[k], strata[bounded_draw(generator, k + 1)]);
+  for (int k = 0; k < 3; ++k) EXPECT_EQ(cube[k][0], (strata[k] + unit_draw(generator())) / 3);
+}
+
+TEST(PrimitivePoints, FitAndValidationShareNoPointAndRepeatFromTheirSeeds) {
+  for (const auto& primitive : primitives())
+    for (RangeClass range_class : {RangeClass::internal, RangeClass::pin}) {
+      if (range_class == RangeClass::pin && !primitive.pin_class) continue;
+      const ClassRanges& ranges = setup().settings.ranges(range_class);
+      auto fit = draw_points(primitive, range_class, PointSet::fit, ranges);
+      auto validation = draw_points(primitive, range_class, PointSet::validation, ranges);
+      EXPECT_EQ(fit.size(), static_cast<size_t>(ranges.fit_points));
+      EXPECT_EQ(validation.size(), static_cast<size_t>(ranges.validation_points));
+
+      std::set<std::vector<double>> fit_values;
+      for (const auto& point : fit) fit_values.insert(point.values);
+      for (const auto& point : validation)
+        EXPECT_FALSE(fit_values.count(point.values)) << point.label() << " is also a fit point";
+
+      auto fit_again = draw_points(primitive, range_class, PointSet::fit, ranges);
+      auto validation_again = draw_points(primitive, range_class, PointSet::validation, ranges);
+      for (size_t k = 0; k < fit.size(); ++k) ASSERT_EQ(fit[k].values, fit_again[k].values) << fit[k].label();
+      for (size_t k = 0; k < validation.size(); ++k)
+        ASSERT_EQ(validation[k].values, validation_again[k].values) << validation[k].label();
+    }
+}
+
+TEST(PrimitivePoints, EveryPrimitiveHasTheInternalClassAndTheInvertersThePin) {
+  auto points = all_points(setup().settings);
+  std::set<std::string> labels, pin;
+  for (const auto& point : points) {
+    EXPECT_TRUE(labels.insert(point.label()).second) << point.label();
+    if (point.range_class == RangeClass::pin) pin.insert(point.primitive);
+  }
+  EXPECT_EQ(points.size(), 14u * 1100u);
+  EXPECT_EQ(pin, (std::set<std::string>{"InvFall", "InvRise"}));
+}
+
+// RANGES
+
+// sg13g2_dfrbp_1's XN13 on RESET_B is 420 nm and sg13g2_dfrbp_2's XP16 on Q is 2.24 um, the extremes
+// of the devices at the sample's pins in the kit netlist.
+TEST(PrimitiveRanges, PinClassWidthsFromTheSampleNetlists) {
+  const auto& settings = setup().settings;
+  EXPECT_NEAR(settings.pin_width_smallest, 0.42e-6, 1e-12);
+  EXPECT_NEAR(settings.pin_width_largest, 2.24e-6, 1e-12);
+  EXPECT_NEAR(settings.pin.width[0], 0.21e-6, 1e-12);
+  EXPECT_NEAR(settings.pin.width[1], 4.48e-6, 1e-12);
+  EXPECT_NEAR(settings.internal.width[0], 0.2e-6, 1e-15);
+  EXPECT_NEAR(settings.pin.transition[1], 2.6e-9, 1e-18);
+  EXPECT_NEAR(settings.pin.load[1], 330e-15, 1e-24);
+}
+
+TEST(PrimitiveRanges, PinWidthsIgnoreInternalDevicesInEitherOrder) {
+  std::set<std::string> pins{"Y", "A"};
+  auto forward = pin_device_widths(cases / "widths.spice", {{"widths_a", pins}, {"widths_b", pins}});
+  EXPECT_DOUBLE_EQ(forward.first, 0.30e-6);
+  EXPECT_DOUBLE_EQ(forward.second, 3.00e-6);
+  auto only_b = pin_device_widths(cases / "widths.spice", {{"widths_b", pins}});
+  EXPECT_DOUBLE_EQ(only_b.first, 0.30e-6);
+  EXPECT_DOUBLE_EQ(only_b.second, 0.80e-6);
+  auto only_a = pin_device_widths(cases / "widths.spice", {{"widths_a", pins}});
+  EXPECT_DOUBLE_EQ(only_a.first, 0.50e-6);
+  EXPECT_DOUBLE_EQ(only_a.second, 3.00e-6);
+  EXPECT_TRUE(contains(error_of([&] { pin_device_widths(cases / "widths.spice", {{"nokit_cell", pins}}); }),
+                       "nokit_cell"));
+}
+
+TEST(PrimitiveRanges, PointJustPastEachLimitIsRefused) {
+  const Primitive& primitive = find_primitive("PrimFallA");
+  const ClassRanges& ranges = setup().settings.internal;
+  const std::vector<double> inside{100e-12, 5e-15, 1e-6, 1e-6, 1e-6};
+  check_in_class(primitive, ranges, point_of("PrimFallA", RangeClass::internal, inside));
+  auto limits = [&](size_t d) {
+    if (d == 0) return ranges.transition;
+    if (d == 1) return ranges.load;
+    return ranges.width;
+  };
+  for (size_t d = 0; d < inside.size(); ++d)
+    for (int end = 0; end < 2; ++end) {
+      auto values = inside;
+      values[d] = limits(d)[end];
+      check_in_class(primitive, ranges, point_of("PrimFallA", RangeClass::internal, values));
+      values[d] = limits(d)[end] * (end == 0 ? 1 - 1e-9 : 1 + 1e-9);
+      std::string message =
+          error_of([&] { check_in_class(primitive, ranges, point_of("PrimFallA", RangeClass::internal, values)); });
+      EXPECT_TRUE(contains(message, primitive.variables[d].name + " = ")) << message;
+      EXPECT_TRUE(contains(message, "outside the internal class's range")) << message;
+    }
+
+  auto values = inside;
+  values[1] = std::nan("");
+  EXPECT_TRUE(contains(error_of([&] {
+                         check_in_class(primitive, ranges, point_of("PrimFallA", RangeClass::internal, values));
+                       }),
+                       "CL = "));
+  values = inside;
+  values.pop_back();
+  EXPECT_TRUE(contains(error_of([&] {
+                         check_in_class(primitive, ranges, point_of("PrimFallA", RangeClass::internal, values));
+                       }),
+                       "4 values for the 5 variables"));
+  EXPECT_TRUE(contains(error_of([&] { find_primitive("PrimNokit"); }), "no primitive PrimNokit"));
+}
+
+TEST(PrimitiveRanges, SweepPointRefusesAPointOutsideItsClass) {
+  std::string message = error_of([&] { deck_point("InvFall", RangeClass::internal, {1e-9, 5e-15, 1e-6, 1e-6}, "x"); });
+  EXPECT_TRUE(contains(message, "InvFall internal fit 0: TR = 1e-09 lies outside")) << message;
+  deck_point("InvFall", RangeClass::pin, {1e-9, 5e-15, 1e-6, 1e-6}, "x");
+}
+
+// TABLES
+
+TEST(PrimitiveTables, WrittenTableReadsBack) {
+  const Primitive& primitive = find_primitive("InvFall");
+  auto rows = read_table(cases / "table_good.csv", primitive, RangeClass::internal, setup().settings.internal);
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[1].point.set, PointSet::validation);
+  EXPECT_EQ(rows[1].point.index, 3);
+  EXPECT_DOUBLE_EQ(rows[1].delay, -5e-12);
+  fs::path copy = "build/test/primitives-table-" + std::to_string(getpid()) + "/InvFall-internal.csv";
+  write_table(copy, primitive, rows);
+  auto again = read_table(copy, primitive, RangeClass::internal, setup().settings.internal);
+  ASSERT_EQ(again.size(), 2u);
+  EXPECT_EQ(again[1].point.values, rows[1].point.values);
+  EXPECT_EQ(again[1].from_start, rows[1].from_start);
+}
+
+TEST(PrimitiveTables, BadTablesAreRefused) {
+  const Primitive& primitive = find_primitive("InvFall");
+  const ClassRanges& ranges = setup().settings.internal;
+  auto refused = [&](const std::string& name) {
+    return error_of([&] { read_table(cases / name, primitive, RangeClass::internal, ranges); });
+  };
+  EXPECT_TRUE(contains(refused("table_garbled.csv"), "table_garbled.csv:3: field 8 'abc' is not a number"));
+  EXPECT_TRUE(contains(refused("table_short.csv"), "table_short.csv:2: 8 fields where 9 belong"));
+  EXPECT_TRUE(contains(refused("table_header.csv"), "table_header.csv:1: the header is not"));
+  EXPECT_TRUE(contains(refused("table_outside.csv"), "InvFall internal validation 0: CL = 3.1e-14 lies outside"));
+  EXPECT_TRUE(contains(refused("nokit.csv"), "cannot read the primitive table"));
+}
+
+// DECKS
+
+TEST(PrimitiveDecks, EveryDeckRendersWithItsSteppedValues) {
+  for (const auto& primitive : primitives())
+    for (RangeClass range_class : {RangeClass::internal, RangeClass::pin}) {
+      if (range_class == RangeClass::pin && !primitive.pin_class) continue;
+      auto point = draw_points(primitive, range_class, PointSet::fit, setup().settings.ranges(range_class))[0];
+      auto deck = sweep_point(primitive, point, setup().settings, setup().context, setup().shape);
+      std::string text = dd::spice::render_point(deck);
+      EXPECT_EQ(text.rfind("* ", 0), 0u) << primitive.name;
+      EXPECT_TRUE(contains(text, "l={lch}")) << primitive.name;
+      EXPECT_TRUE(contains(text, ".param lch=1.3e-07 ldiff=3.4e-07")) << primitive.name;
+    }
+}
+
+TEST(PrimitiveDecks, RefusedDeckIsNamed) {
+  auto point = deck_point("InvFall", RangeClass::pin, {100e-12, 5e-15, 1e-6, 1e-6}, "refused point");
+  point.deck = (cases / "refused.sp").string();
+  std::string message = error_of([&] { dd::spice::run_sweep({point}, sweep_options("refused")); });
+  EXPECT_TRUE(contains(message, "refused.sp")) << message;
+  EXPECT_TRUE(contains(message, "refused point")) << message;
+}
+
+// SECOND SIMULATIONS
+
+// The inverter primitives with sg13g2_inv_1's widths, driven by the pins' ramp, against the kit's own
+// subcircuit in the same bench
+TEST(PrimitiveRuns, InvertersAgainstTheKitInverter) {
+  std::vector<dd::spice::Point> points;
+  for (const char* name : {"InvFall", "InvRise"})
+    for (auto [transition, load] : {std::pair{30e-12, 2e-15}, {600e-12, 60e-15}}) {
+      bool fall = std::string(name) == "InvFall";
+      std::vector<double> values{transition, load, fall ? 0.74e-6 : 1.12e-6, fall ? 1.12e-6 : 0.74e-6};
+      auto primitive = deck_point(name, RangeClass::pin, values, std::string(name) + " primitive");
+      auto kit = primitive;
+      kit.label = std::string(name) + " sg13g2_inv_1";
+      kit.deck = (cases / "kit_inverter.sp").string();
+      kit.fixed.erase("CHANNEL_LENGTH");
+      kit.fixed.erase("DIFFUSION");
+      kit.fixed["SUBCKT"] = dd::test::subckt_text("sg13g2_inv_1");
+      kit.parameters.erase("WSW");
+      kit.parameters.erase("WOP");
+      points.push_back(primitive);
+      points.push_back(kit);
+    }
+  auto results = dd::spice::run_sweep(points, sweep_options("kit-inverter"));
+  for (size_t k = 0; k < points.size(); k += 2)
+    for (const char* figure : {"stage.delay", "stage.slew", "stage.from_start"}) {
+      double ours = results[k].at(figure), kit = results[k + 1].at(figure);
+      std::printf("%s at TR %g, CL %g: %s %.4g ps, kit %.4g ps, %.3f %%\n", points[k].label.c_str(),
+                  points[k].parameters.at("TR"), points[k].parameters.at("CL"), figure, ours * 1e12, kit * 1e12,
+                  100 * gap(ours, kit));
+      EXPECT_LE(gap(ours, kit), 0.01) << points[k].label << " " << figure;
+    }
+}
+
+// A lumped width weq is two devices of 2 weq. Two explicit devices of equal width are that realisation;
+// for w1 = 3 w2 the gap is printed, as a figure of the lumping.
+TEST(PrimitiveRuns, SeriesEquivalentWidthAgainstExplicitDevices) {
+  std::vector<dd::spice::Point> points;
+  const double transition = 80e-12, load = 6e-15, switching = 1e-6, opposing = 1.5e-6;
+  for (auto [w1, w2] : {std::pair{1.2e-6, 1.2e-6}, {1.8e-6, 0.6e-6}, {0.6e-6, 1.8e-6}}) {
+    double weq = w1 * w2 / (w1 + w2);
+    auto lumped = deck_point("PrimFallA", RangeClass::internal, {transition, load, switching, weq, opposing}, "lumped");
+    auto explicit_pair = lumped;
+    explicit_pair.deck = (cases / "prim_fall_a_explicit.sp").string();
+    explicit_pair.label = "explicit";
+    explicit_pair.parameters.erase("WEQ");
+    explicit_pair.parameters["W1"] = w1;
+    explicit_pair.parameters["W2"] = w2;
+    points.push_back(lumped);
+    points.push_back(explicit_pair);
+  }
+  auto results = dd::spice::run_sweep(points, sweep_options("weq"));
+  for (size_t k = 0; k < points.size(); k += 2) {
+    double w1 = points[k + 1].parameters.at("W1"), w2 = points[k + 1].parameters.at("W2");
+    for (const char* figure : {"stage.delay", "stage.slew"}) {
+      double lumped = results[k].at(figure), pair = results[k + 1].at(figure);
+      std::printf("PrimFallA, w1 %.2f um, w2 %.2f um: %s lumped %.4g ps, explicit %.4g ps, gap %.3f %%\n", w1 * 1e6,
+                  w2 * 1e6, figure, lumped * 1e12, pair * 1e12, 100 * gap(lumped, pair));
+      if (w1 == w2) EXPECT_LE(gap(lumped, pair), 0.01) << figure;
+    }
+  }
+}
+
+// The time from the input's start is the delay plus the input's own time to its threshold: half the
+// rail-to-rail ramp for the pins' ramp. Plain ngspice's .meas statements give the same figures.
+TEST(PrimitiveRuns, TimeFromTheInputStartByHandAndByPlainNgspice) {
+  const double transition = 250e-12;
+  auto point = deck_point("InvRise", RangeClass::pin, {transition, 20e-15, 0.5e-6, 2e-6}, "from start");
+  auto result = dd::spice::run_sweep({point}, sweep_options("from-start"))[0];
+  double half_ramp = 0.5 * transition / 0.6;
+  EXPECT_NEAR(result.at("stage.from_start") - result.at("stage.delay"), half_ramp, 1e-6 * transition);
+
+  auto plain = dd::spice::read_measure_printout(point.request, dd::test::run_plain(point, "primitive"), point.label);
+  for (const char* figure : {"stage.delay", "stage.slew", "stage.from_start"})
+    EXPECT_LE(gap(result.at(figure), plain.at(figure)), 0.001) << figure;
+}
