@@ -35,13 +35,15 @@ const std::vector<Primitive>& primitives() {
         {"InvFall", "decks/primitives/inv_fall.sp", Edge::rise, Edge::fall, {tr, cl, wsw, wop}, {"WSW", "WOP"}, true},
         {"InvRise", "decks/primitives/inv_rise.sp", Edge::fall, Edge::rise, {tr, cl, wsw, wop}, {"WSW", "WOP"}, true},
         {"PrimFallA", "decks/primitives/prim_fall_a.sp", Edge::rise, Edge::fall, {tr, cl, wsw, weq, wop}, {"WSW", "WOP"}},
-        {"PrimFallB", "decks/primitives/prim_fall_b.sp", Edge::rise, Edge::fall, {tr, cl, wsw, weq, wop}, {"WEQ", "WOP"}},
+        {"PrimFallB", "decks/primitives/prim_fall_b.sp", Edge::rise, Edge::fall, {tr, cl, wsw, weq, wop}, {"WEQ", "WOP"},
+         false, false, true},
         {"PrimRiseA", "decks/primitives/prim_rise_a.sp", Edge::fall, Edge::rise, {tr, cl, wsw, weq, wop}, {"WSW", "WOP"}},
-        {"PrimRiseB", "decks/primitives/prim_rise_b.sp", Edge::fall, Edge::rise, {tr, cl, wsw, weq, wop}, {"WEQ", "WOP"}},
+        {"PrimRiseB", "decks/primitives/prim_rise_b.sp", Edge::fall, Edge::rise, {tr, cl, wsw, weq, wop}, {"WEQ", "WOP"},
+         false, false, true},
         {"PrimCoFall", "decks/primitives/prim_co_fall.sp", Edge::rise, Edge::fall, {tr, cl, wtop, wsw, wbottom, wop},
-         {"WTOP", "WOP"}},
+         {"WTOP", "WOP"}, false, false, true},
         {"PrimCoRise", "decks/primitives/prim_co_rise.sp", Edge::fall, Edge::rise, {tr, cl, wtop, wsw, wbottom, wop},
-         {"WTOP", "WOP"}},
+         {"WTOP", "WOP"}, false, false, true},
         {"SeqFallClock", "decks/primitives/seq_fall_clock.sp", Edge::rise, Edge::fall, {tr, cl, weq, wparallel, wop},
          {"WEQ", "WPARALLEL"}, false, true},
         {"SeqRiseClock", "decks/primitives/seq_rise_clock.sp", Edge::fall, Edge::rise, {tr, cl, weq, wparallel, wop},
@@ -126,7 +128,7 @@ PrimitiveSettings read_primitive_settings(const fs::path& file, const std::vecto
   std::string where = file.string() + ":";
   known_keys(table, {"devices", "shape", "window", "internal", "pin"}, file.string());
   known_keys(table_at(view["window"], where + " [window]"),
-             {"start_ps", "settle_ps", "time_constants", "nmos_ohm_um", "pmos_ohm_um", "self_ff_per_um", "max_step_ps",
+             {"start_ps", "precharge_edge_ps", "settle_ps", "time_constants", "nmos_ohm_um", "pmos_ohm_um", "self_ff_per_um", "max_step_ps",
               "print_step_ps", "reltol", "trtol"},
              where + " [window]");
   known_keys(table_at(view["internal"], where + " [internal]"),
@@ -139,6 +141,8 @@ PrimitiveSettings read_primitive_settings(const fs::path& file, const std::vecto
   PrimitiveSettings s;
   auto window = view["window"];
   s.window.start = in_range(window["start_ps"], where + " window.start_ps", 0, 10000, true) * 1e-12;
+  s.window.precharge_edge =
+      in_range(window["precharge_edge_ps"], where + " window.precharge_edge_ps", 0, 1000, true) * 1e-12;
   s.window.settle = in_range(window["settle_ps"], where + " window.settle_ps", 0, 100000, true) * 1e-12;
   s.window.time_constants = in_range(window["time_constants"], where + " window.time_constants", 0, 100, true);
   s.window.nmos_ohm_m = in_range(window["nmos_ohm_um"], where + " window.nmos_ohm_um", 0, 1e6, true) * 1e-6;
@@ -297,14 +301,32 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
 
   // WINDOW
   // A generous resistance of the conducting path times the load and the output's own devices
-  double ohm_m = primitive.output_edge == Edge::fall ? window.nmos_ohm_m : window.pmos_ohm_m;
-  double resistance = 0, self = 0;
+  bool fall = primitive.output_edge == Edge::fall;
+  double ohm_m = fall ? window.nmos_ohm_m : window.pmos_ohm_m;
+  double resistance = 0, opposing = 0, self = 0;
   std::map<std::string, double> values;
   for (size_t d = 0; d < primitive.variables.size(); ++d) values[primitive.variables[d].name] = point.values[d];
-  for (size_t d = 2; d < primitive.variables.size(); ++d)
+  for (size_t d = 2; d < primitive.variables.size(); ++d) {
     if (primitive.variables[d].role == Role::path) resistance += ohm_m / point.values[d];
+    if (primitive.variables[d].role == Role::opposing) opposing = (fall ? window.pmos_ohm_m : window.nmos_ohm_m) / point.values[d];
+  }
   for (const auto& name : primitive.output_widths) self += window.self_per_width * values.at(name);
-  double stop = window.start + input_length + window.settle + window.time_constants * resistance * (values.at("CL") + self);
+  double load = values.at("CL") + self;
+
+  // PRECHARGE
+  // The stack's internal nodes start where the opposite edge leaves them: the input first swings
+  // sharply the other way, and the measured edge starts once the output and the nodes have settled.
+  double start = window.start;
+  if (primitive.precharge) {
+    const std::string opening = wave.substr(0, wave.find(' ', 2));
+    const std::string rail = opening.substr(2), other = rail == "0" ? "{vdd}" : "0";
+    if (opening != "0 0" && opening != "0 {vdd}") throw Error(point.label() + ": the input wave does not open at a rail");
+    wave = "0 " + other + " " + format_number(window.start) + " " + other + " " +
+           format_number(window.start + window.precharge_edge) + " " + rail + wave.substr(opening.size());
+    start = window.start + window.precharge_edge + window.settle +
+            window.time_constants * (opposing + resistance) * load;
+  }
+  double stop = start + input_length + window.settle + window.time_constants * resistance * load;
 
   // DECK
   spice::Point sweep;
@@ -316,7 +338,6 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
       {"TEMPERATURE", format_number(context.temperature)},
       {"CHANNEL_LENGTH", format_number(context.channel_length)},
       {"DIFFUSION", format_number(context.diffusion)},
-      {"TSTART", format_number(window.start)},
       {"CEQ", "0"},
       {"INPUT_WAVE", wave},
       {"RELTOL", format_number(window.reltol)},
@@ -326,6 +347,7 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
   };
   if (primitive.complement) sweep.fixed["COMPLEMENT_WAVE"] = complement;
   sweep.parameters = values;
+  sweep.parameters["TSTART"] = start;
   sweep.parameters["TSTOP"] = stop;
   sweep.cost = stop * static_cast<double>(primitive.variables.size());
 
@@ -339,7 +361,7 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
                       {"occurrence", 1},
                       {"output", "v(out)"},
                       {"output_edge", measure::edge_name(primitive.output_edge)},
-                      {"start", window.start}}}}};
+                      {"start", start}}}}};
   return sweep;
 }
 

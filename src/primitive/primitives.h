@@ -36,6 +36,7 @@ struct Primitive {
   std::vector<std::string> output_widths;  // devices with a drain on the output, for the window
   bool pin_class = false;  // also swept over the range of the stages at the cells' pins
   bool complement = false;  // a second source, COMPLEMENT_WAVE, swings the other way
+  bool precharge = false;   // internal nodes between the output and the switching device
 };
 
 // Every primitive, in the order the sweeps and tables list them
@@ -56,8 +57,9 @@ struct ClassRanges {
 };
 
 struct WindowSettings {
-  double start = 0;         // seconds
-  double settle = 0;        // seconds
+  double start = 0;           // seconds
+  double precharge_edge = 0;  // rail-to-rail time of the edge that sets a stack's internal nodes
+  double settle = 0;          // seconds
   double time_constants = 0;
   double nmos_ohm_m = 0;    // ohm m
   double pmos_ohm_m = 0;
