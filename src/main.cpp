@@ -12,9 +12,11 @@
 #include "cell/config.h"
 #include "cell/nldm_library.h"
 #include "paths/paths.h"
+#include "primitive/shape.h"
 #include "report/gate.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "spice/session.h"
 #include "spice/sweep.h"
 
 namespace fs = std::filesystem;
@@ -253,6 +255,11 @@ int main(int argc, char** argv) {
   paths->add_option("--library-dir", paths_options.library_dir, "the written libraries that STA read");
   paths->add_option("-j,--workers", paths_options.workers, "worker processes (default: the number of cores)");
 
+  // SHAPE
+  fs::path shape_out = "decks/driver_shape.csv";
+  auto* shape = app.add_subcommand("shape", "the normalised driver waveform, from an inverter of the cells' common size");
+  shape->add_option("-o,--out", shape_out, "shape file");
+
   CLI11_PARSE(app, argc, argv);
 
   std::string command_line;
@@ -296,6 +303,15 @@ int main(int argc, char** argv) {
       return dd::report::run_gate(gate_options) == 0 ? 0 : 1;
     }
     if (*paths) return dd::paths::paths_command(paths_options);
+    if (*shape) {
+      dd::Kit kit = dd::Kit::from_environment();
+      dd::spice::Session session(fs::absolute("build/run/shape"), kit, true);
+      dd::primitive::ShapeGeneration generation = dd::primitive::generate_driver_shape(session, kit);
+      dd::primitive::write_driver_shape(shape_out, generation);
+      std::fprintf(stderr, "shape: %zu rise and %zu fall points in %s\n", generation.shape.rise.time.size(),
+                   generation.shape.fall.time.size(), shape_out.c_str());
+      return 0;
+    }
   } catch (const std::exception& error) {
     std::fprintf(stderr, "drivedelay: %s\n", error.what());
     return 1;

@@ -4,7 +4,12 @@
 #include <string>
 #include <vector>
 
+#include "cell/config.h"
+#include "common/kit.h"
 #include "measure/waveform.h"
+#include "netlist/netlist.h"
+#include "spice/session.h"
+#include "spice/sweep.h"
 
 namespace dd::primitive {
 
@@ -32,5 +37,42 @@ std::string shape_pwl(const ShapeEdge& edge, measure::Edge direction);
 
 // Normalised time from the edge's first point to its last
 double shape_length(const ShapeEdge& edge);
+
+// GENERATOR
+struct ShapeSettings {
+  double nmos_width = 0;        // metres
+  double pmos_width = 0;
+  double load = 0;              // farads
+  double input_transition = 0;  // seconds, 20 % to 80 % of the straight ramp at the driver's input
+  double max_step = 0;          // seconds
+  std::string corner;           // of config/corners.toml
+};
+
+// [shape] of config/primitives.toml; an unknown key or a value out of range throws dd::Error
+ShapeSettings read_shape_settings(const std::filesystem::path& file);
+
+// The run of decks/driver_shape.sp, with the driver's channel length and diffusion taken from `rule`
+spice::Point driver_shape_point(const ShapeSettings& settings, const cell::CornerConfig& corner,
+                                const netlist::DeviceRule& rule, const std::string& deck = "decks/driver_shape.sp");
+
+// The first edge of `output` in the given direction, cut at its last crossing of 0.1 % of the
+// swing before 20 % and at its first crossing of 99.9 %, resampled at shape_levels() and normalised
+std::vector<double> shape_levels();
+ShapeEdge edge_shape(const measure::Waveform& output, measure::Edge direction, double vdd, const std::string& what);
+
+// Runs the point's rendered deck in the session and takes both output edges of v(y)
+DriverShape run_driver_shape(spice::Session& session, const spice::Point& point, double vdd);
+
+struct ShapeGeneration {
+  DriverShape shape;
+  std::string origin;  // the comment line of the shape file, without its leading '#'
+};
+
+// Reads [shape], the corner and the kit's device rule, and runs the driver deck
+ShapeGeneration generate_driver_shape(spice::Session& session, const Kit& kit,
+                                      const std::filesystem::path& config_dir = "config",
+                                      const std::string& deck = "decks/driver_shape.sp");
+
+void write_driver_shape(const std::filesystem::path& file, const ShapeGeneration& generation);
 
 }  // namespace dd::primitive
