@@ -128,7 +128,7 @@ PrimitiveSettings read_primitive_settings(const fs::path& file, const std::vecto
   std::string where = file.string() + ":";
   known_keys(table, {"devices", "shape", "window", "internal", "pin"}, file.string());
   known_keys(table_at(view["window"], where + " [window]"),
-             {"start_ps", "precharge_edge_ps", "settle_ps", "time_constants", "nmos_ohm_um", "pmos_ohm_um", "self_ff_per_um", "max_step_ps",
+             {"start_ps", "precharge_edge_ps", "precharge_hold_ns", "settle_ps", "time_constants", "nmos_ohm_um", "pmos_ohm_um", "self_ff_per_um", "max_step_ps",
               "print_step_ps", "reltol", "trtol"},
              where + " [window]");
   known_keys(table_at(view["internal"], where + " [internal]"),
@@ -143,6 +143,8 @@ PrimitiveSettings read_primitive_settings(const fs::path& file, const std::vecto
   s.window.start = in_range(window["start_ps"], where + " window.start_ps", 0, 10000, true) * 1e-12;
   s.window.precharge_edge =
       in_range(window["precharge_edge_ps"], where + " window.precharge_edge_ps", 0, 1000, true) * 1e-12;
+  s.window.precharge_hold =
+      in_range(window["precharge_hold_ns"], where + " window.precharge_hold_ns", 0, 1000, true) * 1e-9;
   s.window.settle = in_range(window["settle_ps"], where + " window.settle_ps", 0, 100000, true) * 1e-12;
   s.window.time_constants = in_range(window["time_constants"], where + " window.time_constants", 0, 100, true);
   s.window.nmos_ohm_m = in_range(window["nmos_ohm_um"], where + " window.nmos_ohm_um", 0, 1e6, true) * 1e-6;
@@ -315,16 +317,21 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
 
   // PRECHARGE
   // The stack's internal nodes start where the opposite edge leaves them: the input first swings
-  // sharply the other way, and the measured edge starts once the output and the nodes have settled.
+  // sharply the other way, and the measured edge starts after one hold for every point, so that the
+  // nodes' slow creep toward the rail is the same at every point.
   double start = window.start;
   if (primitive.precharge) {
-    const std::string opening = wave.substr(0, wave.find(' ', 2));
-    const std::string rail = opening.substr(2), other = rail == "0" ? "{vdd}" : "0";
-    if (opening != "0 0" && opening != "0 {vdd}") throw Error(point.label() + ": the input wave does not open at a rail");
+    size_t level_end = wave.find(' ', wave.find(' ') + 1);
+    if (wave.rfind("0 ", 0) != 0 || level_end == std::string::npos)
+      throw Error(point.label() + ": the input wave does not open with a level at time 0");
+    const std::string opening = wave.substr(2, level_end - 2), other = rise ? "{vdd}" : "0";
     wave = "0 " + other + " " + format_number(window.start) + " " + other + " " +
-           format_number(window.start + window.precharge_edge) + " " + rail + wave.substr(opening.size());
-    start = window.start + window.precharge_edge + window.settle +
-            window.time_constants * (opposing + resistance) * load;
+           format_number(window.start + window.precharge_edge) + " " + opening + wave.substr(level_end);
+    double settle = window.settle + window.time_constants * (opposing + resistance) * load;
+    if (settle > window.precharge_hold)
+      throw Error(point.label() + ": the precharge needs " + format_number(settle) + " s to settle, longer than the hold of " +
+                  format_number(window.precharge_hold) + " s");
+    start = window.start + window.precharge_edge + window.precharge_hold;
   }
   double stop = start + input_length + window.settle + window.time_constants * resistance * load;
 

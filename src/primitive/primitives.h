@@ -59,6 +59,7 @@ struct ClassRanges {
 struct WindowSettings {
   double start = 0;           // seconds
   double precharge_edge = 0;  // rail-to-rail time of the edge that sets a stack's internal nodes
+  double precharge_hold = 0;  // from that edge to the measured one
   double settle = 0;          // seconds
   double time_constants = 0;
   double nmos_ohm_m = 0;    // ohm m

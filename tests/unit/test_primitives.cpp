@@ -348,3 +348,17 @@ TEST(PrimitiveRuns, TimeFromTheInputStartByHandAndByPlainNgspice) {
   for (const char* figure : {"stage.delay", "stage.slew", "stage.from_start"})
     EXPECT_LE(gap(result.at(figure), plain.at(figure)), 0.001) << figure;
 }
+
+// On the driver shape the input's own time to its threshold is the shape's normalised time from its
+// first point to its 50 % point, times the transition.
+TEST(PrimitiveRuns, TimeFromTheShapedInputStartByHand) {
+  const double transition = 120e-12;
+  auto point = deck_point("InvFall", RangeClass::internal, {transition, 8e-15, 0.6e-6, 0.9e-6}, "shaped start");
+  auto result = dd::spice::run_sweep({point}, sweep_options("shaped-start"))[0];
+  const ShapeEdge& edge = setup().shape.rise;
+  size_t upper = 1;
+  while (edge.level[upper] < 0.5) ++upper;
+  double share = (0.5 - edge.level[upper - 1]) / (edge.level[upper] - edge.level[upper - 1]);
+  double half = edge.time[upper - 1] + share * (edge.time[upper] - edge.time[upper - 1]) - edge.time.front();
+  EXPECT_NEAR(result.at("stage.from_start") - result.at("stage.delay"), half * transition, 1e-6 * transition);
+}

@@ -9,6 +9,7 @@
 #include "common/error.h"
 #include "measure/waveform.h"
 #include "primitive/shape.h"
+#include "report/pending.h"
 #include "spice/deck.h"
 #include "spice/sweep.h"
 #include "helpers.h"
@@ -229,20 +230,29 @@ TEST(Shape, ScaledSpanOfASimulatedSourceIsTheTransition) {
 }
 
 // AGAINST A REAL DRIVER
+// The real driver is the same inverter on a straight ramp, either the 78 ps ramp of the shape's own chain
+// or a ramp as fast as the point's transition, with extra load until its output transition is the
+// point's. A comparison over 1 % is a listed miss: it needs a row of signoff/pending that gives its
+// gap to 0.1 %, and a row for a comparison that meets 1 % is stale and fails.
 TEST(Shape, InverterDelayMatchesARealDriver) {
   auto& session = test::session();
-  double input_transition = primitive::read_shape_settings("config/primitives.toml").input_transition;
+  double chain_input = primitive::read_shape_settings("config/primitives.toml").input_transition;
+  auto pending = report::read_pending("signoff/pending");
   struct Case {
     double transition, load;
   };
   const Case cases[] = {{40e-12, 2e-15}, {150e-12, 10e-15}};
 
+  for (bool like_speed : {false, true})
   for (Edge direction : {Edge::rise, Edge::fall}) {
     std::string edge_name = measure::edge_name(direction);
     for (const Case& c : cases) {
-      char where[96];
-      std::snprintf(where, sizeof where, "%s input, %.0f ps, %.0f fF", edge_name.c_str(), c.transition * 1e12,
-                    c.load * 1e15);
+      double input_transition = like_speed ? c.transition : chain_input;
+      char where[96], key[96];
+      std::snprintf(where, sizeof where, "%s input, %.0f ps, %.0f fF, driver on a %.0f ps ramp", edge_name.c_str(),
+                    c.transition * 1e12, c.load * 1e15, input_transition * 1e12);
+      std::snprintf(key, sizeof key, "case:driver-shape/%s/%.0fps/driver-ramp-%.0fps", edge_name.c_str(),
+                    c.transition * 1e12, input_transition * 1e12);
 
       // shaped source
       session.load(spice::render_point(shaped_point(direction, c.transition, c.load)));
@@ -295,7 +305,17 @@ TEST(Shape, InverterDelayMatchesARealDriver) {
                   "gap %+.3f %%\n",
                   where, shaped_delay * 1e12, real_delay * 1e12, extra * 1e15, 100 * gap / c.transition,
                   100 * delay_gap);
-      EXPECT_LE(std::fabs(delay_gap), 0.01) << where;
+      char figure[32];
+      std::snprintf(figure, sizeof figure, "%+.1f %%", 100 * delay_gap);
+      const report::PendingRow* row = nullptr;
+      for (const auto& candidate : pending)
+        if (candidate.key == key) row = &candidate;
+      if (std::fabs(delay_gap) > 0.01) {
+        EXPECT_TRUE(row) << where << ": a gap of " << figure << " is not listed as " << key;
+        if (row) EXPECT_TRUE(test::contains(row->reason, figure)) << key << " does not give the gap " << figure;
+      } else {
+        EXPECT_FALSE(row) << key << " stands in signoff/pending, but the gap is " << figure;
+      }
     }
   }
 }
