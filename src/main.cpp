@@ -12,6 +12,7 @@
 #include "cell/config.h"
 #include "cell/nldm_library.h"
 #include "paths/paths.h"
+#include "primitive/devices.h"
 #include "report/gate.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -135,6 +136,32 @@ int compare_command(const fs::path& points_file, const fs::path& results_file, c
   return problems.empty() ? 0 : 1;
 }
 
+int devices_command(const std::string& corner, int workers) {
+  dd::primitive::BenchSetup setup = dd::primitive::bench_setup("config", corner);
+  dd::spice::SweepOptions options;
+  options.workers = workers;
+  options.corner = corner;
+  options.phase = "devices";
+  dd::spice::SweepStats stats;
+  dd::primitive::DeviceBench bench = dd::primitive::run_device_bench(setup, options, &stats);
+  fs::path file = fs::path("build/data/devices") / (corner + ".json");
+  dd::primitive::write_device_bench(file, bench);
+
+  // TABLE
+  std::printf("%-14s %10s %10s %10s %12s %10s %13s %11s\n", "model", "gate full", "gate half", "drain", "drain const",
+              "source", "source const", "resistance");
+  std::printf("%-14s %10s %10s %10s %12s %10s %13s %11s\n", "", "fF/um", "fF/um", "fF/um", "fF", "fF/um", "fF",
+              "kohm um");
+  for (const auto* figures : {&bench.nmos, &bench.pmos})
+    std::printf("%-14s %10.4f %10.4f %10.4f %12.5f %10.4f %13.5f %11.4f\n", figures->model.c_str(),
+                figures->gate_full * 1e9, figures->gate_half * 1e9, figures->drain_per_width * 1e9,
+                figures->drain_constant * 1e15, figures->source_per_width * 1e9, figures->source_constant * 1e15,
+                figures->resistance * 1e3);
+  std::printf("devices %s: %d points, %d runs, %.1f s CPU, %s\n", corner.c_str(), stats.points, stats.runs,
+              stats.cpu_seconds, file.c_str());
+  return 0;
+}
+
 // Every subcommand but sweep and worker reads config/, decks/ and signoff/ below the working folder
 void require_project_root() {
   for (const char* file : {"config/cells.toml", "decks/arc.sp", "signoff/pending"})
@@ -253,6 +280,14 @@ int main(int argc, char** argv) {
   paths->add_option("--library-dir", paths_options.library_dir, "the written libraries that STA read");
   paths->add_option("-j,--workers", paths_options.workers, "worker processes (default: the number of cores)");
 
+  // DEVICES
+  std::string device_corner = "tt";
+  int device_workers = 0;
+  auto* devices =
+      app.add_subcommand("devices", "gate and diffusion capacitance and effective resistance of the kit's devices");
+  devices->add_option("--corner", device_corner, "corner of config/corners.toml (default: tt)");
+  devices->add_option("-j,--workers", device_workers, "worker processes (default: the number of cores)");
+
   CLI11_PARSE(app, argc, argv);
 
   std::string command_line;
@@ -296,6 +331,7 @@ int main(int argc, char** argv) {
       return dd::report::run_gate(gate_options) == 0 ? 0 : 1;
     }
     if (*paths) return dd::paths::paths_command(paths_options);
+    if (*devices) return devices_command(device_corner, device_workers);
   } catch (const std::exception& error) {
     std::fprintf(stderr, "drivedelay: %s\n", error.what());
     return 1;

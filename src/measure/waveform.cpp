@@ -1,5 +1,6 @@
 #include "measure/waveform.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 
@@ -98,36 +99,91 @@ ArcTiming arc_timing(const Waveform& input, Edge input_edge, int input_occurrenc
   return timing;
 }
 
-double charge_capacitance(const Waveform& current, double t0, double t1, double swing) {
-  if (!(t1 > t0)) throw Error("charge window is empty");
-  if (!(swing > 0)) throw Error("swing must be positive");
-  if (current.time.size() < 2 || current.time.front() > t0 || current.time.back() < t1)
-    throw Error("the current waveform does not cover the charge window");
+double integral(const Waveform& wave, double t0, double t1) {
+  if (!(t1 > t0)) throw Error("the integration window is empty");
+  if (wave.time.size() < 2 || wave.time.front() > t0 || wave.time.back() < t1)
+    throw Error("the waveform does not cover the integration window");
 
   auto value_at = [&](double t) {
-    for (size_t i = 1; i < current.time.size(); ++i) {
-      if (current.time[i] >= t) {
-        double span = current.time[i] - current.time[i - 1];
-        if (span <= 0) return current.value[i];
-        return current.value[i - 1] + (t - current.time[i - 1]) * (current.value[i] - current.value[i - 1]) / span;
+    for (size_t i = 1; i < wave.time.size(); ++i) {
+      if (wave.time[i] >= t) {
+        double span = wave.time[i] - wave.time[i - 1];
+        if (span <= 0) return wave.value[i];
+        return wave.value[i - 1] + (t - wave.time[i - 1]) * (wave.value[i] - wave.value[i - 1]) / span;
       }
     }
-    return current.value.back();
+    return wave.value.back();
   };
 
-  double charge = 0.0;
+  double sum = 0.0;
   double previous_t = t0;
-  double previous_i = value_at(t0);
-  for (size_t i = 0; i < current.time.size(); ++i) {
-    double t = current.time[i];
+  double previous_value = value_at(t0);
+  for (size_t i = 0; i < wave.time.size(); ++i) {
+    double t = wave.time[i];
     if (t <= t0) continue;
     if (t >= t1) break;
-    charge += 0.5 * (previous_i + current.value[i]) * (t - previous_t);
+    sum += 0.5 * (previous_value + wave.value[i]) * (t - previous_t);
     previous_t = t;
-    previous_i = current.value[i];
+    previous_value = wave.value[i];
   }
-  charge += 0.5 * (previous_i + value_at(t1)) * (t1 - previous_t);
-  return std::fabs(charge) / swing;
+  sum += 0.5 * (previous_value + value_at(t1)) * (t1 - previous_t);
+  return sum;
+}
+
+double charge_capacitance(const Waveform& current, double t0, double t1, double swing) {
+  if (!(swing > 0)) throw Error("swing must be positive");
+  return std::fabs(integral(current, t0, t1)) / swing;
+}
+
+namespace {
+
+Waveform distance(const Waveform& voltage, double reference) {
+  Waveform u{voltage.time, voltage.value};
+  for (double& value : u.value) value = std::fabs(value - reference);
+  return u;
+}
+
+}  // namespace
+
+double average_resistance(const Waveform& voltage, const Waveform& current, double reference, double low, double high,
+                          const std::string& what) {
+  if (!(high > low && low > 0)) throw Error(what + ": the voltage range must be positive and rising");
+  if (current.value.size() != voltage.value.size() || voltage.value.size() < 2)
+    throw Error(what + ": voltage and current do not share their time points");
+  Waveform u = distance(voltage, reference);
+  auto ratio = [&](size_t i) {
+    if (current.value[i] == 0) throw Error(what + ": no current through the device");
+    return u.value[i] / std::fabs(current.value[i]);
+  };
+
+  // both the ratio and u are linear between time points, so each piece is a trapezoid in u
+  double area = 0, covered = 0;
+  for (size_t i = 1; i < u.value.size(); ++i) {
+    double a = u.value[i - 1], b = u.value[i];
+    if (a == b) continue;
+    double bottom = std::max(std::min(a, b), low), top = std::min(std::max(a, b), high);
+    if (top <= bottom) continue;
+    double ra = ratio(i - 1), rb = ratio(i);
+    auto at = [&](double level) { return ra + (level - a) * (rb - ra) / (b - a); };
+    area += 0.5 * (at(bottom) + at(top)) * (top - bottom);
+    covered += top - bottom;
+  }
+  if (std::fabs(covered - (high - low)) > 1e-6 * (high - low)) {
+    char text[160];
+    std::snprintf(text, sizeof text, ": the sweep covers %.6g V of the %.6g V from %.4g V down to %.4g V", covered,
+                  high - low, high, low);
+    throw Error(what + text);
+  }
+  return area / covered;
+}
+
+double voltage_integral(const Waveform& voltage, double reference, double low, double high, const std::string& what) {
+  if (!(high > low && low > 0)) throw Error(what + ": the voltage range must be positive and rising");
+  Waveform u = distance(voltage, reference);
+  if (u.value.size() < 2) throw Error(what + ": the waveform has too few points");
+  double start = u.value.front() <= high ? u.time.front() : crossing(u, high, Edge::fall, 0.0, 1, what + " start");
+  double end = crossing(u, low, Edge::fall, start, 1, what + " end");
+  return integral(u, start, end);
 }
 
 }  // namespace dd::measure

@@ -62,8 +62,21 @@ struct ArcTiming {
 ArcTiming arc_timing(const Waveform& input, Edge input_edge, int input_occurrence, const Waveform& output,
                      Edge output_edge, double vdd, const Thresholds& thresholds, const std::string& what);
 
+// Integral of the waveform between t0 and t1 by trapezoids, with its values at the ends interpolated
+double integral(const Waveform& wave, double t0, double t1);
+
 // Input capacitance by charge over swing: the integral of the current that the pin's source delivers
 // between t0 and t1 (trapezoids), divided by the swing.
 double charge_capacitance(const Waveform& current, double t0, double t1, double swing);
+
+// Mean of u / |i| over u from `high` down to `low`, where u = |v - reference| and i is the current
+// at the same time points: the effective resistance of a device whose drain is swept through that
+// range. A sweep that does not cover the range exactly once throws dd::Error with `what`.
+double average_resistance(const Waveform& voltage, const Waveform& current, double reference, double low, double high,
+                          const std::string& what);
+
+// Integral over time of u = |v - reference| from where u is first at or below `high` to where it
+// then falls through `low`
+double voltage_integral(const Waveform& voltage, double reference, double low, double high, const std::string& what);
 
 }  // namespace dd::measure

@@ -178,7 +178,7 @@ std::vector<std::string> requested_vectors(const json& request) {
     if (kind == "time_points") continue;
     add(measure.at("input"));
     if (kind == "arc") add(measure.at("output"));
-    else if (kind == "charge") add(measure.at("current"));
+    else if (kind == "charge" || kind == "charge_to" || kind == "resistance") add(measure.at("current"));
   }
   return names;
 }
@@ -191,8 +191,12 @@ std::vector<std::string> requested_values(const json& request) {
     if (kind == "arc") {
       names.push_back(name + ".delay");
       names.push_back(name + ".slew");
-    } else if (kind == "charge") {
+    } else if (kind == "charge" || kind == "charge_to") {
       names.push_back(name + ".capacitance");
+    } else if (kind == "resistance") {
+      names.push_back(name + ".resistance");
+    } else if (kind == "integral") {
+      names.push_back(name + ".integral");
     } else if (kind == "time_points") {
       names.push_back(name + ".time_points");
     } else {
@@ -209,7 +213,8 @@ std::vector<std::string> measure_statements(const json& request) {
   for (const auto& item : request.at("measures")) {
     std::string name = item.at("name");
     std::string kind = item.at("kind");
-    if (kind == "charge") throw Error(name + ": charge measures are not written as .meas statements");
+    static const std::set<std::string> other_kinds{"charge", "charge_to", "resistance", "integral", "time_points"};
+    if (other_kinds.count(kind)) throw Error(name + ": " + kind + " measures are not written as .meas statements");
     if (kind != "arc") throw Error(name + ": unknown measure kind " + kind);
     measure::Edge input_edge = measure::parse_edge(item.at("input_edge"));
     measure::Edge output_edge = measure::parse_edge(item.at("output_edge"));
@@ -305,7 +310,6 @@ Result measure_run(const json& request, const std::map<std::string, std::vector<
                    const std::string& label) {
   Result result;
   double vdd = request.at("vdd");
-  measure::Thresholds thresholds = thresholds_from(request);
   for (const auto& item : request.at("measures")) {
     std::string name = item.at("name");
     std::string kind = item.at("kind");
@@ -315,12 +319,28 @@ Result measure_run(const json& request, const std::map<std::string, std::vector<
       continue;
     }
     measure::Waveform input = waveform(vectors, item.at("input"));
+
+    // VOLTAGE RANGES
+    if (kind == "resistance" || kind == "integral") {
+      double reference = item.at("reference");
+      double from = item.at("from");
+      double to = item.at("to");
+      if (kind == "resistance")
+        result[name + ".resistance"] =
+            measure::average_resistance(input, waveform(vectors, item.at("current")), reference, to, from, what);
+      else
+        result[name + ".integral"] = measure::voltage_integral(input, reference, to, from, what);
+      continue;
+    }
+
+    // EDGES
     measure::Edge input_edge = measure::parse_edge(item.at("input_edge"));
     int occurrence = item.at("occurrence");
     if (kind == "arc") {
       measure::Waveform output = waveform(vectors, item.at("output"));
       auto timing = measure::arc_timing(input, input_edge, occurrence, output,
-                                        measure::parse_edge(item.at("output_edge")), vdd, thresholds, what);
+                                        measure::parse_edge(item.at("output_edge")), vdd, thresholds_from(request),
+                                        what);
       result[name + ".delay"] = timing.delay;
       result[name + ".slew"] = timing.slew;
     } else if (kind == "charge") {
@@ -332,6 +352,15 @@ Result measure_run(const json& request, const std::map<std::string, std::vector<
       // the window opens a little before the ramp, where the pin is still at its rail
       double lead = 0.1 * (end - start);
       result[name + ".capacitance"] = measure::charge_capacitance(current, start - lead, end + settle, vdd);
+    } else if (kind == "charge_to") {
+      measure::Waveform current = waveform(vectors, item.at("current"));
+      double share = item.at("share");
+      if (!(share >= 0.05 && share <= 0.95)) throw Error(what + ": the share of the swing lies outside [0.05, 0.95]");
+      double level = input_edge == measure::Edge::rise ? share * vdd : (1 - share) * vdd;
+      double end = measure::crossing(input, level, input_edge, 0.0, occurrence, what + " input level");
+      double start = measure::edge_start(input, input_edge, end, vdd, what);
+      double lead = 0.1 * (end - start);
+      result[name + ".capacitance"] = measure::charge_capacitance(current, start - lead, end, share * vdd);
     } else {
       throw Error(what + ": unknown measure kind " + kind);
     }

@@ -116,11 +116,17 @@ std::string render_point(const Point& point);
 // A point as the points file of `drivedelay sweep` holds it
 nlohmann::json point_to_json(const Point& point);
 
-// Measures one finished run. The request holds "vdd", "thresholds" and a list "measures" of
+// Measures one finished run. The request holds "vdd", "thresholds" (for arcs) and a list "measures" of
 //   {"name", "kind": "arc", "input", "input_edge", "occurrence", "output", "output_edge"}  -> NAME.delay, NAME.slew
 //   {"name", "kind": "charge", "current", "input", "input_edge", "occurrence", "settle"}  -> NAME.capacitance
+//   {"name", "kind": "charge_to", "current", "input", "input_edge", "occurrence", "share"}  -> NAME.capacitance
+//   {"name", "kind": "resistance", "input", "current", "reference", "from", "to"}  -> NAME.resistance
+//   {"name", "kind": "integral", "input", "reference", "from", "to"}  -> NAME.integral
 //   {"name", "kind": "time_points"}  -> NAME.time_points, the accepted time points of the run
-// with vectors named as ngspice names them, such as v(q) or i(vclk).
+// with vectors named as ngspice names them, such as v(q) or i(vclk). A charge_to measure is the charge
+// up to where the input has travelled `share` of the swing, over that part of the swing. The resistance
+// measure is the mean of u / |current| over u, and the integral measure the integral of u over time,
+// both while u = |input - reference| falls from `from` to `to` volts.
 Result measure_run(const nlohmann::json& request, const std::map<std::string, std::vector<double>>& vectors,
                    const std::string& label);
 std::vector<std::string> requested_vectors(const nlohmann::json& request);

@@ -121,3 +121,10 @@ TEST(Command, PointsOfClockToQShareTheTransientOfBothOutputs) {
   EXPECT_EQ(outcome.status, 1);
   EXPECT_TRUE(contains(outcome.output, "sg13g2_dfrbp_1 has no arc from D")) << outcome.output;
 }
+
+TEST(Command, DevicesRefusesAnUnknownCornerBeforeAnyRun) {
+  Outcome outcome = run("devices --corner nokit_corner -j 1");
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_TRUE(contains(outcome.output, "corner nokit_corner is not in config/corners.toml")) << outcome.output;
+  EXPECT_FALSE(contains(outcome.output, "runs")) << outcome.output;
+}

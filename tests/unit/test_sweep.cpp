@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -431,4 +432,75 @@ TEST(Sweep, ClockToQAtConfiguredStepsAgainstOnePicosecondStep) {
       EXPECT_NEAR(results[k].at(name), value, share * std::fabs(value)) << name << " at corner " << k / 2;
     }
   }
+}
+
+TEST(Sweep, ChargeToAShareOfTheSwing) {
+  // a ramp of 1.2 V over 1 ns with a triangle of current that peaks at 4 uA a quarter of the way up:
+  // 2 fC over the whole swing, 0.5 fC and 0.8333 fC on the two sides of the peak up to half the swing
+  nlohmann::json request = {{"vdd", 1.2},
+                            {"measures",
+                             {{{"name", "full"}, {"kind", "charge"}, {"current", "i(vx)"}, {"input", "x"},
+                               {"input_edge", "rise"}, {"occurrence", 1}, {"settle", 0.5e-9}},
+                              {{"name", "half"}, {"kind", "charge_to"}, {"current", "i(vx)"}, {"input", "x"},
+                               {"input_edge", "rise"}, {"occurrence", 1}, {"share", 0.5}}}}};
+  EXPECT_EQ(spice::requested_vectors(request), (std::vector<std::string>{"time", "x", "i(vx)"}));
+  EXPECT_EQ(spice::requested_values(request), (std::vector<std::string>{"full.capacitance", "half.capacitance"}));
+
+  std::vector<double> time, input, amps;
+  for (int k = 0; k <= 300; ++k) {
+    double t = k * 1e-11;
+    double travelled = std::clamp((t - 1e-9) / 1e-9, 0.0, 1.0);
+    time.push_back(t);
+    input.push_back(1.2 * travelled);
+    amps.push_back(travelled <= 0.25 ? 16e-6 * travelled : 4e-6 * (1 - travelled) / 0.75);
+  }
+  spice::Result rise = spice::measure_run(request, {{"time", time}, {"x", input}, {"i(vx)", amps}}, "rise");
+  EXPECT_NEAR(rise.at("full.capacitance"), 2e-15 / 1.2, 1e-20);
+  EXPECT_NEAR(rise.at("half.capacitance"), (0.5e-15 + 0.8333333333e-15) / 0.6, 1e-20);
+
+  for (auto& value : input) value = 1.2 - value;
+  for (auto& item : request["measures"]) item["input_edge"] = "fall";
+  spice::Result fall = spice::measure_run(request, {{"time", time}, {"x", input}, {"i(vx)", amps}}, "fall");
+  EXPECT_NEAR(fall.at("half.capacitance"), (0.5e-15 + 0.8333333333e-15) / 0.6, 1e-20);
+
+  request["measures"][1]["share"] = 1.0;
+  std::string message = test::error_of(
+      [&] { spice::measure_run(request, {{"time", time}, {"x", input}, {"i(vx)", amps}}, "whole"); });
+  EXPECT_TRUE(test::contains(message, "whole half")) << message;
+}
+
+TEST(Sweep, ResistanceAndIntegralOverAVoltageRange) {
+  // V falls from 1.2 V to 0.6 V over 1 ns with V / I = 1000 + 2000 V ohm: the mean over V is 2800 ohm
+  // and the integral of V over time is 0.9 V ns
+  std::vector<double> time, voltage, current;
+  for (int k = 0; k <= 120; ++k) {
+    double t = k * 1e-11;
+    double v = 1.2 - 0.6 * std::min(k, 100) / 100;
+    time.push_back(t);
+    voltage.push_back(v);
+    current.push_back(-v / (1000 + 2000 * v));
+  }
+  nlohmann::json request = {{"vdd", 1.2},
+                            {"measures",
+                             {{{"name", "sweep"}, {"kind", "resistance"}, {"input", "x"}, {"current", "i(vx)"},
+                               {"reference", 0}, {"from", 1.2}, {"to", 0.6}},
+                              {{"name", "area"}, {"kind", "integral"}, {"input", "x"}, {"reference", 0},
+                               {"from", 1.2}, {"to", 0.6}}}}};
+  EXPECT_EQ(spice::requested_vectors(request), (std::vector<std::string>{"time", "x", "i(vx)"}));
+  EXPECT_EQ(spice::requested_values(request), (std::vector<std::string>{"sweep.resistance", "area.integral"}));
+  spice::Result result = spice::measure_run(request, {{"time", time}, {"x", voltage}, {"i(vx)", current}}, "n");
+  EXPECT_NEAR(result.at("sweep.resistance"), 2800, 1e-6);
+  EXPECT_NEAR(result.at("area.integral"), 0.9e-9, 1e-18);
+
+  // the same across a device whose source sits at 1.2 V
+  for (auto& v : voltage) v = 1.2 - v;
+  for (auto& item : request["measures"]) item["reference"] = 1.2;
+  result = spice::measure_run(request, {{"time", time}, {"x", voltage}, {"i(vx)", current}}, "p");
+  EXPECT_NEAR(result.at("sweep.resistance"), 2800, 1e-6);
+  EXPECT_NEAR(result.at("area.integral"), 0.9e-9, 1e-18);
+
+  request["measures"][0]["to"] = 0.5;
+  std::string message = test::error_of(
+      [&] { spice::measure_run(request, {{"time", time}, {"x", voltage}, {"i(vx)", current}}, "short sweep"); });
+  EXPECT_TRUE(test::contains(message, "short sweep sweep: the sweep covers 0.6 V of the 0.7 V")) << message;
 }

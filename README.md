@@ -37,6 +37,7 @@ Both install the missing Debian packages first (`scripts/setup`). The main job l
 | `drivedelay points --cell C --related PIN -o OUT` | the grid points of one cell's arcs from one pin, as characterise runs them |
 | `drivedelay decks POINTS -o FOLDER` | each point as a deck with `.meas` statements for plain ngspice |
 | `drivedelay compare POINTS RESULTS FOLDER` | sweep results against the `.meas` printouts of plain ngspice, within 0.1 % |
+| `drivedelay devices [--corner tt] [-j N]` | gate and diffusion capacitance and effective resistance of sg13_lv_nmos and sg13_lv_pmos, written to `build/data/devices/CORNER.json` |
 | `drivedelay steps --candidate KEY=VALUE,...` | time points and delay and slew gaps of transient step settings against a 1 ps run (`doc/transient_steps.md`) |
 
 Cells default to the CI sample in `config/ci.toml`. Every phase prints its run count and CPU time; no test is timed.
