@@ -220,6 +220,22 @@ TEST(PrimitiveRanges, SweepPointRefusesAPointOutsideItsClass) {
   deck_point("InvFall", RangeClass::pin, {1e-9, 5e-15, 1e-6, 1e-6}, "x");
 }
 
+TEST(PrimitiveRanges, PrechargeLongerThanTheHoldIsRefused) {
+  PrimitiveSettings settings = setup().settings;
+  const std::vector<double> slow{100e-12, 30e-15, 2e-6, 0.2e-6, 0.2e-6};
+  sweep_point(find_primitive("PrimFallB"), point_of("PrimFallB", RangeClass::internal, slow), settings, setup().context,
+              setup().shape);
+  settings.window.precharge_hold = 1e-9;
+  std::string message = error_of([&] {
+    sweep_point(find_primitive("PrimFallB"), point_of("PrimFallB", RangeClass::internal, slow), settings,
+                setup().context, setup().shape);
+  });
+  EXPECT_TRUE(contains(message, "PrimFallB internal fit 0: the precharge needs")) << message;
+  auto fast = sweep_point(find_primitive("PrimFallA"), point_of("PrimFallA", RangeClass::internal, slow), settings,
+                          setup().context, setup().shape);
+  EXPECT_DOUBLE_EQ(fast.parameters.at("TSTART"), settings.window.start);
+}
+
 // TABLES
 
 TEST(PrimitiveTables, WrittenTableReadsBack) {
@@ -361,4 +377,16 @@ TEST(PrimitiveRuns, TimeFromTheShapedInputStartByHand) {
   double share = (0.5 - edge.level[upper - 1]) / (edge.level[upper] - edge.level[upper - 1]);
   double half = edge.time[upper - 1] + share * (edge.time[upper] - edge.time[upper - 1]) - edge.time.front();
   EXPECT_NEAR(result.at("stage.from_start") - result.at("stage.delay"), half * transition, 1e-6 * transition);
+}
+
+// The case of the review: InvFall on a wide NMOS, a narrow PMOS, a light load and a slow ramp crosses
+// before its input does (-454 ps at a 0.2 um PMOS; 0.21 um is the pin class's least width), while the
+// time from the input's start stays positive.
+TEST(PrimitiveRuns, NegativeStageDelayKeepsAPositiveTimeFromStart) {
+  auto point = deck_point("InvFall", RangeClass::pin, {2.6e-9, 0.5e-15, 4e-6, 0.21e-6}, "negative delay");
+  auto result = dd::spice::run_sweep({point}, sweep_options("negative"))[0];
+  std::printf("InvFall at 4 um, 0.21 um, 0.5 fF, 2.6 ns: delay %.1f ps, from the input's start %.1f ps\n",
+              result.at("stage.delay") * 1e12, result.at("stage.from_start") * 1e12);
+  EXPECT_LT(result.at("stage.delay"), -300e-12);
+  EXPECT_GT(result.at("stage.from_start"), 0);
 }

@@ -11,7 +11,7 @@ scripts/flow    # the main job: characterise, write Liberty, judge at unseen poi
 scripts/test    # every unit test, gate and sign-off run; this is what CI runs
 ```
 
-Both install the missing Debian packages first (`scripts/setup`). The main job leaves one library a cell in `build/lib/nldm/tt/CELL.lib` and the measured figures in `build/data/nldm/tt/CELL.json`.
+Both install the missing Debian packages first (`scripts/setup`). The main job measures the device benches, sweeps the primitives (`doc/primitives.md`), and leaves one library a cell in `build/lib/nldm/tt/CELL.lib` and the measured figures in `build/data/nldm/tt/CELL.json`. The device figures go to `build/data/devices/tt.json` and the primitive tables to `build/data/primitives/`.
 
 ## Tools the project needs
 
@@ -33,11 +33,13 @@ Both install the missing Debian packages first (`scripts/setup`). The main job l
 | `drivedelay lib --method nldm` | one Liberty library a cell |
 | `drivedelay gate --method nldm` | unseen-point gate and pending-list gate |
 | `drivedelay paths` | STA arrivals of the small designs against transistor-level runs |
+| `drivedelay primitives points -o OUT` | every fit and validation point of every primitive and range class, as a points file for `sweep` (`doc/primitives.md`) |
+| `drivedelay primitives tables POINTS RESULTS` | the sweep's results as `build/data/primitives/NAME-CLASS.csv` |
 | `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached |
 | `drivedelay points --cell C --related PIN -o OUT` | the grid points of one cell's arcs from one pin, as characterise runs them |
 | `drivedelay decks POINTS -o FOLDER` | each point as a deck with `.meas` statements for plain ngspice |
 | `drivedelay compare POINTS RESULTS FOLDER` | sweep results against the `.meas` printouts of plain ngspice, within 0.1 % |
-| `drivedelay shape [-o decks/driver_shape.csv]` | the normalised driver waveform, from an inverter of the cells' common size on a mid-range load |
+| `drivedelay shape [-o decks/driver_shape.csv]` | the normalised driver waveform, from the fourth inverter of a chain of the cells' common size on mid-range loads |
 | `drivedelay devices [--corner tt] [-j N]` | gate and diffusion capacitance and effective resistance of sg13_lv_nmos and sg13_lv_pmos, written to `build/data/devices/CORNER.json` |
 | `drivedelay steps --candidate KEY=VALUE,...` | time points and delay and slew gaps of transient step settings against a 1 ps run (`doc/transient_steps.md`) |
 

@@ -1,0 +1,89 @@
+# Primitives
+
+Every stage of a cell is mapped onto one of a few transistor-level primitives, after the paper's sections on primitives for simple, complex and sequential gates. Each primitive is a deck in `decks/primitives/` that drives one switching device with an input edge and measures the output. We sweep every primitive over the paper's characterisation variables and keep the figures as tables, from which the closed-form models are fitted and judged.
+
+## Topologies
+
+All devices are `sg13_lv_nmos` and `sg13_lv_pmos` at the kit's channel length with the kit's diffusion rule (ad = as = d w, pd = ps = 2 (w + d)). The length (130 nm) and d (0.34 um) are read from the kit netlist of sg13g2_inv_1 and checked against every single-finger device of the cells.
+
+| primitive | output | conducting path, output to rail | switching device | opposing device | lumped |
+|---|---|---|---|---|---|
+| InvFall | falls | NMOS WSW | WSW | PMOS WOP on the same input | nothing |
+| InvRise | rises | PMOS WSW | WSW | NMOS WOP on the same input | nothing |
+| PrimFallA | falls | NMOS WSW, then WEQ | WSW, next to the output | PMOS WOP | WEQ, as two NMOS of 2 WEQ |
+| PrimFallB | falls | WEQ, then NMOS WSW | WSW, next to the rail | PMOS WOP | WEQ, as two NMOS of 2 WEQ |
+| PrimCoFall | falls | NMOS WTOP, WSW, WBOTTOM | WSW, in the middle | PMOS WOP | nothing |
+| PrimRiseA, PrimRiseB, PrimCoRise | rise | as the falling ones, in PMOS | as above | NMOS WOP | as above |
+| SeqFallClock | falls | transmission gate onto an inverter's NMOS | the gate's NMOS | the inverter's PMOS, off | the gate's NMOS and the inverter's NMOS, as two NMOS of 2 WEQ |
+| SeqRiseClock | rises | the same in PMOS | the gate's PMOS | the inverter's NMOS, off | as above, in PMOS |
+| SeqFallData | falls | the inverter's NMOS WSW, then the open gate (NMOS WPASS) | WSW | the inverter's PMOS WOP | nothing |
+| SeqRiseData | rises | the inverter's PMOS WSW, then the open gate (PMOS WPASS) | WSW | the inverter's NMOS WOP | nothing |
+
+Devices of the stack that do not switch have their gates at the rail that turns them on. In both sequential primitives the transmission gate's other device (WPARALLEL) sits beside the pass device. In clock mode its gate takes the complement of the switching edge at the same time, and the output starts at the rail that the gate is about to pull it from (`.ic`), as a latch's keeper leaves it. In data mode the gate is open throughout.
+
+Stacks with an internal node between the output and the switching device (PrimFallB, PrimRiseB, PrimCoFall, PrimCoRise) start from the edge before: the input first swings sharply the other way, so the opposing device charges the output and the conducting devices above the switch charge the internal nodes, and the measured edge follows 40 ns later for every point. The nodes keep creeping toward the rail through the conducting devices, so one hold for every point keeps them alike. At PrimFallB's fit point 0 they sit at 0.85 V and 0.87 V when the edge starts, against 0.78 V 2 ns after the precharging edge and 0.98 V and 1.01 V at the DC operating point (plain ngspice on the rendered deck at commit 1999140).
+
+The deck also holds CEQ, an explicit capacitor beside CL. A stage's Ceq (the diffusion of devices that are off and of chains that do not conduct) is electrically one load with CL, so the sweeps set it to zero and the models see CL + Ceq.
+
+## Variables
+
+| variable | role in the models |
+|---|---|
+| TR | input transition, 20 % to 80 % (derate 1) |
+| CL | load |
+| WSW, WEQ, WTOP, WBOTTOM, WPASS, WPARALLEL | widths on the conducting path, entering by their reciprocals |
+| WOP | width of the opposing device |
+
+Each point gives three figures: the delay (input 50 % to output 50 %), the output slew (20 % to 80 %), and the time from the start of the input edge to the output's 50 % crossing. The last is what the delay models fit, because it stays positive where the delay does not (InvFall at 4 um, 0.21 um, 0.5 fF and 2.6 ns gives -447.5 ps of delay and 1719 ps from the input's start).
+
+## Range classes
+
+| class | primitives | transition | load | widths |
+|---|---|---|---|---|
+| internal | all twelve | 15 to 400 ps | 0.5 to 30 fF | 0.2 to 2.5 um |
+| pin | InvFall, InvRise | 15 ps to 2.6 ns | 0.5 to 330 fF | 0.21 to 4.48 um |
+
+The pin class's widths run from half the smallest to twice the largest width of the devices that have a gate, drain or source on a signal pin of the six cells of `config/ci.toml`. In the kit netlist those are 0.42 um (the RESET_B devices of sg13g2_dfrbp_1) and 2.24 um (the two-finger output PMOS of sg13g2_dfrbp_2). A point outside its class is refused with the variable, its value and the range.
+
+## Input waveform
+
+Pin-class points are driven by the straight ramp with which the cells' pins are characterised, rail to rail in TR / 0.6. Internal-class points are driven by the normalised driver waveform in `decks/driver_shape.csv`, scaled in time so that its 20 % to 80 % span is TR. The shape is the output of the fourth inverter (0.74 um NMOS, 1.12 um PMOS) of a chain in which every stage carries 3.9 fF beside the next stage's gate, so it includes the push-back of a real driven gate. Each edge is cut at its last 0.1 % crossing before 20 % and its first 99.9 % crossing and kept at 25 levels of the swing, which include 20 % and 80 % exactly. In units of its own 20 % to 80 % span the rising edge runs from -0.397 to 3.608 and the falling edge from -0.462 to 3.580. `drivedelay shape` writes the file from `decks/driver_shape.sp`, and a unit test reruns the generator against the committed file.
+
+The shape is a compromise. An inverter driven by the shape lands 0.2 % to 3.1 % from the same inverter driven by a real inverter of the same output transition, and up to 5.8 % when that real driver itself sees a 78 ps ramp (`Shape.InverterDelayMatchesARealDriver`, rows `case:driver-shape/...` of `signoff/pending`). A shape taken from a single inverter on a 78 ps ramp, which the chain replaced, was 2.9 % to 8.8 % off against the real driver on a 78 ps ramp (the same test at commit 811f879).
+
+## Points
+
+Each primitive and class draws 800 fit points and 300 validation points, each set a Latin hypercube in log space. The seeds are in `config/primitives.toml`, separate for every class and set. The draw uses the raw output of `std::mt19937_64`: the top 53 bits make a uniform number, and the strata are shuffled by rejection sampling on the raw output, so the points do not depend on a standard library's distributions. The 14 primitive and class pairs hold 15,400 points.
+
+## Sweeps
+
+```
+drivedelay primitives points -o build/data/primitives/points.json
+drivedelay sweep build/data/primitives/points.json -o build/data/primitives/results.json
+drivedelay primitives tables build/data/primitives/points.json build/data/primitives/results.json
+```
+
+The sweep runs on the worker pool with the cache, and each worker loads a primitive and class deck once and steps the rest of its points with alterparam. The tables step checks that the points file holds exactly the configured draw and that every point has its three figures, then writes `build/data/primitives/NAME-CLASS.csv` in SI units. Any failed run stops the sweep with the primitive, class, set and index of the point. `drivedelay decks` renders any point with `.meas` statements for plain `ngspice -b`.
+
+The transient window ends 400 ps after the input edge plus four times a deliberately high path resistance (10 kohm um for NMOS, 25 kohm um for PMOS) times the load and 2 fF/um of the output's own devices. A run whose output does not reach its slew thresholds inside the window fails. On six cores the 15,400 runs took 501 s of CPU (a development run at commit 1999140), well inside the CI budget, so no validation point is cut.
+
+## Device benches
+
+`drivedelay devices` measures each device at the corner and writes `build/data/devices/CORNER.json`. Gate capacitance is the gate charge over the swing with drain, source and bulk at the source rail, once over the full swing and once to half swing over half the swing. Diffusion capacitance is the charge of a drain (or source) of a device that is off, taken over the full swing at 0.5 um and 2 um, as a line in the width. The effective resistance is the mean of V/I as the drain falls from VDD to VDD/2 with the gate on.
+
+| model | gate, full swing | gate, half swing | drain | drain constant | resistance |
+|---|---|---|---|---|---|
+| sg13_lv_nmos | 1.686 fF/um | 1.425 fF/um | 0.895 fF/um | 0.0168 fF | 2.352 kohm um |
+| sg13_lv_pmos | 1.427 fF/um | 1.228 fF/um | 0.732 fF/um | 0.0170 fF | 4.566 kohm um |
+
+Source figures equal the drain figures to four digits. Unit tests compare every figure with a small-signal AC capacitance integrated over the same voltage range, or with the discharge of a 1 pF capacitor through the device. The largest gap is 0.52 % on the NMOS half-swing gate figure. Ideal elements in place of the device come back within 0.1 %. With these figures sg13g2_inv_1's input takes 2.85 fF over the full swing, where the shipped library gives 2.87 fF.
+
+## Checks
+
+| check | figure |
+|---|---|
+| InvFall and InvRise at sg13g2_inv_1's widths against the kit's own subcircuit, at 30 ps, 2 fF and 600 ps, 60 fF | equal to 0.001 % in delay, slew and time from start |
+| PrimFallA with WEQ against two explicit series devices of equal width | equal to 0.001 % |
+| the same for w1 = 3 w2 and w2 = 3 w1 | 1.8 % and 1.9 % in delay, 1.8 % and 1.6 % in slew (printed, not judged) |
+| time from start less delay, against half the ramp and against the shape's own time to 50 % | within 1e-6 of the transition |
+| the same figures from plain ngspice's `.meas` | within 0.1 % |
