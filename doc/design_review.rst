@@ -129,8 +129,9 @@ Found while the first cells were built, by simulation where a run is named and b
      - high
      - Delay models fit the time from the start of the input ramp to the output crossing, and the stage sum takes
        the input's crossing time on its ramp off again.
-     - A fit test at the point of R2.1 and the primitives' validation figures.
-     - no: the primitives are not built (plan:primitives, plan:case:negative-stage-delay)
+     - A fit test at the point of R2.1 and the primitives' validation figures. The primitive tables carry the
+       time from the input's start (PrimitiveRuns.NegativeStageDelayKeepsAPositiveTimeFromStart).
+     - no: the fits are not built (plan:case:negative-stage-delay)
    * - 14
      - With that fix, each later stage of an arc subtracts a convex function of the log widths, so the arc delay
        is no longer convex in them, although each fitted function is.
@@ -160,6 +161,38 @@ Found while the first cells were built, by simulation where a run is named and b
        library comment names the states that run.
      - SideState.SlowestAtAPointInEitherOrder; the comment of each written library.
      - yes
+   * - 17
+     - The paper's form over one box of 15 ps to 2.6 ns, 0.5 to 330 fF and 0.2 to 4 um missed the primitive aims
+       several times over in a feasibility run at review (plain ngspice, InvFall and InvRise, 400 fit and 150
+       validation points): a four-term gposy reached 23 (fall) and 8 (rise) times the bound on delay and about 4
+       times on slew, G0 did no better, and two fitted stages summed missed by 3.4 to 3.9 times. Slow inputs
+       leave a small delay on a long ramp, the slew is not monotone in the opposing width, and a full-swing
+       gate charge overstates the load that a stage sees by its 50 % point.
+     - high
+     - gposy stays the paper's form with its misses reported, and gposy2, the paper's second-order form with
+       the opposing width entering as w and 1/w, stands beside it. Every primitive is swept over the internal
+       class (15 to 400 ps, 0.5 to 30 fF, 0.2 to 2.5 um), and InvFall and InvRise also over the pin class
+       (15 ps to 2.6 ns, 0.5 to 330 fF, 0.21 to 4.48 um from the devices at the sample's pins). The device
+       benches give the gate charge to half swing (1.425 fF/um NMOS, 1.228 fF/um PMOS, against 1.686 and
+       1.427 over the full swing).
+     - The primitive tables of every CI run (doc/primitives.md), the device benches and their second-method
+       tests (Devices.CapacitanceAgainstSmallSignal, Devices.HalfSwingGateBelowFullSwing); the fits'
+       validation figures once built.
+     - partly: the classes, points and benches are built; the fits are not (plan:fit rows)
+   * - 18
+     - Joining stages by a ramp of equal slew leaves an error floor. In a second feasibility run, two
+       simulated inverter stages (no fitting error, half-swing loads, internal ranges) missed the bound at 2 of
+       40 points, worst 1.21 times, because stage 2, driven by a straight ramp in place of stage 1's waveform,
+       was off by up to 4.7 ps.
+     - high
+     - Internal-class primitives are driven by a normalised driver waveform scaled to the point's transition,
+       and pin-class ones by the pins' ramp. Fit and validation points are 800 and 300 a class, disjoint
+       Latin hypercubes from separate seeds.
+     - Shape.InverterDelayMatchesARealDriver, Shape.ScaledSpanOfThePwlTextIsTheTransition,
+       PrimitivePoints.FitAndValidationShareNoPointAndRepeatFromTheirSeeds; the chain test of two stages
+       once the decomposition is built.
+     - partly: the shape misses its 1 % aim against a real driver (P1 below); the chain test waits for
+       plan:decomposition
 
 Cases of the second review
 --------------------------
@@ -500,3 +533,61 @@ Findings of the transient-cost work
        commit 2845960 at the end of one long-lived pool.
      - Pool.WorkerStartsAfreshAfterItsLoadsAndKeepsItsAccount; CI prints each phase's runs and CPU time.
      - yes
+
+Findings of the primitives work
+-------------------------------
+
+Found while the device benches, the driver waveform and the primitive decks were built, by the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - P1
+     - A driver shape taken from one inverter on a 78 ps ramp put an inverter that it drives 2.9 % to 8.8 % off
+       the same inverter driven by a real inverter of the same output transition (at 40 ps, 2 fF and 150 ps,
+       10 fF, both edges, at commit 811f879). The shape of a driver's edge depends on how fast its own input is
+       and on the gate that it drives, which an ideal source does not feel.
+     - medium
+     - The shape is taken from the fourth inverter of a chain in which every stage carries 3.9 fF beside the
+       next stage's gate. Against a real driver on a ramp of the point's own transition the gap is -0.2 % to
+       -3.1 %, and against a real driver on a 78 ps ramp -2.5 % to +5.8 %. Seven of the eight comparisons miss
+       the 1 % aim and stand in signoff/pending as case:driver-shape rows. A straight ramp of the same
+       transition, printed by the same test, is -3.2 % to -6.7 % off against the driver of like speed, and -4.6 %
+       to +0.9 % against the driver on a 78 ps ramp, where it beats the shape at 40 ps.
+     - Shape.InverterDelayMatchesARealDriver, which fails on an unlisted miss and on a stale row.
+     - partly: the misses are listed
+   * - P2
+     - The internal nodes of a stack that starts from a DC operating point sit near the rail (0.98 V and 1.01 V
+       in PrimFallB at fit point 0), while the edge before leaves them near 0.78 V after 2 ns, still creeping
+       up. A precharge timed by each point's own settling would give every point another node voltage.
+     - medium
+     - PrimFallB, PrimRiseB, PrimCoFall and PrimCoRise start from a sharp opposite edge and hold 40 ns for every
+       point (0.85 V and 0.87 V at that point). A point whose generous settling estimate exceeds the hold is
+       refused; the slowest point of the configured draw needs 38 ns.
+     - PrimitiveRanges.PrechargeLongerThanTheHoldIsRefused; plain ngspice on the rendered deck at commit
+       1999140 for the node voltages.
+     - yes
+   * - P3
+     - A lumped width weq realised as two equal devices of 2 weq stands in for two unequal series devices. At
+       w1 = 3 w2 (either order) PrimFallA is 1.8 % to 1.9 % off in delay and 1.6 % to 1.8 % in slew.
+     - low
+     - None in the primitive; the plan lumps series devices this way. The gap is printed so that the
+       decomposition can weigh it.
+     - PrimitiveRuns.SeriesEquivalentWidthAgainstExplicitDevices, which holds equal widths to 1 %.
+     - yes
+   * - P4
+     - The device decks have no output statement, so plain ``ngspice -b deck.sp`` refuses them with "no
+       simulations run".
+     - low
+     - None; they run with ``ngspice -b -r deck.raw``. The primitive decks run through ``drivedelay decks``,
+       which adds ``.meas`` statements.
+     - Devices.RenderedDecksRunInPlainNgspice; Session tests of the ``.meas`` printout.
+     - yes
+

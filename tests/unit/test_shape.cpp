@@ -259,6 +259,14 @@ TEST(Shape, InverterDelayMatchesARealDriver) {
       Waves shaped = run_loaded();
       double shaped_delay = inverter_delay(shaped, direction, where);
 
+      // straight ramp of the same transition, printed beside the shape
+      spice::Point ramp = shaped_point(direction, c.transition, c.load);
+      std::string from = direction == Edge::rise ? "0" : "{vdd}", to = direction == Edge::rise ? "{vdd}" : "0";
+      ramp.fixed["PWL"] = "0 " + from + " {tstart} " + from + " {tstart+tr/0.6} " + to;
+      ramp.fixed["LENGTH"] = spice::format_number(1 / 0.6);
+      session.load(spice::render_point(ramp));
+      double ramp_delay = inverter_delay(run_loaded(), direction, where);
+
       // Regula falsi on the extra load, halving the kept end's value when one end stays (Illinois),
       // since the driver's transition grows smoothly and nearly linearly with its load
       session.load(spice::render_point(driven_point(input_transition, c.load, 0)));
@@ -302,9 +310,9 @@ TEST(Shape, InverterDelayMatchesARealDriver) {
 
       double delay_gap = (shaped_delay - real_delay) / real_delay;
       std::printf("%s: shaped source %.4f ps, real driver %.4f ps (extra load %.4f fF, transition off by %.4f %%), "
-                  "gap %+.3f %%\n",
+                  "gap %+.3f %%; a straight ramp gives %.4f ps, %+.3f %%\n",
                   where, shaped_delay * 1e12, real_delay * 1e12, extra * 1e15, 100 * gap / c.transition,
-                  100 * delay_gap);
+                  100 * delay_gap, ramp_delay * 1e12, 100 * (ramp_delay - real_delay) / real_delay);
       char figure[32];
       std::snprintf(figure, sizeof figure, "%+.1f %%", 100 * delay_gap);
       const report::PendingRow* row = nullptr;
