@@ -13,6 +13,7 @@
 #include <unistd.h>
 
 #include "common/files.h"
+#include "helpers.h"
 #include "common/kit.h"
 #include "netlist/netlist.h"
 #include "spice/session.h"
@@ -48,6 +49,19 @@ inline std::string port_order(const std::string& cell) {
 
 using dd::read_text;
 
+// A pool of this build's drivedelay as workers, in a run folder of its own and without a cache
+inline spice::SweepOptions sweep_options(int workers, const std::string& name) {
+  spice::SweepOptions options;
+  options.workers = workers;
+  options.cache_dir.clear();
+  options.run_root = "build/test/sweep-" + name + "-" + std::to_string(getpid());
+  options.executable = DD_BINARY;
+  options.progress = false;
+  options.phase = "test " + name;
+  std::filesystem::remove_all(options.run_root);
+  return options;
+}
+
 // What plain ngspice -b prints for the point's deck with its .meas statements, in a folder that
 // holds the kit's .spiceinit and sets one thread, as the worker's session starts
 inline std::string run_plain(const spice::Point& point, const std::string& name) {
@@ -59,18 +73,10 @@ inline std::string run_plain(const spice::Point& point, const std::string& name)
   std::ofstream(folder / ".spiceinit", std::ios::app) << "set num_threads=1\n";
   std::ofstream(folder / "deck.sp") << spice::render_point_with_measures(point);
 
-  std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) {
-    ADD_FAILURE() << "cannot start " << command;
-    return {};
-  }
-  std::string output;
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) output.append(buffer, count);
-  int status = pclose(pipe);
-  EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << command << "\n" << output;
+  std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b deck.sp";
+  int status = 0;
+  std::string output = run_command(command, &status);
+  EXPECT_EQ(status, 0) << command << "\n" << output;
   return output;
 }
 

@@ -63,20 +63,6 @@ fs::path write_gate_library() {
   return folder;
 }
 
-std::string run(const std::string& command, int* status) {
-  std::string output;
-  FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-  if (!pipe) {
-    *status = -1;
-    return output;
-  }
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) output.append(buffer, count);
-  int code = pclose(pipe);
-  *status = WIFEXITED(code) ? WEXITSTATUS(code) : -1;
-  return output;
-}
 
 }  // namespace
 
@@ -104,10 +90,11 @@ TEST(ClockGate, YosysClockgatePicksIt) {
   fs::path library = folder / "sg13g2_slgcp_1.lib";
   fs::path netlist = folder / "gated.v";
   int status = 0;
-  std::string output = run("yosys -q -p 'read_liberty -lib " + library.string() +
-                               "; read_verilog synth/gated_register.v; synth -top gated_register -flatten; clockgate -liberty " +
-                               library.string() + "; write_verilog -noattr " + netlist.string() + "'",
-                           &status);
+  std::string output = dd::test::run_command(
+      "yosys -q -p 'read_liberty -lib " + library.string() +
+          "; read_verilog synth/gated_register.v; synth -top gated_register -flatten; clockgate -liberty " +
+          library.string() + "; write_verilog -noattr " + netlist.string() + "'",
+      &status);
   ASSERT_EQ(status, 0) << output;
   std::string text = dd::read_text(netlist);
   EXPECT_TRUE(contains(text, "sg13g2_slgcp_1 ")) << text;

@@ -24,16 +24,6 @@ namespace {
 
 const double pi = 3.14159265358979323846;
 
-spice::SweepOptions options_with(const std::string& name) {
-  spice::SweepOptions options;
-  options.workers = 2;
-  options.cache_dir.clear();
-  options.run_root = "build/test/devices-" + name + "-" + std::to_string(getpid());
-  options.executable = DD_BINARY;
-  options.progress = false;
-  options.phase = "test " + name;
-  return options;
-}
 
 const primitive::BenchSetup& setup() {
   static const primitive::BenchSetup instance = primitive::bench_setup("config", "tt");
@@ -43,7 +33,7 @@ const primitive::BenchSetup& setup() {
 // Both kit models, measured once for every test of the process
 const primitive::DeviceBench& measured() {
   static const primitive::DeviceBench bench = [] {
-    primitive::DeviceBench result = primitive::run_device_bench(setup(), options_with("bench"));
+    primitive::DeviceBench result = primitive::run_device_bench(setup(), test::sweep_options(2, "devices-bench"));
     for (const auto* figures : {&result.nmos, &result.pmos})
       std::printf("%s: gate %.4f full, %.4f half fF/um, drain %.4f fF/um + %.5f fF, source %.4f fF/um + %.5f fF, "
                   "%.4f kohm um\n",
@@ -160,19 +150,7 @@ std::string run_plain(const std::string& text, const fs::path& folder, int* stat
   fs::copy_file(Kit::from_environment().spiceinit(), folder / ".spiceinit", fs::copy_options::overwrite_existing);
   std::ofstream(folder / ".spiceinit", std::ios::app) << "set num_threads=1\n";
   std::ofstream(folder / "deck.sp") << text;
-  std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b -r deck.raw deck.sp 2>&1";
-  std::string output;
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) {
-    *status = -1;
-    return "cannot start " + command;
-  }
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) output.append(buffer, count);
-  int code = pclose(pipe);
-  *status = WIFEXITED(code) ? WEXITSTATUS(code) : -1;
-  return output;
+  return test::run_command("cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b -r deck.raw deck.sp", status);
 }
 
 }  // namespace
@@ -251,7 +229,7 @@ TEST(Devices, IdealDeviceComesBackByHand) {
 
   std::vector<spice::Point> points = primitive::device_points(ideal, "ideal_device", Polarity::n);
   for (auto& point : primitive::device_points(ideal, "ideal_device", Polarity::p)) points.push_back(point);
-  auto results = spice::run_sweep(points, options_with("ideal"));
+  auto results = spice::run_sweep(points, test::sweep_options(2, "devices-ideal"));
   for (Polarity polarity : {Polarity::n, Polarity::p}) {
     auto first = results.begin() + (polarity == Polarity::n ? 0 : 6);
     DeviceFigures measured = primitive::device_figures(ideal, "ideal_device", {first, first + 6});
@@ -291,7 +269,7 @@ TEST(Devices, PmosResistancePerWidthExceedsNmos) {
 
 TEST(Devices, RefusedDeckNamesTheDeck) {
   spice::Point point = primitive::device_points(setup(), "nokit_nmos", Polarity::n).front();
-  std::string message = test::error_of([&] { spice::run_sweep({point}, options_with("refused")); });
+  std::string message = test::error_of([&] { spice::run_sweep({point}, test::sweep_options(2, "devices-refused")); });
   EXPECT_TRUE(test::contains(message, "device_charge.sp, nokit_nmos gate charge at 1 um")) << message;
   EXPECT_TRUE(test::contains(message, "ngspice refused the deck")) << message;
 }

@@ -37,16 +37,6 @@ const SweepSetup& setup() {
   return loaded;
 }
 
-dd::spice::SweepOptions sweep_options(const std::string& name) {
-  dd::spice::SweepOptions options;
-  options.workers = 2;
-  options.cache_dir.clear();
-  options.run_root = "build/test/primitives-" + name + "-" + std::to_string(getpid());
-  options.executable = DD_BINARY;
-  options.progress = false;
-  fs::remove_all(options.run_root);
-  return options;
-}
 
 PrimitivePoint point_of(const std::string& primitive, RangeClass range_class, std::vector<double> values) {
   return {primitive, range_class, PointSet::fit, 0, std::move(values)};
@@ -284,7 +274,7 @@ TEST(PrimitiveDecks, EveryDeckRendersWithItsSteppedValues) {
 TEST(PrimitiveDecks, RefusedDeckIsNamed) {
   auto point = deck_point("InvFall", RangeClass::pin, {100e-12, 5e-15, 1e-6, 1e-6}, "refused point");
   point.deck = (cases / "refused.sp").string();
-  std::string message = error_of([&] { dd::spice::run_sweep({point}, sweep_options("refused")); });
+  std::string message = error_of([&] { dd::spice::run_sweep({point}, dd::test::sweep_options(2, "primitives-refused")); });
   EXPECT_TRUE(contains(message, "refused.sp")) << message;
   EXPECT_TRUE(contains(message, "refused point")) << message;
 }
@@ -311,7 +301,7 @@ TEST(PrimitiveRuns, InvertersAgainstTheKitInverter) {
       points.push_back(primitive);
       points.push_back(kit);
     }
-  auto results = dd::spice::run_sweep(points, sweep_options("kit-inverter"));
+  auto results = dd::spice::run_sweep(points, dd::test::sweep_options(2, "primitives-kit-inverter"));
   for (size_t k = 0; k < points.size(); k += 2)
     for (const char* figure : {"stage.delay", "stage.slew", "stage.from_start"}) {
       double ours = results[k].at(figure), kit = results[k + 1].at(figure);
@@ -339,7 +329,7 @@ TEST(PrimitiveRuns, SeriesEquivalentWidthAgainstExplicitDevices) {
     points.push_back(lumped);
     points.push_back(explicit_pair);
   }
-  auto results = dd::spice::run_sweep(points, sweep_options("weq"));
+  auto results = dd::spice::run_sweep(points, dd::test::sweep_options(2, "primitives-weq"));
   for (size_t k = 0; k < points.size(); k += 2) {
     double w1 = points[k + 1].parameters.at("W1"), w2 = points[k + 1].parameters.at("W2");
     for (const char* figure : {"stage.delay", "stage.slew"}) {
@@ -356,7 +346,7 @@ TEST(PrimitiveRuns, SeriesEquivalentWidthAgainstExplicitDevices) {
 TEST(PrimitiveRuns, TimeFromTheInputStartByHandAndByPlainNgspice) {
   const double transition = 250e-12;
   auto point = deck_point("InvRise", RangeClass::pin, {transition, 20e-15, 0.5e-6, 2e-6}, "from start");
-  auto result = dd::spice::run_sweep({point}, sweep_options("from-start"))[0];
+  auto result = dd::spice::run_sweep({point}, dd::test::sweep_options(2, "primitives-from-start"))[0];
   double half_ramp = 0.5 * transition / 0.6;
   EXPECT_NEAR(result.at("stage.from_start") - result.at("stage.delay"), half_ramp, 1e-6 * transition);
 
@@ -370,7 +360,7 @@ TEST(PrimitiveRuns, TimeFromTheInputStartByHandAndByPlainNgspice) {
 TEST(PrimitiveRuns, TimeFromTheShapedInputStartByHand) {
   const double transition = 120e-12;
   auto point = deck_point("InvFall", RangeClass::internal, {transition, 8e-15, 0.6e-6, 0.9e-6}, "shaped start");
-  auto result = dd::spice::run_sweep({point}, sweep_options("shaped-start"))[0];
+  auto result = dd::spice::run_sweep({point}, dd::test::sweep_options(2, "primitives-shaped-start"))[0];
   const ShapeEdge& edge = setup().shape.rise;
   size_t upper = 1;
   while (edge.level[upper] < 0.5) ++upper;
@@ -384,7 +374,7 @@ TEST(PrimitiveRuns, TimeFromTheShapedInputStartByHand) {
 // time from the input's start stays positive.
 TEST(PrimitiveRuns, NegativeStageDelayKeepsAPositiveTimeFromStart) {
   auto point = deck_point("InvFall", RangeClass::pin, {2.6e-9, 0.5e-15, 4e-6, 0.21e-6}, "negative delay");
-  auto result = dd::spice::run_sweep({point}, sweep_options("negative"))[0];
+  auto result = dd::spice::run_sweep({point}, dd::test::sweep_options(2, "primitives-negative"))[0];
   std::printf("InvFall at 4 um, 0.21 um, 0.5 fF, 2.6 ns: delay %.1f ps, from the input's start %.1f ps\n",
               result.at("stage.delay") * 1e12, result.at("stage.from_start") * 1e12);
   EXPECT_LT(result.at("stage.delay"), -300e-12);

@@ -24,16 +24,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-spice::SweepOptions options_with(int workers, const std::string& name) {
-  spice::SweepOptions options;
-  options.workers = workers;
-  options.cache_dir.clear();
-  options.run_root = "build/test/sweep-" + name + "-" + std::to_string(getpid());
-  options.executable = DD_BINARY;
-  options.progress = false;
-  options.phase = "test " + name;
-  return options;
-}
 
 cell::DeckSettings settings() { return cell::load_settings("config", "tt"); }
 
@@ -80,7 +70,7 @@ std::vector<spice::Point> scripted_points(int count) {
 }
 
 spice::SweepOptions scripted(const std::string& script, int workers, const std::string& name) {
-  spice::SweepOptions options = options_with(workers, name);
+  spice::SweepOptions options = test::sweep_options(workers, name);
   options.executable = "tests/cases/sweep/" + script;
   return options;
 }
@@ -345,8 +335,8 @@ TEST(Sweep, SameResultsWithOneAndThreeWorkers) {
       point.label = "inverter " + std::to_string(points.size());
       points.push_back(point);
     }
-  auto one = spice::run_sweep(points, options_with(1, "one"));
-  auto three = spice::run_sweep(points, options_with(3, "three"));
+  auto one = spice::run_sweep(points, test::sweep_options(1, "one"));
+  auto three = spice::run_sweep(points, test::sweep_options(3, "three"));
   ASSERT_EQ(one.size(), points.size());
   for (size_t k = 0; k < points.size(); ++k) EXPECT_EQ(one[k], three[k]) << "point " << k;
 }
@@ -364,7 +354,7 @@ TEST(Sweep, FailedRunNamesDeckAndPoint) {
                       {"output", "y"}, {"output_edge", "rise"}}}}};
   point.label = "inverter at 2.6 V thresholds";
   try {
-    spice::run_sweep({point}, options_with(1, "fail"));
+    spice::run_sweep({point}, test::sweep_options(1, "fail"));
     FAIL() << "the sweep passed";
   } catch (const Error& error) {
     std::string message = error.what();
@@ -393,7 +383,7 @@ TEST(Sweep, CellDelayAtGridCornersAgainstOnePicosecondStep) {
     points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "5e-12")));
     points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "1e-12")));
   }
-  auto results = spice::run_sweep(points, options_with(2, "step"));
+  auto results = spice::run_sweep(points, test::sweep_options(2, "step"));
   for (size_t k = 0; k < points.size(); k += 2) {
     for (const auto& [name, value] : results[k + 1]) {
       double gap = results[k].at(name) - value;
@@ -418,7 +408,7 @@ TEST(Sweep, ClockToQAtConfiguredStepsAgainstOnePicosecondStep) {
     points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "1e-12")));
   }
   for (auto& point : points) point.request["measures"].push_back({{"name", "run"}, {"kind", "time_points"}});
-  auto results = spice::run_sweep(points, options_with(2, "configured-step"));
+  auto results = spice::run_sweep(points, test::sweep_options(2, "configured-step"));
   for (size_t k = 0; k < points.size(); k += 2) {
     std::printf("corner %zu: %.0f time points configured, %.0f at 1 ps\n", k / 2, results[k].at("run.time_points"),
                 results[k + 1].at("run.time_points"));
