@@ -383,6 +383,8 @@ void write_table(const fs::path& file, const Primitive& primitive, const std::ve
   char number[32];
   for (const auto& row : rows) {
     if (row.point.primitive != primitive.name) throw Error(row.point.label() + " is not a point of " + primitive.name);
+    if (!(row.slew > 0) || !(row.from_start > 0) || !std::isfinite(row.delay))
+      throw Error(row.point.label() + ": slew and the time from the input's start must be positive, and the delay a number");
     out << set_name(row.point.set) << "," << row.point.index;
     for (double value : row.point.values) {
       std::snprintf(number, sizeof number, "%.17g", value);

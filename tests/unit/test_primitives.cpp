@@ -243,6 +243,14 @@ TEST(PrimitiveTables, WrittenTableReadsBack) {
   EXPECT_EQ(again[1].from_start, rows[1].from_start);
 }
 
+TEST(PrimitiveTables, RowWithoutAPositiveTimeFromStartIsNotWritten) {
+  const Primitive& primitive = find_primitive("InvFall");
+  auto rows = read_table(cases / "table_good.csv", primitive, RangeClass::internal, setup().settings.internal);
+  rows[1].from_start = 0;
+  fs::path file = "build/test/primitives-zero-" + std::to_string(getpid()) + "/InvFall-internal.csv";
+  EXPECT_TRUE(contains(error_of([&] { write_table(file, primitive, rows); }), "InvFall internal validation 3: slew"));
+}
+
 TEST(PrimitiveTables, BadTablesAreRefused) {
   const Primitive& primitive = find_primitive("InvFall");
   const ClassRanges& ranges = setup().settings.internal;
