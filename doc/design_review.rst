@@ -590,4 +590,43 @@ Found while the device benches, the driver waveform and the primitive decks were
        which adds ``.meas`` statements.
      - Devices.RenderedDecksRunInPlainNgspice; Session tests of the ``.meas`` printout.
      - yes
+   * - P5
+     - The clock-mode sequential primitives swung the transmission gate's two devices together and took the
+       inverter's off device as the opposing one. In sg13g2_dfrbp_1 clkneg leads clkpos by 29 ps at 18.6 ps on
+       CLK (84 ps at 2.51 ns), and the device that fights net5 is the keeper on clkpos. Driving the cell's
+       net5 stage with both gates together made its fall 26 % slow and its rise 13.5 % fast, and a 0.42 um
+       keeper moved the primitive's delay by 7.1 % (plain ngspice at review of commit d704929).
+     - high
+     - The opposing device is now a keeper on the switching input, which also holds the output at its rail
+       before the edge, so the decks need no ``.ic``. The skew between the two gates is open: a skew variable,
+       or the clock inverter inside the primitive, must come with the decomposition that measures it.
+     - The stage sums against the cells once built.
+     - partly: the keeper is built; the skew stands as plan:case:seq-clock-skew
+   * - P6
+     - PrimFallB is switched straight from a pin in CLK to GCLK of sg13g2_slgcp_1 and RESET_B to Q of
+       sg13g2_dllrq_1, whose transitions reach 2.5 ns, while only InvFall and InvRise have the pin class.
+     - high
+     - None yet: the issue gives the pin class to the inverters alone. A pin class for each primitive that a
+       pin switches needs the stage table to say which.
+     - A test over the six cells that the first stage of every arc has a class that holds its transitions.
+     - no (plan:case:pin-class-stacks)
+   * - P7
+     - The last stage of an arc carries the pin's load but is driven by another stage, while the pin class
+       drives it by the straight ramp. Against a real driver the ramp put an output inverter 2.2 % to 11.0 % off
+       in delay (plain ngspice at review of commit d704929).
+     - high
+     - None yet: an output class on the driver shape over the full load range, beside an input class on the
+       ramp over the full transition range, would split the pin class as the plan's "full transition range or
+       full load range" suggests.
+     - A chain of an internal stage and the output inverter against a direct run at the library's load
+       indices.
+     - no (plan:case:output-stage-input)
+   * - P8
+     - The shape misses most where the driver's own input is slower than its output: at 43 ps and 5 fF with a
+       real driver on a 100 ps ramp it is +9.1 % (rise) and +6.0 % (fall) off, where a straight ramp is -2.1 %
+       and -0.5 %. One shape cannot follow the ratio of a driver's input to its output transition.
+     - medium
+     - None in this issue; the case is listed and the primitive aims stay aims.
+     - Shape.InverterDelayMatchesARealDriver, with rows case:driver-shape/*/43ps/driver-ramp-100ps.
+     - partly: listed
 

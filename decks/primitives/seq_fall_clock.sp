@@ -1,4 +1,4 @@
-* SeqFall, clock mode: a transmission gate opens onto an inverter whose NMOS holds its output low
+* SeqFall, clock mode: a transmission gate opens onto an inverter whose NMOS holds its side low, against a keeper on the clock
 .lib cornerMOSlv.lib {CORNER}
 .param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
 .param weq={WEQ} wparallel={WPARALLEL} wop={WOP}
@@ -16,12 +16,12 @@ VVDD vdd 0 {vdd}
 VIN in 0 PWL({INPUT_WAVE})
 VINB inb 0 PWL({COMPLEMENT_WAVE})
 XINV inverted vdd 0 0 nch w={2*weq}
-XOP inverted vdd vdd vdd pch w={wop}
+XINVOFF inverted vdd vdd vdd pch w={2*weq}
 XSW out in inverted 0 nch w={2*weq}
 XPARALLEL out inb inverted vdd pch w={wparallel}
+XOP out in vdd vdd pch w={wop}
 CL out 0 {cl}
 CEQ out 0 {ceq}
-.ic v(out)={vdd}
 .save v(in) v(out)
 .option reltol={RELTOL} trtol={TRTOL}
 .tran {PRINT_STEP} {tstop} 0 {MAXSTEP}

@@ -1,4 +1,4 @@
-* SeqRise, clock mode: a transmission gate opens onto an inverter whose PMOS holds its output high
+* SeqRise, clock mode: a transmission gate opens onto an inverter whose PMOS holds its side high, against a keeper on the clock
 .lib cornerMOSlv.lib {CORNER}
 .param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
 .param weq={WEQ} wparallel={WPARALLEL} wop={WOP}
@@ -16,12 +16,12 @@ VVDD vdd 0 {vdd}
 VIN in 0 PWL({INPUT_WAVE})
 VINB inb 0 PWL({COMPLEMENT_WAVE})
 XINV inverted 0 vdd vdd pch w={2*weq}
-XOP inverted 0 0 0 nch w={wop}
+XINVOFF inverted 0 0 0 nch w={2*weq}
 XSW out in inverted vdd pch w={2*weq}
 XPARALLEL out inb inverted 0 nch w={wparallel}
+XOP out in 0 0 nch w={wop}
 CL out 0 {cl}
 CEQ out 0 {ceq}
-.ic v(out)=0
 .save v(in) v(out)
 .option reltol={RELTOL} trtol={TRTOL}
 .tran {PRINT_STEP} {tstop} 0 {MAXSTEP}

@@ -239,15 +239,17 @@ TEST(Shape, InverterDelayMatchesARealDriver) {
   double chain_input = primitive::read_shape_settings("config/primitives.toml").input_transition;
   auto pending = report::read_pending("signoff/pending");
   struct Case {
-    double transition, load;
+    double transition, load, driver_input;  // driver_input 0: a ramp as fast as the point's transition
   };
-  const Case cases[] = {{40e-12, 2e-15}, {150e-12, 10e-15}};
+  // The last case is where a review found the shape 9.1 % off with a real driver on a 100 ps ramp.
+  const Case cases[] = {{40e-12, 2e-15, chain_input}, {150e-12, 10e-15, chain_input}, {40e-12, 2e-15, 0},
+                        {150e-12, 10e-15, 0}, {43e-12, 5e-15, 100e-12}};
 
-  for (bool like_speed : {false, true})
+  for (const Case& c : cases)
   for (Edge direction : {Edge::rise, Edge::fall}) {
     std::string edge_name = measure::edge_name(direction);
-    for (const Case& c : cases) {
-      double input_transition = like_speed ? c.transition : chain_input;
+    {
+      double input_transition = c.driver_input > 0 ? c.driver_input : c.transition;
       char where[96], key[96];
       std::snprintf(where, sizeof where, "%s input, %.0f ps, %.0f fF, driver on a %.0f ps ramp", edge_name.c_str(),
                     c.transition * 1e12, c.load * 1e15, input_transition * 1e12);

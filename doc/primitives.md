@@ -14,12 +14,12 @@ All devices are `sg13_lv_nmos` and `sg13_lv_pmos` at the kit's channel length wi
 | PrimFallB | falls | WEQ, then NMOS WSW | WSW, next to the rail | PMOS WOP | WEQ, as two NMOS of 2 WEQ |
 | PrimCoFall | falls | NMOS WTOP, WSW, WBOTTOM | WSW, in the middle | PMOS WOP | nothing |
 | PrimRiseA, PrimRiseB, PrimCoRise | rise | as the falling ones, in PMOS | as above | NMOS WOP | as above |
-| SeqFallClock | falls | transmission gate onto an inverter's NMOS | the gate's NMOS | the inverter's PMOS, off | the gate's NMOS and the inverter's NMOS, as two NMOS of 2 WEQ |
-| SeqRiseClock | rises | the same in PMOS | the gate's PMOS | the inverter's NMOS, off | as above, in PMOS |
+| SeqFallClock | falls | transmission gate onto an inverter's NMOS | the gate's NMOS | a keeper PMOS WOP on the same input | the gate's NMOS and the inverter's NMOS, as two NMOS of 2 WEQ |
+| SeqRiseClock | rises | the same in PMOS | the gate's PMOS | a keeper NMOS WOP on the same input | as above, in PMOS |
 | SeqFallData | falls | the inverter's NMOS WSW, then the open gate (NMOS WPASS) | WSW | the inverter's PMOS WOP | nothing |
 | SeqRiseData | rises | the inverter's PMOS WSW, then the open gate (PMOS WPASS) | WSW | the inverter's NMOS WOP | nothing |
 
-Devices of the stack that do not switch have their gates at the rail that turns them on. In both sequential primitives the transmission gate's other device (WPARALLEL) sits beside the pass device. In clock mode its gate takes the complement of the switching edge at the same time, and the output starts at the rail that the gate is about to pull it from (`.ic`), as a latch's keeper leaves it. In data mode the gate is open throughout.
+Devices of the stack that do not switch have their gates at the rail that turns them on. In both sequential primitives the transmission gate's other device (WPARALLEL) sits beside the pass device. In clock mode its gate takes the complement of the switching edge at the same time, and the keeper holds the output at its rail until the edge turns it off. The inverter's off device has the width of its conducting one. In the cells the complement leads by one inverter delay, which these decks do not model (`plan:case:seq-clock-skew`). In data mode the gate is open throughout.
 
 Stacks with an internal node between the output and the switching device (PrimFallB, PrimRiseB, PrimCoFall, PrimCoRise) start from the edge before: the input first swings sharply the other way, so the opposing device charges the output and the conducting devices above the switch charge the internal nodes, and the measured edge follows 40 ns later for every point. The nodes keep creeping toward the rail through the conducting devices, so one hold for every point keeps them alike. At PrimFallB's fit point 0 they sit at 0.85 V and 0.87 V when the edge starts, against 0.78 V 2 ns after the precharging edge and 0.98 V and 1.01 V at the DC operating point (plain ngspice on the rendered deck at commit 1999140).
 
@@ -49,7 +49,7 @@ The pin class's widths run from half the smallest to twice the largest width of 
 
 Pin-class points are driven by the straight ramp with which the cells' pins are characterised, rail to rail in TR / 0.6. Internal-class points are driven by the normalised driver waveform in `decks/driver_shape.csv`, scaled in time so that its 20 % to 80 % span is TR. The shape is the output of the fourth inverter (0.74 um NMOS, 1.12 um PMOS) of a chain in which every stage carries 3.9 fF beside the next stage's gate, so it includes the push-back of a real driven gate. Each edge is cut at its last 0.1 % crossing before 20 % and its first 99.9 % crossing and kept at 25 levels of the swing, which include 20 % and 80 % exactly. In units of its own 20 % to 80 % span the rising edge runs from -0.397 to 3.608 and the falling edge from -0.462 to 3.580. `drivedelay shape` writes the file from `decks/driver_shape.sp`, and a unit test reruns the generator against the committed file.
 
-The shape is a compromise. An inverter driven by the shape lands 0.2 % to 3.1 % from the same inverter driven by a real inverter of the same output transition, and up to 5.8 % when that real driver itself sees a 78 ps ramp (`Shape.InverterDelayMatchesARealDriver`, rows `case:driver-shape/...` of `signoff/pending`). The same test prints a straight ramp of the same transition at -3.2 % to -6.7 % against the driver of like speed, and at -4.6 % to +0.9 % against the driver on a 78 ps ramp, where it beats the shape at 40 ps. A shape taken from a single inverter on a 78 ps ramp, which the chain replaced, was 2.9 % to 8.8 % off against the driver on a 78 ps ramp (the same test at commit 811f879).
+The shape is a compromise. An inverter driven by the shape lands 0.2 % to 3.1 % from the same inverter driven by a real inverter of the same output transition, up to 5.8 % off when that real driver itself sees a 78 ps ramp, and 9.1 % off at 43 ps and 5 fF when it sees a 100 ps ramp (`Shape.InverterDelayMatchesARealDriver`, rows `case:driver-shape/...` of `signoff/pending`). One shape cannot follow how much slower a driver's own input is than its output. The same test prints a straight ramp of the same transition at -3.2 % to -6.7 % against the driver of like speed, and at -4.6 % to +0.9 % against the driver on a 78 ps ramp, where it beats the shape at 40 ps. A shape taken from a single inverter on a 78 ps ramp, which the chain replaced, was 2.9 % to 8.8 % off against the driver on a 78 ps ramp (the same test at commit 811f879).
 
 ## Points
 
