@@ -310,7 +310,8 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
   for (size_t d = 0; d < primitive.variables.size(); ++d) values[primitive.variables[d].name] = point.values[d];
   for (size_t d = 2; d < primitive.variables.size(); ++d) {
     if (primitive.variables[d].role == Role::path) resistance += ohm_m / point.values[d];
-    if (primitive.variables[d].role == Role::opposing) opposing = (fall ? window.pmos_ohm_m : window.nmos_ohm_m) / point.values[d];
+    if (primitive.variables[d].role == Role::opposing)
+      opposing = (fall ? window.pmos_ohm_m : window.nmos_ohm_m) / point.values[d];
   }
   for (const auto& name : primitive.output_widths) self += window.self_per_width * values.at(name);
   double load = values.at("CL") + self;
@@ -329,8 +330,8 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
            format_number(window.start + window.precharge_edge) + " " + opening + wave.substr(level_end);
     double settle = window.settle + window.time_constants * (opposing + resistance) * load;
     if (settle > window.precharge_hold)
-      throw Error(point.label() + ": the precharge needs " + format_number(settle) + " s to settle, longer than the hold of " +
-                  format_number(window.precharge_hold) + " s");
+      throw Error(point.label() + ": the precharge needs " + format_number(settle) +
+                  " s to settle, longer than the hold of " + format_number(window.precharge_hold) + " s");
     start = window.start + window.precharge_edge + window.precharge_hold;
   }
   double stop = start + input_length + window.settle + window.time_constants * resistance * load;
