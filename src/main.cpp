@@ -151,15 +151,15 @@ int devices_command(const std::string& corner, int workers) {
   dd::primitive::write_device_bench(file, bench);
 
   // TABLE
-  std::printf("%-14s %10s %10s %10s %12s %10s %13s %11s\n", "model", "gate full", "gate half", "drain", "drain const",
-              "source", "source const", "resistance");
-  std::printf("%-14s %10s %10s %10s %12s %10s %13s %11s\n", "", "fF/um", "fF/um", "fF/um", "fF", "fF/um", "fF",
-              "kohm um");
+  std::printf("%-14s %10s %10s %12s %12s %10s %12s %10s %13s %11s\n", "model", "gate full", "gate half",
+              "fanout rise", "fanout fall", "drain", "drain const", "source", "source const", "resistance");
+  std::printf("%-14s %10s %10s %12s %12s %10s %12s %10s %13s %11s\n", "", "fF/um", "fF/um", "fF/um", "fF/um",
+              "fF/um", "fF", "fF/um", "fF", "kohm um");
   for (const auto* figures : {&bench.nmos, &bench.pmos})
-    std::printf("%-14s %10.4f %10.4f %10.4f %12.5f %10.4f %13.5f %11.4f\n", figures->model.c_str(),
-                figures->gate_full * 1e9, figures->gate_half * 1e9, figures->drain_per_width * 1e9,
-                figures->drain_constant * 1e15, figures->source_per_width * 1e9, figures->source_constant * 1e15,
-                figures->resistance * 1e3);
+    std::printf("%-14s %10.4f %10.4f %12.4f %12.4f %10.4f %12.5f %10.4f %13.5f %11.4f\n", figures->model.c_str(),
+                figures->gate_full * 1e9, figures->gate_half * 1e9, figures->fanout_rise * 1e9,
+                figures->fanout_fall * 1e9, figures->drain_per_width * 1e9, figures->drain_constant * 1e15,
+                figures->source_per_width * 1e9, figures->source_constant * 1e15, figures->resistance * 1e3);
   std::printf("devices %s: %d points, %d runs, %.1f s CPU, %s\n", corner.c_str(), stats.points, stats.runs,
               stats.cpu_seconds, file.c_str());
   return 0;

@@ -26,6 +26,8 @@ struct FigureKey {
 const std::vector<FigureKey> figure_keys{
     {"gate_full", "F/m", &DeviceFigures::gate_full},
     {"gate_half", "F/m", &DeviceFigures::gate_half},
+    {"fanout_rise", "F/m", &DeviceFigures::fanout_rise},
+    {"fanout_fall", "F/m", &DeviceFigures::fanout_fall},
     {"drain_per_width", "F/m", &DeviceFigures::drain_per_width},
     {"drain_constant", "F", &DeviceFigures::drain_constant},
     {"source_per_width", "F/m", &DeviceFigures::source_per_width},
@@ -163,6 +165,8 @@ spice::Point charge_point(const BenchSetup& setup, const std::string& model, Pol
   const DeviceSettings& settings = setup.settings;
   spice::Point point = common_point(setup, model, polarity, "decks/device_charge.sp", terminal + " charge", width);
   point.fixed["EDGE"] = format_number(settings.edge);
+  point.fixed["START"] = point.fixed.at("RAIL");
+  point.fixed["HELD"] = point.fixed.at("RAIL");
   point.fixed["DRAIN"] = terminal == "drain" ? "x" : "rail";
   point.fixed["GATE"] = terminal == "gate" ? "x" : "rail";
   point.fixed["SOURCE"] = terminal == "source" ? "x" : "rail";
@@ -184,6 +188,30 @@ spice::Point charge_point(const BenchSetup& setup, const std::string& model, Pol
   return point;
 }
 
+// The gate of a fan-out inverter's device on one input edge, from its starting rail to half swing. Its
+// drain stays where the inverter's output starts, high on a rising input and low on a falling one, so
+// one device turns on and the other turns off against the same drain.
+spice::Point fanout_point(const BenchSetup& setup, const std::string& model, Polarity polarity,
+                          const std::string& edge) {
+  const DeviceSettings& settings = setup.settings;
+  double vdd = setup.corner.vdd;
+  bool rise = edge == "rise";
+  spice::Point point =
+      common_point(setup, model, polarity, "decks/device_charge.sp", edge + " fan-out gate charge", settings.width);
+  point.fixed["EDGE"] = format_number(settings.edge);
+  point.fixed["START"] = format_number(rise ? 0 : vdd);
+  point.fixed["HELD"] = format_number(rise ? vdd : 0);
+  point.fixed["DRAIN"] = "held";
+  point.fixed["GATE"] = "x";
+  point.fixed["SOURCE"] = "rail";
+
+  json half = {{"name", "fanout"}, {"kind", "charge_to"}, {"current", "i(vx)"}, {"input", "x"},
+               {"input_edge", edge}, {"occurrence", 1}, {"share", 0.5}};
+  point.request = {{"vdd", vdd}, {"measures", json::array({half})}};
+  point.cost = 3 * settings.edge;
+  return point;
+}
+
 spice::Point resistance_point(const BenchSetup& setup, const std::string& model, Polarity polarity) {
   spice::Point point =
       common_point(setup, model, polarity, "decks/device_resistance.sp", "drain sweep", setup.settings.width);
@@ -200,6 +228,7 @@ spice::Point resistance_point(const BenchSetup& setup, const std::string& model,
 
 std::vector<spice::Point> device_points(const BenchSetup& setup, const std::string& model, Polarity polarity) {
   std::vector<spice::Point> points{charge_point(setup, model, polarity, "gate", setup.settings.width)};
+  for (const std::string edge : {"rise", "fall"}) points.push_back(fanout_point(setup, model, polarity, edge));
   for (const std::string terminal : {"drain", "source"})
     for (double width : setup.settings.widths) points.push_back(charge_point(setup, model, polarity, terminal, width));
   points.push_back(resistance_point(setup, model, polarity));
@@ -208,13 +237,15 @@ std::vector<spice::Point> device_points(const BenchSetup& setup, const std::stri
 
 DeviceFigures device_figures(const BenchSetup& setup, const std::string& model,
                              const std::vector<spice::Result>& results) {
-  if (results.size() != 6) throw Error(model + ": " + std::to_string(results.size()) + " bench results, not 6");
+  if (results.size() != 8) throw Error(model + ": " + std::to_string(results.size()) + " bench results, not 8");
   double width = setup.settings.width;
   double first = setup.settings.widths[0], second = setup.settings.widths[1];
   DeviceFigures figures;
   figures.model = model;
   figures.gate_full = results[0].at("gate.capacitance") / width;
   figures.gate_half = results[0].at("gate_half.capacitance") / width;
+  figures.fanout_rise = results[1].at("fanout.capacitance") / width;
+  figures.fanout_fall = results[2].at("fanout.capacitance") / width;
 
   // line through the two widths
   auto line = [&](const spice::Result& at_first, const spice::Result& at_second, const std::string& terminal,
@@ -223,10 +254,10 @@ DeviceFigures device_figures(const BenchSetup& setup, const std::string& model,
     *per_width = (high - low) / (second - first);
     *constant = low - *per_width * first;
   };
-  line(results[1], results[2], "drain", &figures.drain_per_width, &figures.drain_constant);
-  line(results[3], results[4], "source", &figures.source_per_width, &figures.source_constant);
+  line(results[3], results[4], "drain", &figures.drain_per_width, &figures.drain_constant);
+  line(results[5], results[6], "source", &figures.source_per_width, &figures.source_constant);
 
-  figures.resistance = results[5].at("resistance.resistance") * width;
+  figures.resistance = results[7].at("resistance.resistance") * width;
   check_figures(figures, "corner " + setup.corner.name);
   return figures;
 }

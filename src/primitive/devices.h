@@ -15,6 +15,8 @@ struct DeviceFigures {
   std::string model;            // sg13_lv_nmos, sg13_lv_pmos
   double gate_full = 0;         // F/m, gate charge over the full swing
   double gate_half = 0;         // F/m, gate charge to half swing over half the swing
+  double fanout_rise = 0;       // F/m, the same as a fan-out inverter's device sees on a rising input
+  double fanout_fall = 0;       // F/m, and on a falling input
   double drain_per_width = 0;   // F/m
   double drain_constant = 0;    // F
   double source_per_width = 0;  // F/m
@@ -57,7 +59,8 @@ BenchSetup bench_setup(const std::filesystem::path& config_dir, const std::strin
 enum class Polarity { n, p };
 
 // The runs of one device model, in the order that device_figures() reads them. The gate run comes
-// first, then the drain and the source at each width of the line, and the resistance run last.
+// first, then the fan-out runs for a rising and a falling input, the drain and the source at each
+// width of the line, and the resistance run last.
 std::vector<spice::Point> device_points(const BenchSetup& setup, const std::string& model, Polarity polarity);
 
 // Throws dd::Error naming the model when a figure is not positive

@@ -11,6 +11,7 @@
 #include "common/files.h"
 #include "helpers.h"
 #include "primitive/devices.h"
+#include "report/pending.h"
 #include "spice/deck.h"
 #include "spice/sweep.h"
 #include "spice_fixture.h"
@@ -35,11 +36,12 @@ const primitive::DeviceBench& measured() {
   static const primitive::DeviceBench bench = [] {
     primitive::DeviceBench result = primitive::run_device_bench(setup(), test::sweep_options(2, "devices-bench"));
     for (const auto* figures : {&result.nmos, &result.pmos})
-      std::printf("%s: gate %.4f full, %.4f half fF/um, drain %.4f fF/um + %.5f fF, source %.4f fF/um + %.5f fF, "
-                  "%.4f kohm um\n",
+      std::printf("%s: gate %.4f full, %.4f half, fan-out %.4f rise, %.4f fall fF/um, drain %.4f fF/um + %.5f fF, "
+                  "source %.4f fF/um + %.5f fF, %.4f kohm um\n",
                   figures->model.c_str(), figures->gate_full * 1e9, figures->gate_half * 1e9,
-                  figures->drain_per_width * 1e9, figures->drain_constant * 1e15, figures->source_per_width * 1e9,
-                  figures->source_constant * 1e15, figures->resistance * 1e3);
+                  figures->fanout_rise * 1e9, figures->fanout_fall * 1e9, figures->drain_per_width * 1e9,
+                  figures->drain_constant * 1e15, figures->source_per_width * 1e9, figures->source_constant * 1e15,
+                  figures->resistance * 1e3);
     return result;
   }();
   return bench;
@@ -53,6 +55,8 @@ struct Figure {
 const std::vector<Figure> capacitances{
     {"gate_full", &DeviceFigures::gate_full},
     {"gate_half", &DeviceFigures::gate_half},
+    {"fanout_rise", &DeviceFigures::fanout_rise},
+    {"fanout_fall", &DeviceFigures::fanout_fall},
     {"drain_per_width", &DeviceFigures::drain_per_width},
     {"drain_constant", &DeviceFigures::drain_constant},
     {"source_per_width", &DeviceFigures::source_per_width},
@@ -72,8 +76,8 @@ std::map<std::string, std::string> values_from(const spice::DeckTemplate& deck, 
 }
 
 // Charge over swing by small-signal capacitance: the terminal's AC capacitance at evenly spaced DC
-// biases from the source rail over `share` of the swing, integrated by Simpson's rule and divided by
-// the span
+// biases from the terminal's starting rail over `share` of the swing, integrated by Simpson's rule and
+// divided by the span
 double small_signal_capacitance(const spice::Point& point, double share) {
   const double frequency = 1e6;
   const int biases = share < 1 ? 13 : 25;
@@ -81,13 +85,13 @@ double small_signal_capacitance(const spice::Point& point, double share) {
   auto& session = test::session();
   session.load(deck.render(values_from(deck, point, {{"FREQUENCY", spice::format_number(frequency)}})));
 
-  double rail = std::stod(point.fixed.at("RAIL"));
+  double start = std::stod(point.fixed.at("START"));
   double vdd = std::stod(point.fixed.at("VDD"));
   double span = share * vdd;
-  double step = (rail == 0 ? span : -span) / (biases - 1);
+  double step = (start == 0 ? span : -span) / (biases - 1);
   double sum = 0;
   for (int k = 0; k < biases; ++k) {
-    session.command("alter vx dc=" + spice::format_number(rail + k * step));
+    session.command("alter vx dc=" + spice::format_number(start + k * step));
     session.run();
     session.command("let imaginary = imag(i(vx))");
     double capacitance = -session.vectors({"imaginary"}).at("imaginary").at(0) / (2 * pi * frequency);
@@ -106,13 +110,15 @@ DeviceFigures small_signal_figures(const std::string& model, Polarity polarity) 
   figures.model = model;
   figures.gate_full = small_signal_capacitance(points[0], 1) / settings.width;
   figures.gate_half = small_signal_capacitance(points[0], 0.5) / settings.width;
+  figures.fanout_rise = small_signal_capacitance(points[1], 0.5) / settings.width;
+  figures.fanout_fall = small_signal_capacitance(points[2], 0.5) / settings.width;
   auto line = [&](size_t first, double* per_width, double* constant) {
     double low = small_signal_capacitance(points[first], 1), high = small_signal_capacitance(points[first + 1], 1);
     *per_width = (high - low) / (settings.widths[1] - settings.widths[0]);
     *constant = low - *per_width * settings.widths[0];
   };
-  line(1, &figures.drain_per_width, &figures.drain_constant);
-  line(3, &figures.source_per_width, &figures.source_constant);
+  line(3, &figures.drain_per_width, &figures.drain_constant);
+  line(5, &figures.source_per_width, &figures.source_constant);
   return figures;
 }
 
@@ -135,6 +141,31 @@ double discharge_resistance(const std::string& model, Polarity polarity) {
   session.destroy_plots();
   double integral = spice::measure_run(request, vectors, model + " discharge").at("discharge.integral");
   return 2 / vdd / capacitance * integral * setup().settings.width;
+}
+
+// The charge that a straight ramp delivers into sg13g2_inv_1's input up to the input's 50 % crossing,
+// over half the swing, with a second sg13g2_inv_1 on the output. A held output stays at its starting
+// rail as the bench's drain does.
+double in_place_load(const std::string& edge, double transition, bool held) {
+  double vdd = setup().corner.vdd;
+  auto deck = spice::DeckTemplate::from_file("tests/cases/devices/fanout_inverter.sp");
+  auto& session = test::session();
+  session.load(deck.render({{"CORNER", setup().corner.section},
+                            {"TEMPERATURE", spice::format_number(setup().corner.temperature)},
+                            {"SUBCKT", test::subckt_text("sg13g2_inv_1")},
+                            {"VDD", spice::format_number(vdd)},
+                            {"TR", spice::format_number(transition)},
+                            {"START", spice::format_number(edge == "rise" ? 0 : vdd)},
+                            {"HOLD", held ? "VHOLD y 0 {far}" : ""}}));
+  session.run();
+
+  nlohmann::json request = {{"vdd", vdd},
+                            {"measures",
+                             {{{"name", "load"}, {"kind", "charge_to"}, {"current", "i(vin)"}, {"input", "v(a)"},
+                               {"input_edge", edge}, {"occurrence", 1}, {"share", 0.5}}}}};
+  auto vectors = session.vectors(spice::requested_vectors(request));
+  session.destroy_plots();
+  return spice::measure_run(request, vectors, "sg13g2_inv_1 in place, " + edge + " input").at("load.capacitance");
 }
 
 void expect_near_share(double value, double expected, double share, const std::string& what) {
@@ -184,8 +215,8 @@ TEST(Devices, SetupTakesTheKitRule) {
 TEST(Devices, BenchFileRoundTrip) {
   primitive::DeviceBench bench;
   bench.corner = "tt";
-  bench.nmos = {"sg13_lv_nmos", 1.7e-9, 1.4e-9, 0.9e-9, 1.7e-17, 0.8e-9, 1.6e-17, 2.4e-3};
-  bench.pmos = {"sg13_lv_pmos", 1.4e-9, 1.2e-9, 0.7e-9, 1.5e-17, 0.6e-9, 1.4e-17, 4.6e-3};
+  bench.nmos = {"sg13_lv_nmos", 1.7e-9, 1.4e-9, 1.2e-9, 1.9e-9, 0.9e-9, 1.7e-17, 0.8e-9, 1.6e-17, 2.4e-3};
+  bench.pmos = {"sg13_lv_pmos", 1.4e-9, 1.2e-9, 1.6e-9, 1.1e-9, 0.7e-9, 1.5e-17, 0.6e-9, 1.4e-17, 4.6e-3};
   fs::path file = fs::absolute("build/test/devices-file-" + std::to_string(getpid())) / "tt.json";
   fs::remove_all(file.parent_path());
   primitive::write_device_bench(file, bench);
@@ -195,6 +226,8 @@ TEST(Devices, BenchFileRoundTrip) {
     EXPECT_EQ(read->model, written->model);
     EXPECT_EQ(read->gate_full, written->gate_full);
     EXPECT_EQ(read->gate_half, written->gate_half);
+    EXPECT_EQ(read->fanout_rise, written->fanout_rise);
+    EXPECT_EQ(read->fanout_fall, written->fanout_fall);
     EXPECT_EQ(read->drain_per_width, written->drain_per_width);
     EXPECT_EQ(read->drain_constant, written->drain_constant);
     EXPECT_EQ(read->source_per_width, written->source_per_width);
@@ -208,13 +241,16 @@ TEST(Devices, BenchFileRoundTrip) {
 }
 
 TEST(Devices, MissingOrGarbledBenchFileFailsToRead) {
-  for (const char* name : {"nokit.json", "garbled.json", "missing_key.json", "negative_figure.json"}) {
+  for (const char* name :
+       {"nokit.json", "garbled.json", "missing_key.json", "missing_fanout.json", "negative_figure.json"}) {
     fs::path file = fs::path("tests/cases/devices") / name;
     std::string message = test::error_of([&] { primitive::read_device_bench(file); });
     EXPECT_TRUE(test::contains(message, file.string())) << message;
   }
   std::string message = test::error_of([] { primitive::read_device_bench("tests/cases/devices/missing_key.json"); });
   EXPECT_TRUE(test::contains(message, "gate_half")) << message;
+  message = test::error_of([] { primitive::read_device_bench("tests/cases/devices/missing_fanout.json"); });
+  EXPECT_TRUE(test::contains(message, "fanout_fall")) << message;
   message = test::error_of([] { primitive::read_device_bench("tests/cases/devices/negative_figure.json"); });
   EXPECT_TRUE(test::contains(message, "sg13_lv_nmos drain_constant is -1.7e-17")) << message;
 }
@@ -225,14 +261,14 @@ TEST(Devices, IdealDeviceComesBackByHand) {
   // the stand-in's capacitors and resistor, per metre of width and in farads
   primitive::BenchSetup ideal = setup();
   ideal.subckt = test::read_text("tests/cases/devices/ideal_device.sp");
-  const DeviceFigures expected{"ideal_device", 1.5e-9, 1.5e-9, 0.8e-9, 0.3e-15, 0.6e-9, 0.2e-15, 5e-3};
+  const DeviceFigures expected{"ideal_device", 1.5e-9, 1.5e-9, 1.5e-9, 1.5e-9, 0.8e-9, 0.3e-15, 0.6e-9, 0.2e-15, 5e-3};
 
   std::vector<spice::Point> points = primitive::device_points(ideal, "ideal_device", Polarity::n);
   for (auto& point : primitive::device_points(ideal, "ideal_device", Polarity::p)) points.push_back(point);
   auto results = spice::run_sweep(points, test::sweep_options(2, "devices-ideal"));
   for (Polarity polarity : {Polarity::n, Polarity::p}) {
-    auto first = results.begin() + (polarity == Polarity::n ? 0 : 6);
-    DeviceFigures measured = primitive::device_figures(ideal, "ideal_device", {first, first + 6});
+    auto first = results.begin() + (polarity == Polarity::n ? 0 : 8);
+    DeviceFigures measured = primitive::device_figures(ideal, "ideal_device", {first, first + 8});
     std::string side = polarity == Polarity::n ? "n " : "p ";
     for (const auto& figure : capacitances)
       expect_near_share(measured.*figure.value, expected.*figure.value, 0.005, side + figure.name);
@@ -247,6 +283,42 @@ TEST(Devices, CapacitanceAgainstSmallSignal) {
     for (const auto& figure : capacitances)
       expect_near_share(figures->*figure.value, small_signal.*figure.value, 0.01,
                         figures->model + " " + figure.name + " by charge against small signal");
+  }
+}
+
+// The bench's fan-out load of sg13g2_inv_1 against the inverter in place, driven by a 50 ps straight
+// ramp and loaded by a second sg13g2_inv_1. A gap over 1 % is a listed miss: it needs a row of
+// signoff/pending that gives it as %+.1f %%, and a row whose case comes within 1 % fails.
+TEST(Devices, FanoutLoadOfAnInverterInPlace) {
+  const primitive::DeviceBench& bench = measured();
+  auto pending = report::read_pending("signoff/pending");
+  const double nmos_width = 0.74e-6, pmos_width = 1.12e-6;  // sg13g2_inv_1
+
+  for (const std::string edge : {"rise", "fall"}) {
+    bool rise = edge == "rise";
+    double from_bench = nmos_width * (rise ? bench.nmos.fanout_rise : bench.nmos.fanout_fall) +
+                        pmos_width * (rise ? bench.pmos.fanout_rise : bench.pmos.fanout_fall);
+    double in_place = in_place_load(edge, 50e-12, false);
+    double held = in_place_load(edge, 50e-12, true);
+    double gap = (from_bench - in_place) / in_place;
+    std::printf("sg13g2_inv_1 fan-out load, %s input: bench %.4f fF, in place %.4f fF, gap %+.3f %%; "
+                "with its output held at the starting rail the inverter takes %.4f fF\n",
+                edge.c_str(), from_bench * 1e15, in_place * 1e15, 100 * gap, held * 1e15);
+
+    std::string key = "case:fanout-load/" + edge;
+    char figure[32];
+    std::snprintf(figure, sizeof figure, "%+.1f %%", 100 * gap);
+    const report::PendingRow* row = nullptr;
+    for (const auto& candidate : pending)
+      if (candidate.key == key) row = &candidate;
+    if (std::fabs(gap) > 0.01) {
+      EXPECT_TRUE(row) << edge << " input: a gap of " << figure << " is not listed as " << key;
+      if (row) {
+        EXPECT_TRUE(test::contains(row->reason, figure)) << key << " does not give the gap " << figure;
+      }
+    } else {
+      EXPECT_FALSE(row) << key << " stands in signoff/pending, but the gap is " << figure;
+    }
   }
 }
 
@@ -277,7 +349,7 @@ TEST(Devices, RefusedDeckNamesTheDeck) {
 TEST(Devices, RenderedDecksRunInPlainNgspice) {
   auto points = primitive::device_points(setup(), "sg13_lv_pmos", Polarity::p);
   fs::path root = fs::absolute("build/test/devices-plain-" + std::to_string(getpid()));
-  for (size_t k : {size_t{0}, size_t{1}, points.size() - 1}) {
+  for (size_t k : {size_t{0}, size_t{2}, size_t{3}, points.size() - 1}) {
     int status = -1;
     std::string output = run_plain(spice::render_point(points[k]), root / std::to_string(k), &status);
     EXPECT_EQ(status, 0) << points[k].label << "\n" << output;

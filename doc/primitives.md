@@ -69,14 +69,16 @@ The transient window ends 400 ps after the input edge plus four times a delibera
 
 ## Device benches
 
-`drivedelay devices` measures each device at the corner and writes `build/data/devices/CORNER.json`. Gate capacitance is the gate charge over the swing with drain, source and bulk at the source rail, once over the full swing and once to half swing over half the swing. Diffusion capacitance is the charge of a drain (or source) of a device that is off, taken over the full swing at 0.5 um and 2 um, as a line in the width. The effective resistance is the mean of V/I as the drain falls from VDD to VDD/2 with the gate on.
+`drivedelay devices` measures each device at the corner and writes `build/data/devices/CORNER.json`. Gate capacitance is the gate charge over the swing with drain, source and bulk at the source rail, once over the full swing and once to half swing over half the swing. The fan-out figures are the gate charge to half swing over half the swing as a fan-out inverter's device sees it, with the gate starting from its rail before the input edge and the drain held where the inverter's output starts, at VDD for a rising input and at 0 for a falling one. Diffusion capacitance is the charge of a drain (or source) of a device that is off, taken over the full swing at 0.5 um and 2 um, as a line in the width. The effective resistance is the mean of V/I as the drain falls from VDD to VDD/2 with the gate on.
 
-| model | gate, full swing | gate, half swing | drain | drain constant | resistance |
-|---|---|---|---|---|---|
-| sg13_lv_nmos | 1.686 fF/um | 1.425 fF/um | 0.895 fF/um | 0.0168 fF | 2.352 kohm um |
-| sg13_lv_pmos | 1.427 fF/um | 1.228 fF/um | 0.732 fF/um | 0.0170 fF | 4.566 kohm um |
+| model | gate, full swing | gate, half swing | fan-out, rising input | fan-out, falling input | drain | drain constant | resistance |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 1.686 fF/um | 1.425 fF/um | 1.304 fF/um | 1.933 fF/um | 0.895 fF/um | 0.0168 fF | 2.352 kohm um |
+| sg13_lv_pmos | 1.427 fF/um | 1.228 fF/um | 1.623 fF/um | 1.103 fF/um | 0.732 fF/um | 0.0170 fF | 4.566 kohm um |
 
-Source figures equal the drain figures to four digits. Unit tests compare every figure with a small-signal AC capacitance integrated over the same voltage range, or with the discharge of a 1 pF capacitor through the device. The largest gap is 0.52 % on the NMOS half-swing gate figure. Ideal elements in place of the device come back within 0.1 %. With these figures sg13g2_inv_1's input takes 2.85 fF over the full swing, where the shipped library gives 2.87 fF.
+Source figures equal the drain figures to four digits. Unit tests compare every figure with a small-signal AC capacitance integrated over the same voltage range, or with the discharge of a 1 pF capacitor through the device. The largest gap is 0.52 % on the NMOS half-swing gate figure, and the fan-out figures come within 0.41 % (Devices.CapacitanceAgainstSmallSignal). Ideal elements in place of the device come back within 0.1 %. With these figures sg13g2_inv_1's input takes 2.85 fF over the full swing, where the shipped library gives 2.87 fF.
+
+The fan-out figures give sg13g2_inv_1 a load of 2.783 fF on a rising input and 2.666 fF on a falling one. Driven in place by a 50 ps ramp and loaded by a second sg13g2_inv_1, the inverter takes 2.679 fF and 2.610 fF to its input's 50 % crossing, so the bench is 3.9 % and 2.2 % high against an aim of 1 % (Devices.FanoutLoadOfAnInverterInPlace, listed in `signoff/pending`). With its output held at the starting rail the inverter in place takes 2.784 fF and 2.669 fF, so the gap comes from the output moving before that crossing.
 
 ## Checks
 
