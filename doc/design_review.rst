@@ -629,4 +629,16 @@ Found while the device benches, the driver waveform and the primitive decks were
      - None in this issue; the case is listed and the primitive aims stay aims.
      - Shape.InverterDelayMatchesARealDriver, with rows case:driver-shape/*/43ps/driver-ramp-100ps.
      - partly: listed
+   * - P9
+     - The half-swing gate figure is taken from the rail where the device is off with its drain at the source
+       rail, while a fan-out inverter on a rising input takes its PMOS's other half with the drain at the
+       output's starting rail. The bench's figures gave sg13g2_inv_1 2.43 fF against 2.68 fF (rising) and
+       2.61 fF (falling) in place (plain ngspice at review of commit d704929).
+     - medium
+     - Fan-out figures per device and input edge, with the gate starting from its rail before the edge and
+       the drain held where the inverter's output starts. They give sg13g2_inv_1 2.783 fF and 2.666 fF, 3.9 %
+       and 2.2 % above the inverter in place, because its output has moved by the input's 50 % crossing; held
+       at its rail, the inverter in place comes within 0.1 % of the bench.
+     - Devices.FanoutLoadOfAnInverterInPlace, Devices.CapacitanceAgainstSmallSignal.
+     - partly: the misses stand as case:fanout-load rows
 
