@@ -627,7 +627,7 @@ Found while the device benches, the driver waveform and the primitive decks were
        and -0.5 %. One shape cannot follow the ratio of a driver's input to its output transition.
      - medium
      - None in this issue; the case is listed and the primitive aims stay aims.
-     - Shape.InverterDelayMatchesARealDriver, with rows case:driver-shape/*/43ps/driver-ramp-100ps.
+     - Shape.InverterDelayMatchesARealDriver, with the rows ``case:driver-shape/*/43ps/driver-ramp-100ps``.
      - partly: listed
    * - P9
      - The half-swing gate figure is taken from the rail where the device is off with its drain at the source
