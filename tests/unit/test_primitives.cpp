@@ -163,6 +163,9 @@ TEST(PrimitiveRanges, PinWidthsIgnoreInternalDevicesInEitherOrder) {
   auto only_a = pin_device_widths(cases / "widths.spice", {{"widths_a", pins}});
   EXPECT_DOUBLE_EQ(only_a.first, 0.50e-6);
   EXPECT_DOUBLE_EQ(only_a.second, 3.00e-6);
+  auto only_c = pin_device_widths(cases / "widths.spice", {{"widths_c", pins}});
+  EXPECT_DOUBLE_EQ(only_c.first, 0.40e-6);
+  EXPECT_DOUBLE_EQ(only_c.second, 2.00e-6);
   EXPECT_TRUE(contains(error_of([&] { pin_device_widths(cases / "widths.spice", {{"nokit_cell", pins}}); }),
                        "nokit_cell"));
 }
