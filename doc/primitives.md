@@ -65,7 +65,7 @@ drivedelay primitives tables build/data/primitives/points.json build/data/primit
 
 The sweep runs on the worker pool with the cache, and each worker loads a primitive and class deck once and steps the rest of its points with alterparam. The tables step checks that the points file holds exactly the configured draw and that every point has its three figures, then writes `build/data/primitives/NAME-CLASS.csv` in SI units. Any failed run stops the sweep with the primitive, class, set and index of the point. `drivedelay decks` renders any point with `.meas` statements for plain `ngspice -b`.
 
-The transient window ends 400 ps after the input edge plus four times a deliberately high path resistance (10 kohm um for NMOS, 25 kohm um for PMOS) times the load and 2 fF/um of the output's own devices. A run whose output does not reach its slew thresholds inside the window fails. In the clean-clone CI run of commit d704929 on two cores the 15,400 runs took 273 s and 529 s of CPU, and the whole of `.ci/run` stayed well under 45 minutes, so no validation point is cut.
+The transient window ends 400 ps after the input edge plus four times a deliberately high path resistance (10 kohm um for NMOS, 25 kohm um for PMOS) times the load and 2 fF/um of the output's own devices. A run whose output does not reach its slew thresholds inside the window fails. In the clean-clone CI run of commit d704929 on two cores the 15,400 runs took 273 s and 529 s of CPU, and the whole of `.ci/run` took 34 minutes, under the 45 minutes at which validation points would be cut first, so none is cut.
 
 ## Device benches
 
