@@ -4,11 +4,13 @@
 
 #include <sys/wait.h>
 
+#include <cmath>
 #include <cstdio>
 #include <functional>
 #include <string>
 
 #include "common/error.h"
+#include "report/pending.h"
 
 namespace dd::test {
 
@@ -40,5 +42,22 @@ inline std::string run_command(const std::string& command, int* status) {
 }
 
 inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// A gap past its aim is a listed miss: signoff/pending must hold the row `key` whose reason gives the
+// gap as "%+.1f %", and a row for a gap within its aim is stale and fails.
+inline void expect_listed_miss(const std::vector<report::PendingRow>& pending, const std::string& key, double gap,
+                               double aim, const std::string& where) {
+  char figure[32];
+  std::snprintf(figure, sizeof figure, "%+.1f %%", 100 * gap);
+  const report::PendingRow* row = nullptr;
+  for (const auto& candidate : pending)
+    if (candidate.key == key) row = &candidate;
+  if (std::fabs(gap) > aim) {
+    EXPECT_TRUE(row) << where << ": a gap of " << figure << " is not listed as " << key;
+    if (row) EXPECT_TRUE(contains(row->reason, figure)) << key << " does not give the gap " << figure;
+  } else {
+    EXPECT_FALSE(row) << key << " stands in signoff/pending, but the gap is " << figure;
+  }
+}
 
 }  // namespace dd::test

@@ -305,20 +305,7 @@ TEST(Devices, FanoutLoadOfAnInverterInPlace) {
                 "with its output held at the starting rail the inverter takes %.4f fF\n",
                 edge.c_str(), from_bench * 1e15, in_place * 1e15, 100 * gap, held * 1e15);
 
-    std::string key = "case:fanout-load/" + edge;
-    char figure[32];
-    std::snprintf(figure, sizeof figure, "%+.1f %%", 100 * gap);
-    const report::PendingRow* row = nullptr;
-    for (const auto& candidate : pending)
-      if (candidate.key == key) row = &candidate;
-    if (std::fabs(gap) > 0.01) {
-      EXPECT_TRUE(row) << edge << " input: a gap of " << figure << " is not listed as " << key;
-      if (row) {
-        EXPECT_TRUE(test::contains(row->reason, figure)) << key << " does not give the gap " << figure;
-      }
-    } else {
-      EXPECT_FALSE(row) << key << " stands in signoff/pending, but the gap is " << figure;
-    }
+    test::expect_listed_miss(pending, "case:fanout-load/" + edge, gap, 0.01, edge + " input");
   }
 }
 

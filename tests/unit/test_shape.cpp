@@ -315,17 +315,7 @@ TEST(Shape, InverterDelayMatchesARealDriver) {
                   "gap %+.3f %%; a straight ramp gives %.4f ps, %+.3f %%\n",
                   where, shaped_delay * 1e12, real_delay * 1e12, extra * 1e15, 100 * gap / c.transition,
                   100 * delay_gap, ramp_delay * 1e12, 100 * (ramp_delay - real_delay) / real_delay);
-      char figure[32];
-      std::snprintf(figure, sizeof figure, "%+.1f %%", 100 * delay_gap);
-      const report::PendingRow* row = nullptr;
-      for (const auto& candidate : pending)
-        if (candidate.key == key) row = &candidate;
-      if (std::fabs(delay_gap) > 0.01) {
-        EXPECT_TRUE(row) << where << ": a gap of " << figure << " is not listed as " << key;
-        if (row) EXPECT_TRUE(test::contains(row->reason, figure)) << key << " does not give the gap " << figure;
-      } else {
-        EXPECT_FALSE(row) << key << " stands in signoff/pending, but the gap is " << figure;
-      }
+      test::expect_listed_miss(pending, key, delay_gap, 0.01, where);
     }
   }
 }
