@@ -4,7 +4,7 @@ Every stage of a cell is mapped onto one of a few transistor-level primitives, a
 
 ## Topologies
 
-All devices are `sg13_lv_nmos` and `sg13_lv_pmos` at the kit's channel length with the kit's diffusion rule (ad = as = d w, pd = ps = 2 (w + d)). The length (130 nm) and d (0.34 um) are read from the kit netlist of sg13g2_inv_1 and checked against every single-finger device of the cells.
+All devices are `sg13_lv_nmos` and `sg13_lv_pmos` at the kit's channel length with the kit's diffusion rule (ad = as = d w, pd = ps = 2 (w + d)). The length (130 nm) and d (0.34 um) are read from the kit netlist of sg13g2_inv_1, and a unit test finds the same rule on every single-finger device of the six cells (`NetlistKit.DeviceRuleOfTheStudyCells`).
 
 | primitive | output | conducting path, output to rail | switching device | opposing device | lumped |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The deck also holds CEQ, an explicit capacitor beside CL. A stage's Ceq (the dif
 | WSW, WEQ, WTOP, WBOTTOM, WPASS, WPARALLEL | widths on the conducting path, entering by their reciprocals |
 | WOP | width of the opposing device |
 
-Each point gives three figures: the delay (input 50 % to output 50 %), the output slew (20 % to 80 %), and the time from the start of the input edge to the output's 50 % crossing. The last is what the delay models fit, because it stays positive where the delay does not (InvFall at 4 um, 0.21 um, 0.5 fF and 2.6 ns gives -447.5 ps of delay and 1719 ps from the input's start).
+Each point gives three figures: the delay (input 50 % to output 50 %), the output slew (20 % to 80 %), and the time from the start of the input edge to the output's 50 % crossing. The last is what the delay models fit, because it stays positive where the delay does not (InvFall at 4 um, 0.21 um, 0.5 fF and 2.6 ns gives -447.5 ps of delay and 1719 ps from the input's start, `PrimitiveRuns.NegativeStageDelayKeepsAPositiveTimeFromStart`).
 
 ## Range classes
 
@@ -63,7 +63,7 @@ drivedelay sweep build/data/primitives/points.json -o build/data/primitives/resu
 drivedelay primitives tables build/data/primitives/points.json build/data/primitives/results.json
 ```
 
-The sweep runs on the worker pool with the cache, and each worker loads a primitive and class deck once and steps the rest of its points with alterparam. The tables step checks that the points file holds exactly the configured draw and that every point has its three figures, then writes `build/data/primitives/NAME-CLASS.csv` in SI units. Any failed run stops the sweep with the primitive, class, set and index of the point. `drivedelay decks` renders any point with `.meas` statements for plain `ngspice -b`.
+The sweep runs on the worker pool with the cache, and each worker loads a primitive and class deck once and steps the rest of its points with alterparam. The tables step checks that the points file holds exactly the configured draw and that every point has its three figures, then writes `build/data/primitives/NAME-CLASS.csv` in SI units. Any failed run fails the sweep, and the error names the primitive, class, set and index of every point that failed. `drivedelay decks` renders any point with `.meas` statements for plain `ngspice -b`.
 
 The transient window ends 400 ps after the input edge plus four times a deliberately high path resistance (10 kohm um for NMOS, 25 kohm um for PMOS) times the load and 2 fF/um of the output's own devices. A run whose output does not reach its slew thresholds inside the window fails. In the clean-clone CI run of commit d704929 on two cores the 15,400 runs took 273 s and 529 s of CPU, and the whole of `.ci/run` took 34 minutes, under the 45 minutes at which validation points would be cut first, so none is cut.
 
@@ -82,10 +82,11 @@ The fan-out figures give sg13g2_inv_1 a load of 2.783 fF on a rising input and 2
 
 ## Checks
 
-| check | figure |
-|---|---|
-| InvFall and InvRise at sg13g2_inv_1's widths against the kit's own subcircuit, at 30 ps, 2 fF and 600 ps, 60 fF | equal to 0.001 % in delay, slew and time from start |
-| PrimFallA with WEQ against two explicit series devices of equal width | equal to 0.001 % |
-| the same for w1 = 3 w2 and w2 = 3 w1 | 1.8 % and 1.9 % in delay, 1.8 % and 1.6 % in slew (printed, not judged) |
-| time from start less delay, against half the ramp and against the shape's own time to 50 % | within 1e-6 of the transition |
-| the same figures from plain ngspice's `.meas` | within 0.1 % |
+| check | test | figure |
+|---|---|---|
+| InvFall and InvRise at sg13g2_inv_1's widths against the kit's own subcircuit, at 30 ps, 2 fF and 600 ps, 60 fF | `PrimitiveRuns.InvertersAgainstTheKitInverter` | within 0.001 % in delay, slew and time from start |
+| PrimFallA with WEQ against two explicit series devices of equal width | `PrimitiveRuns.SeriesEquivalentWidthAgainstExplicitDevices` | within 0.001 % |
+| the same for w1 = 3 w2 and w2 = 3 w1 | the same | 1.8 % and 1.9 % in delay, 1.8 % and 1.6 % in slew (printed, not judged) |
+| time from start less delay, against half the ramp and against the shape's own time to 50 % | `PrimitiveRuns.TimeFromTheInputStartByHandAndByPlainNgspice`, `PrimitiveRuns.TimeFromTheShapedInputStartByHand` | within 1e-6 of the transition |
+| the same figures from plain ngspice's `.meas` | `PrimitiveRuns.TimeFromTheInputStartByHandAndByPlainNgspice` | within 0.1 % |
+| fit and validation points share none and repeat from their seeds | `PrimitivePoints.FitAndValidationShareNoPointAndRepeatFromTheirSeeds` | exact |
