@@ -26,18 +26,8 @@ using nlohmann::json;
 
 namespace {
 
-json read_json(const fs::path& file) {
-  std::ifstream in(file);
-  if (!in) throw dd::Error("cannot read " + file.string());
-  try {
-    return json::parse(in);
-  } catch (const json::exception& error) {
-    throw dd::Error(file.string() + ": " + error.what());
-  }
-}
-
 std::vector<dd::spice::Point> read_points(const fs::path& points_file) {
-  json items = read_json(points_file);
+  json items = dd::read_json(points_file);
   if (!items.is_array()) throw dd::Error(points_file.string() + " is not a list of points");
   std::vector<dd::spice::Point> points;
   for (const auto& item : items) {
@@ -97,7 +87,7 @@ int decks_command(const fs::path& points_file, const fs::path& folder) {
 int compare_command(const fs::path& points_file, const fs::path& results_file, const fs::path& folder) {
   const double agreement = 0.001;
   std::vector<dd::spice::Point> points = read_points(points_file);
-  json results = read_json(results_file);
+  json results = dd::read_json(results_file);
   if (!results.is_array() || results.size() != points.size())
     throw dd::Error(results_file.string() + " does not hold one result for each of the " +
                     std::to_string(points.size()) + " points of " + points_file.string());

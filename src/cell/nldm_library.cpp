@@ -5,6 +5,7 @@
 #include <fstream>
 
 #include "common/error.h"
+#include "common/files.h"
 #include "common/kit.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -17,14 +18,9 @@ using nlohmann::json;
 
 namespace {
 
-json read_json(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read " + path.string() + "; run drivedelay characterise first");
-  try {
-    return json::parse(in);
-  } catch (const json::exception& error) {
-    throw Error(path.string() + ": " + error.what());
-  }
+json read_measured(const fs::path& path) {
+  if (!fs::exists(path)) throw Error("cannot read " + path.string() + "; run drivedelay characterise first");
+  return dd::read_json(path);
 }
 
 bool listed(const std::vector<report::LeftOutArc>& left_out, const std::string& corner, const std::string& cell,
@@ -195,7 +191,7 @@ std::vector<std::string> write_nldm_libraries(const LibraryOptions& options) {
   std::vector<std::string> written;
   for (const auto& name : options.cells) {
     fs::path data_path = options.data_dir / options.corner / (name + ".json");
-    json data = read_json(data_path);
+    json data = read_measured(data_path);
     check_units(data, shipped.header, data_path.string());
     bool whole = true;
     liberty::Cell cell = nldm_cell(data, find_cell(configs, name), shipped.header, left_out, &whole);

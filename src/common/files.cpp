@@ -10,6 +10,16 @@
 
 namespace dd {
 
+nlohmann::json read_json(const std::filesystem::path& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read " + path.string());
+  try {
+    return nlohmann::json::parse(in);
+  } catch (const nlohmann::json::exception& error) {
+    throw Error(path.string() + ": " + error.what());
+  }
+}
+
 namespace fs = std::filesystem;
 
 std::string read_text(const fs::path& path) {

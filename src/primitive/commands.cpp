@@ -28,16 +28,6 @@ Plan make_plan(const PrimitiveOptions& options) {
   return plan;
 }
 
-json read_json(const fs::path& file) {
-  std::ifstream in(file);
-  if (!in) throw Error("cannot read " + file.string());
-  try {
-    return json::parse(in);
-  } catch (const json::exception& error) {
-    throw Error(file.string() + ": " + error.what());
-  }
-}
-
 std::string table_name(const std::string& primitive, RangeClass range_class) {
   return primitive + "-" + class_name(range_class) + ".csv";
 }

@@ -8,6 +8,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
+#include "common/files.h"
 #include "liberty/reader.h"
 #include "model/table.h"
 
@@ -22,16 +23,6 @@ std::string format(const char* pattern, double a, double b = 0, double c = 0, do
   char text[256];
   std::snprintf(text, sizeof text, pattern, a, b, c, d);
   return text;
-}
-
-json read_json(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read " + path.string());
-  try {
-    return json::parse(in);
-  } catch (const json::exception& error) {
-    throw Error(path.string() + ": " + error.what());
-  }
 }
 
 const liberty::TimingGroup* written_group(const liberty::WrittenLibrary& library, const std::string& cell,

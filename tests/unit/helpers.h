@@ -54,7 +54,9 @@ inline void expect_listed_miss(const std::vector<report::PendingRow>& pending, c
     if (candidate.key == key) row = &candidate;
   if (std::fabs(gap) > aim) {
     EXPECT_TRUE(row) << where << ": a gap of " << figure << " is not listed as " << key;
-    if (row) EXPECT_TRUE(contains(row->reason, figure)) << key << " does not give the gap " << figure;
+    if (row) {
+      EXPECT_TRUE(contains(row->reason, figure)) << key << " does not give the gap " << figure;
+    }
   } else {
     EXPECT_FALSE(row) << key << " stands in signoff/pending, but the gap is " << figure;
   }

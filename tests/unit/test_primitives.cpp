@@ -347,7 +347,9 @@ TEST(PrimitiveRuns, SeriesEquivalentWidthAgainstExplicitDevices) {
       double lumped = results[k].at(figure), pair = results[k + 1].at(figure);
       std::printf("PrimFallA, w1 %.2f um, w2 %.2f um: %s lumped %.4g ps, explicit %.4g ps, gap %.3f %%\n", w1 * 1e6,
                   w2 * 1e6, figure, lumped * 1e12, pair * 1e12, 100 * gap(lumped, pair));
-      if (w1 == w2) EXPECT_LE(gap(lumped, pair), 0.01) << figure;
+      if (w1 == w2) {
+        EXPECT_LE(gap(lumped, pair), 0.01) << figure;
+      }
     }
   }
 }
