@@ -1,4 +1,4 @@
-* PrimFallA: the NMOS next to the output switches above a conducting stack of width weq
+* PrimFallA: the NMOS next to the output switches above one conducting NMOS of width weq
 .lib cornerMOSlv.lib {CORNER}
 .param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
 .param wsw={WSW} weq={WEQ} wop={WOP}
@@ -15,8 +15,7 @@ XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)}
 VVDD vdd 0 {vdd}
 VIN in 0 PWL({INPUT_WAVE})
 XSW out in stack1 0 nch w={wsw}
-XEQ1 stack1 vdd stack2 0 nch w={2*weq}
-XEQ2 stack2 vdd 0 0 nch w={2*weq}
+XEQ stack1 vdd 0 0 nch w={weq}
 XOP out in vdd vdd pch w={wop}
 CL out 0 {cl}
 CEQ out 0 {ceq}

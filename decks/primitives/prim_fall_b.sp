@@ -1,4 +1,4 @@
-* PrimFallB: the NMOS next to the rail switches below a conducting stack of width weq
+* PrimFallB: the NMOS next to the rail switches below one conducting NMOS of width weq
 .lib cornerMOSlv.lib {CORNER}
 .param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
 .param wsw={WSW} weq={WEQ} wop={WOP}
@@ -14,9 +14,8 @@ XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)}
 
 VVDD vdd 0 {vdd}
 VIN in 0 PWL({INPUT_WAVE})
-XEQ1 out vdd stack1 0 nch w={2*weq}
-XEQ2 stack1 vdd stack2 0 nch w={2*weq}
-XSW stack2 in 0 0 nch w={wsw}
+XEQ out vdd stack1 0 nch w={weq}
+XSW stack1 in 0 0 nch w={wsw}
 XOP out in vdd vdd pch w={wop}
 CL out 0 {cl}
 CEQ out 0 {ceq}

@@ -1,4 +1,4 @@
-* PrimRiseA: the PMOS next to the output switches below a conducting stack of width weq
+* PrimRiseA: the PMOS next to the output switches below one conducting PMOS of width weq
 .lib cornerMOSlv.lib {CORNER}
 .param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
 .param wsw={WSW} weq={WEQ} wop={WOP}
@@ -15,8 +15,7 @@ XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)}
 VVDD vdd 0 {vdd}
 VIN in 0 PWL({INPUT_WAVE})
 XSW out in stack1 vdd pch w={wsw}
-XEQ1 stack1 0 stack2 vdd pch w={2*weq}
-XEQ2 stack2 0 vdd vdd pch w={2*weq}
+XEQ stack1 0 vdd vdd pch w={weq}
 XOP out in 0 0 nch w={wop}
 CL out 0 {cl}
 CEQ out 0 {ceq}

@@ -1,4 +1,4 @@
-* PrimRiseB: the PMOS next to the rail switches above a conducting stack of width weq
+* PrimRiseB: the PMOS next to the rail switches above one conducting PMOS of width weq
 .lib cornerMOSlv.lib {CORNER}
 .param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
 .param wsw={WSW} weq={WEQ} wop={WOP}
@@ -14,9 +14,8 @@ XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)}
 
 VVDD vdd 0 {vdd}
 VIN in 0 PWL({INPUT_WAVE})
-XEQ1 out 0 stack1 vdd pch w={2*weq}
-XEQ2 stack1 0 stack2 vdd pch w={2*weq}
-XSW stack2 in vdd vdd pch w={wsw}
+XEQ out 0 stack1 vdd pch w={weq}
+XSW stack1 in vdd vdd pch w={wsw}
 XOP out in 0 0 nch w={wop}
 CL out 0 {cl}
 CEQ out 0 {ceq}

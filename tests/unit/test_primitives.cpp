@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -323,33 +324,99 @@ TEST(PrimitiveRuns, InvertersAgainstTheKitInverter) {
     }
 }
 
-// A lumped width weq is two devices of 2 weq. Two explicit devices of equal width are that realisation;
-// for w1 = 3 w2 the gap is printed, as a figure of the lumping.
+const std::vector<std::pair<std::string, std::string>> stacks{{"PrimFallA", "prim_fall_a"},
+                                                                 {"PrimFallB", "prim_fall_b"},
+                                                                 {"PrimRiseA", "prim_rise_a"},
+                                                                 {"PrimRiseB", "prim_rise_b"}};
+
+// The slot of the two-high stacks is one device of width WEQ, the same run as that device written out.
+TEST(PrimitiveRuns, StackSlotAgainstOneExplicitDevice) {
+  std::vector<dd::spice::Point> points;
+  for (const auto& [name, file] : stacks)
+    for (const auto& values : {std::vector<double>{30e-12, 3e-15, 0.55e-6, 1.3e-6, 0.42e-6},
+                               std::vector<double>{200e-12, 12e-15, 1.6e-6, 0.35e-6, 0.9e-6}}) {
+      auto slot = deck_point(name, RangeClass::internal, values, name + " slot");
+      auto written = slot;
+      written.deck = (cases / (file + "_explicit.sp")).string();
+      written.label = name + " explicit";
+      written.parameters.erase("WEQ");
+      written.parameters["WSTATIC"] = values[3];
+      points.push_back(slot);
+      points.push_back(written);
+    }
+  auto results = dd::spice::run_sweep(points, dd::test::sweep_options(2, "primitives-slot"));
+  for (size_t k = 0; k < points.size(); k += 2)
+    for (const char* figure : {"stage.delay", "stage.slew"}) {
+      double slot = results[k].at(figure), written = results[k + 1].at(figure);
+      std::printf("%s at TR %g, CL %g, WEQ %g: %s %.4g ps, explicit %.4g ps, gap %.5f %%\n", points[k].label.c_str(),
+                  points[k].parameters.at("TR"), points[k].parameters.at("CL"), points[k].parameters.at("WEQ"), figure,
+                  slot * 1e12, written * 1e12, 100 * gap(slot, written));
+      EXPECT_LE(gap(slot, written), 1e-5) << points[k].label << " " << figure;
+    }
+}
+
+// The clock-mode path lumps the pass device and the inverter's device into WEQ, realised as two devices of
+// 2 WEQ. Two explicit devices of equal width are that realisation. For a pass device three times the
+// driver's width, and the reverse, the gap is printed as a figure of the lumping.
 TEST(PrimitiveRuns, SeriesEquivalentWidthAgainstExplicitDevices) {
   std::vector<dd::spice::Point> points;
-  const double transition = 80e-12, load = 6e-15, switching = 1e-6, opposing = 1.5e-6;
-  for (auto [w1, w2] : {std::pair{1.2e-6, 1.2e-6}, {1.8e-6, 0.6e-6}, {0.6e-6, 1.8e-6}}) {
-    double weq = w1 * w2 / (w1 + w2);
-    auto lumped = deck_point("PrimFallA", RangeClass::internal, {transition, load, switching, weq, opposing}, "lumped");
+  const double transition = 80e-12, load = 6e-15, parallel = 1e-6, keeper = 0.42e-6;
+  for (auto [pass, driver] : {std::pair{0.74e-6, 0.74e-6}, {1.8e-6, 0.6e-6}, {0.6e-6, 1.8e-6}}) {
+    double weq = pass * driver / (pass + driver);
+    auto lumped =
+        deck_point("SeqFallClock", RangeClass::internal, {transition, load, weq, parallel, keeper}, "lumped");
     auto explicit_pair = lumped;
-    explicit_pair.deck = (cases / "prim_fall_a_explicit.sp").string();
+    explicit_pair.deck = (cases / "seq_fall_clock_explicit.sp").string();
     explicit_pair.label = "explicit";
     explicit_pair.parameters.erase("WEQ");
-    explicit_pair.parameters["W1"] = w1;
-    explicit_pair.parameters["W2"] = w2;
+    explicit_pair.parameters["WPASS"] = pass;
+    explicit_pair.parameters["WDRIVER"] = driver;
     points.push_back(lumped);
     points.push_back(explicit_pair);
   }
   auto results = dd::spice::run_sweep(points, dd::test::sweep_options(2, "primitives-weq"));
   for (size_t k = 0; k < points.size(); k += 2) {
-    double w1 = points[k + 1].parameters.at("W1"), w2 = points[k + 1].parameters.at("W2");
+    double pass = points[k + 1].parameters.at("WPASS"), driver = points[k + 1].parameters.at("WDRIVER");
     for (const char* figure : {"stage.delay", "stage.slew"}) {
       double lumped = results[k].at(figure), pair = results[k + 1].at(figure);
-      std::printf("PrimFallA, w1 %.2f um, w2 %.2f um: %s lumped %.4g ps, explicit %.4g ps, gap %.3f %%\n", w1 * 1e6,
-                  w2 * 1e6, figure, lumped * 1e12, pair * 1e12, 100 * gap(lumped, pair));
-      if (w1 == w2) {
-        EXPECT_LE(gap(lumped, pair), 0.01) << figure;
+      std::printf("SeqFallClock, pass %.2f um, driver %.2f um: %s lumped %.4g ps, explicit %.4g ps, gap %.3f %%\n",
+                  pass * 1e6, driver * 1e6, figure, lumped * 1e12, pair * 1e12, 100 * gap(lumped, pair));
+      if (pass == driver) {
+        EXPECT_LE(gap(lumped, pair), 1e-5) << figure;
       }
+    }
+  }
+}
+
+// What the one-device slot moved: the former slot of two devices of 2 WEQ against one of WEQ, at a 550 nm
+// switch and slot and a 420 nm opposing device. The pair ran PrimFallA fast. It ran both B stacks slow,
+// because the switch then discharged two precharged internal nodes between wider devices. PrimRiseA moves
+// either way, so its sign is printed, not judged.
+TEST(PrimitiveRuns, OneDeviceSlotAgainstTheFormerPair) {
+  const std::map<std::string, int> sign{{"PrimFallA", -1}, {"PrimFallB", 1}, {"PrimRiseA", 0}, {"PrimRiseB", 1}};
+  std::vector<dd::spice::Point> points;
+  for (const auto& [name, file] : stacks)
+    for (double transition : {15e-12, 200e-12})
+      for (double load : {2e-15, 10e-15}) {
+        auto slot = deck_point(name, RangeClass::internal, {transition, load, 0.55e-6, 0.55e-6, 0.42e-6}, name);
+        auto pair = slot;
+        pair.deck = (cases / (file + "_pair.sp")).string();
+        points.push_back(slot);
+        points.push_back(pair);
+      }
+  auto results = dd::spice::run_sweep(points, dd::test::sweep_options(2, "primitives-former-pair"));
+  for (size_t k = 0; k < points.size(); k += 2) {
+    double slot = results[k].at("stage.delay"), pair = results[k + 1].at("stage.delay");
+    double slot_slew = results[k].at("stage.slew"), pair_slew = results[k + 1].at("stage.slew");
+    double moved = (pair - slot) / slot;
+    std::printf("%s at %3.0f ps, %2.0f fF: delay one device %.4g ps, pair %.4g ps, %+.2f %%; slew %.4g ps, %.4g ps, "
+                "%+.2f %%\n",
+                points[k].label.c_str(), points[k].parameters.at("TR") * 1e12, points[k].parameters.at("CL") * 1e15,
+                slot * 1e12, pair * 1e12, 100 * moved, slot_slew * 1e12, pair_slew * 1e12,
+                100 * (pair_slew - slot_slew) / slot_slew);
+    EXPECT_GT(std::fabs(moved), 1e-5) << points[k].label;
+    if (sign.at(points[k].label) != 0) {
+      EXPECT_GT(sign.at(points[k].label) * moved, 0) << points[k].label;
     }
   }
 }

@@ -1,7 +1,7 @@
-* PrimFallA with its conducting stack as two explicit devices, w1 next to the switching device and w2 next to the rail
+* PrimFallA with its static NMOS written out as one device of width wstatic
 .lib cornerMOSlv.lib {CORNER}
 .param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
-.param wsw={WSW} w1={W1} w2={W2} wop={WOP}
+.param wsw={WSW} wstatic={WSTATIC} wop={WOP}
 .param lch={CHANNEL_LENGTH} ldiff={DIFFUSION}
 .temp {TEMPERATURE}
 
@@ -15,8 +15,7 @@ XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)}
 VVDD vdd 0 {vdd}
 VIN in 0 PWL({INPUT_WAVE})
 XSW out in stack1 0 nch w={wsw}
-XLOW1 stack1 vdd stack2 0 nch w={w1}
-XLOW2 stack2 vdd 0 0 nch w={w2}
+XSTATIC stack1 vdd 0 0 nch w={wstatic}
 XOP out in vdd vdd pch w={wop}
 CL out 0 {cl}
 CEQ out 0 {ceq}

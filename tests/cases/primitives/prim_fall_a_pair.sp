@@ -1,0 +1,26 @@
+* PrimFallA with the former slot, two NMOS of 2 weq in series
+.lib cornerMOSlv.lib {CORNER}
+.param vdd={VDD} tr={TR} cl={CL} ceq={CEQ} tstart={TSTART} tstop={TSTOP}
+.param wsw={WSW} weq={WEQ} wop={WOP}
+.param lch={CHANNEL_LENGTH} ldiff={DIFFUSION}
+.temp {TEMPERATURE}
+
+.subckt nch d g s b w=1u
+XM d g s b sg13_lv_nmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)} ps={2*(w+ldiff)}
+.ends
+.subckt pch d g s b w=1u
+XM d g s b sg13_lv_pmos w={w} l={lch} ad={w*ldiff} as={w*ldiff} pd={2*(w+ldiff)} ps={2*(w+ldiff)}
+.ends
+
+VVDD vdd 0 {vdd}
+VIN in 0 PWL({INPUT_WAVE})
+XSW out in stack1 0 nch w={wsw}
+XEQ1 stack1 vdd stack2 0 nch w={2*weq}
+XEQ2 stack2 vdd 0 0 nch w={2*weq}
+XOP out in vdd vdd pch w={wop}
+CL out 0 {cl}
+CEQ out 0 {ceq}
+.save v(in) v(out)
+.option reltol={RELTOL} trtol={TRTOL}
+.tran {PRINT_STEP} {tstop} 0 {MAXSTEP}
+.end
