@@ -10,18 +10,29 @@ All devices are `sg13_lv_nmos` and `sg13_lv_pmos` at the kit's channel length wi
 |---|---|---|---|---|---|
 | InvFall | falls | NMOS WSW | WSW | PMOS WOP on the same input | nothing |
 | InvRise | rises | PMOS WSW | WSW | NMOS WOP on the same input | nothing |
-| PrimFallA | falls | NMOS WSW, then WEQ | WSW, next to the output | PMOS WOP | WEQ, as two NMOS of 2 WEQ |
-| PrimFallB | falls | WEQ, then NMOS WSW | WSW, next to the rail | PMOS WOP | WEQ, as two NMOS of 2 WEQ |
+| PrimFallA | falls | NMOS WSW, then WEQ | WSW, next to the output | PMOS WOP | WEQ, as one NMOS |
+| PrimFallB | falls | WEQ, then NMOS WSW | WSW, next to the rail | PMOS WOP | WEQ, as one NMOS |
 | PrimCoFall | falls | NMOS WTOP, WSW, WBOTTOM | WSW, in the middle | PMOS WOP | nothing |
-| PrimRiseA, PrimRiseB, PrimCoRise | rise | as the falling ones, in PMOS | as above | NMOS WOP | as above |
+| PrimRiseA, PrimRiseB, PrimCoRise | rise | as the falling ones, in PMOS | as above | NMOS WOP | as above, in PMOS |
 | SeqFallClock | falls | transmission gate onto an inverter's NMOS | the gate's NMOS | a keeper PMOS WOP on the same input | the gate's NMOS and the inverter's NMOS, as two NMOS of 2 WEQ |
 | SeqRiseClock | rises | the same in PMOS | the gate's PMOS | a keeper NMOS WOP on the same input | as above, in PMOS |
 | SeqFallData | falls | the inverter's NMOS WSW, then the open gate (NMOS WPASS) | WSW | the inverter's PMOS WOP | nothing |
 | SeqRiseData | rises | the inverter's PMOS WSW, then the open gate (PMOS WPASS) | WSW | the inverter's NMOS WOP | nothing |
 
+The slot WEQ of PrimFallA, PrimFallB, PrimRiseA and PrimRiseB is one device, because nearly every stack of the six cells is two high with one static device (XN8 over XN9 of sg13g2_slgcp_1, XN14 and XN15 of sg13g2_sdfbbp_1, the clocked inverters of the latches). A three-high stack maps its two static devices onto the slot by the series equivalent width, WEQ = w1 w2 / (w1 + w2). The clock-mode sequential primitives keep two devices of 2 WEQ, because there the lumped devices are the pass device and the inverter's conducting device, and the two are equal in the cells that use them (XN9 and XN8 of sg13g2_dfrbp_1, both 740 nm).
+
+Before commit 660ad18 the slot of the four stacks was two devices of 2 WEQ in series. At a 550 nm switch, WEQ of 550 nm, a 420 nm opposing device, 15 ps and 200 ps and 2 fF and 10 fF, the former pair differed from the one device as below (`PrimitiveRuns.OneDeviceSlotAgainstTheFormerPair`, which keeps the former decks as test cases). The pair ran PrimFallA fast and moved PrimRiseA by less than 3 % either way. Both B stacks ran much slower with the pair, because the switch had to discharge two precharged internal nodes between wider devices. Tables of the four stacks swept before that commit come from the former decks and must be swept again.
+
+| primitive | delay, pair against one device | slew, pair against one device |
+|---|---|---|
+| PrimFallA | -5.2 % to -1.4 % | -4.5 % to -1.0 % |
+| PrimFallB | +13.5 % to +42.9 % | +2.2 % to +28.3 % |
+| PrimRiseA | -2.9 % to +0.1 % | +1.0 % to +3.3 % |
+| PrimRiseB | +16.6 % to +49.5 % | +9.0 % to +37.9 % |
+
 Devices of the stack that do not switch have their gates at the rail that turns them on. In both sequential primitives the transmission gate's other device (WPARALLEL) sits beside the pass device. In clock mode its gate takes the complement of the switching edge at the same time, and the keeper holds the output at its rail until the edge turns it off. The inverter's off device has the width of its conducting one. In the cells the complement leads by one inverter delay, which these decks do not model (`plan:case:seq-clock-skew`). In data mode the gate is open throughout.
 
-Stacks with an internal node between the output and the switching device (PrimFallB, PrimRiseB, PrimCoFall, PrimCoRise) start from the edge before: the input first swings sharply the other way, so the opposing device charges the output and the conducting devices above the switch charge the internal nodes, and the measured edge follows 40 ns later for every point. The nodes keep creeping toward the rail through the conducting devices, so one hold for every point keeps them alike. At PrimFallB's fit point 0 they sit at 0.85 V and 0.87 V when the edge starts, against 0.78 V 2 ns after the precharging edge and 0.98 V and 1.01 V at the DC operating point (plain ngspice on the rendered deck at commit 1999140).
+Stacks with an internal node between the output and the switching device (PrimFallB, PrimRiseB, PrimCoFall, PrimCoRise) start from the edge before: the input first swings sharply the other way, so the opposing device charges the output and the conducting device above the switch charges the internal node, and the measured edge follows 40 ns later for every point. The node keeps creeping toward the rail through the conducting devices, so one hold for every point keeps it alike. At PrimFallB's fit point 0 its node sits at 0.87 V when the edge starts, against 0.78 V 2 ns after the precharging edge and 0.98 V at the DC operating point (plain ngspice on the rendered deck of commit 660ad18). The former deck's two nodes sat at 0.85 V and 0.87 V when the edge started (commit 1999140).
 
 The deck also holds CEQ, an explicit capacitor beside CL. A stage's Ceq (the diffusion of devices that are off and of chains that do not conduct) is electrically one load with CL, so the sweeps set it to zero and the models see CL + Ceq.
 
@@ -65,7 +76,7 @@ drivedelay primitives tables build/data/primitives/points.json build/data/primit
 
 The sweep runs on the worker pool with the cache, and each worker loads a primitive and class deck once and steps the rest of its points with alterparam. The tables step checks that the points file holds exactly the configured draw and that every point has its three figures, then writes `build/data/primitives/NAME-CLASS.csv` in SI units. Any failed run fails the sweep, and the error names the primitive, class, set and index of every point that failed. `drivedelay decks` renders any point with `.meas` statements for plain `ngspice -b`.
 
-The transient window ends 400 ps after the input edge plus four times a deliberately high path resistance (10 kohm um for NMOS, 25 kohm um for PMOS) times the load and 2 fF/um of the output's own devices. A run whose output does not reach its slew thresholds inside the window fails. In the clean-clone CI run of commit d704929 on two cores the 15,400 runs took 273 s and 529 s of CPU, and the whole of `.ci/run` took 34 minutes, under the 45 minutes at which validation points would be cut first, so none is cut.
+The transient window ends 400 ps after the input edge plus four times a deliberately high path resistance (10 kohm um for NMOS, 25 kohm um for PMOS) times the load and 2 fF/um of the output's own devices. A run whose output does not reach its slew thresholds inside the window fails. In the clean-clone CI run of commit d704929, with the former slot of two devices, on two cores the 15,400 runs took 273 s and 529 s of CPU, and the whole of `.ci/run` took 34 minutes, under the 45 minutes at which validation points would be cut first, so none is cut.
 
 ## Device benches
 
@@ -85,8 +96,10 @@ The fan-out figures give sg13g2_inv_1 a load of 2.783 fF on a rising input and 2
 | check | test | figure |
 |---|---|---|
 | InvFall and InvRise at sg13g2_inv_1's widths against the kit's own subcircuit, at 30 ps, 2 fF and 600 ps, 60 fF | `PrimitiveRuns.InvertersAgainstTheKitInverter` | within 0.001 % in delay, slew and time from start |
-| PrimFallA with WEQ against two explicit series devices of equal width | `PrimitiveRuns.SeriesEquivalentWidthAgainstExplicitDevices` | within 0.001 % |
-| the same for w1 = 3 w2 and w2 = 3 w1 | the same | 1.8 % and 1.9 % in delay, 1.8 % and 1.6 % in slew (printed, not judged) |
+| PrimFallA, PrimFallB, PrimRiseA and PrimRiseB against the same stack with its static device written out at WEQ, at 30 ps, 3 fF, WSW 0.55 um, WEQ 1.3 um, WOP 0.42 um and at 200 ps, 12 fF, 1.6 um, 0.35 um, 0.9 um | `PrimitiveRuns.StackSlotAgainstOneExplicitDevice` | within 0.001 % in delay and slew |
+| SeqFallClock with WEQ against an explicit pass device and inverter of equal width (0.74 um) | `PrimitiveRuns.SeriesEquivalentWidthAgainstExplicitDevices` | within 0.001 % |
+| the same for a pass device three times the inverter's width (1.8 um and 0.6 um) and the reverse | the same | 1.5 % and 4.5 % in delay, 4.2 % and 5.3 % in slew (printed, not judged) |
+| the four stacks with the former slot of two devices of 2 WEQ against one device | `PrimitiveRuns.OneDeviceSlotAgainstTheFormerPair` | the table under Topologies |
 | time from start less delay, against half the ramp and against the shape's own time to 50 % | `PrimitiveRuns.TimeFromTheInputStartByHandAndByPlainNgspice`, `PrimitiveRuns.TimeFromTheShapedInputStartByHand` | within 1e-6 of the transition |
 | the same figures from plain ngspice's `.meas` | `PrimitiveRuns.TimeFromTheInputStartByHandAndByPlainNgspice` | within 0.1 % |
 | fit and validation points share none and repeat from their seeds | `PrimitivePoints.FitAndValidationShareNoPointAndRepeatFromTheirSeeds` | exact |
