@@ -59,8 +59,11 @@ struct ArcJob {
   std::set<std::pair<double, double>> centre_seen;
   std::vector<TablePoint> centres;
   std::vector<std::vector<Figures>> centre_figures;
+  std::vector<TablePoint> probes;  // predicted worst points of cells whose centres passed
+  std::vector<std::vector<Figures>> probe_figures;
   std::vector<double> added_1, added_2;
   std::vector<TablePoint> validation;
+  std::vector<std::string> validation_sources;  // drawn, pending row or case NAME
   std::vector<std::vector<Figures>> validation_figures;
   std::string label() const {
     return cell->name + " " + arc->related + " to " + output + " (" + arc->timing_type +
@@ -261,6 +264,33 @@ std::pair<double, double> split_axes(const ArcJob& job, const TablePoint& centre
   return cell_split(job.index_1, job.index_2, tables, centre, simulated, limits, fraction);
 }
 
+CellPrediction predict_worst(const ArcJob& job, const TablePoint& centre, const Figures& simulated,
+                             const report::Limits& limits, int steps) {
+  std::map<std::string, std::vector<std::vector<double>>> tables;
+  for (const auto& [key, value] : simulated) tables[key] = table_values(job, key);
+  return predicted_worst(job.index_1, job.index_2, tables, centre, simulated, limits, steps);
+}
+
+bool case_matches(const ValidationCase& item, const ArcJob& job) {
+  return item.cell == job.cell->name && item.related == job.arc->related && item.output == job.output &&
+         item.timing_type == job.arc->timing_type && item.when == job.arc->when;
+}
+
+// The configured cases of one arc in library units. A case must lie inside the arc's grid, where the
+// table interpolates.
+std::vector<std::pair<std::string, TablePoint>> case_points(const Context& context, const ArcJob& job) {
+  std::vector<std::pair<std::string, TablePoint>> points;
+  for (const auto& item : context.settings.stimulus.cases) {
+    if (!case_matches(item, job)) continue;
+    TablePoint point{item.transition / context.settings.time_unit, item.load / context.settings.capacitance_unit};
+    if (point.transition <= job.index_1.front() || point.transition >= job.index_1.back() ||
+        point.load <= job.index_2.front() || point.load >= job.index_2.back())
+      throw Error("validation case " + item.name + " lies outside the grid of " + job.label());
+    points.emplace_back(item.name, point);
+  }
+  return points;
+}
+
 // SIDE-STATE PROBES
 void choose_side_states(Context& context, std::vector<ArcJob>& jobs) {
   std::vector<Request> probes;
@@ -336,6 +366,11 @@ void characterise(const CharacteriseOptions& options) {
     for (const auto& job : arc_jobs(context, find_cell(cells, name), subckts[name])) jobs.push_back(job);
   }
 
+  for (const auto& item : context.settings.stimulus.cases) {
+    if (std::find(options.cells.begin(), options.cells.end(), item.cell) == options.cells.end()) continue;
+    if (std::none_of(jobs.begin(), jobs.end(), [&](const ArcJob& job) { return case_matches(item, job); }))
+      throw Error("validation case " + item.name + " names no arc of " + item.cell);
+  }
   choose_side_states(context, jobs);
 
   // GRID
@@ -350,12 +385,15 @@ void characterise(const CharacteriseOptions& options) {
   print_phase("cell grids", grid_stats);
 
   // GRID REFINEMENT
-  // The centre of every grid cell is simulated. Where bilinear interpolation misses it by more than
-  // the refinement share of the bound, the cell is split on the axis whose curvature explains more
-  // of the error, keeping every shipped index point.
-  spice::SweepStats refine_stats;
-  // the round after the last split only checks the centres of the new cells, for the gate
-  for (int round = 0; round <= context.settings.stimulus.refine_rounds; ++round) {
+  // The centre of every grid cell is simulated. Where bilinear interpolation misses it by more than the
+  // refinement share of the bound, the cell is split on the axis whose curvature explains more of the
+  // error, keeping every shipped index point. The bound follows the figure, so a cell whose centre
+  // passes can still miss near its small end: where the centre's error, spread over the cell, comes
+  // near the bound, the predicted worst point is simulated too and splits the cell the same way.
+  const auto& refinement = context.settings.stimulus;
+  spice::SweepStats centre_stats, probe_stats, line_stats;
+  // the round after the last split only checks the new cells, for the gate
+  for (int round = 0; round <= refinement.refine_rounds; ++round) {
     std::vector<Request> centres;
     for (auto& job : jobs)
       for (size_t i = 0; i + 1 < job.index_1.size(); ++i)
@@ -364,19 +402,33 @@ void characterise(const CharacteriseOptions& options) {
           if (job.centre_seen.insert(key_of(centre)).second) centres.push_back({&job, centre, "centre"});
         }
     if (centres.empty()) break;
-    auto centre_figures = run_requests(context, centres, "grid refinement", &refine_stats);
-    bool last = round == context.settings.stimulus.refine_rounds;
+    auto centre_figures = run_requests(context, centres, "grid refinement centres", &centre_stats);
+    bool last = round == refinement.refine_rounds;
 
     std::map<ArcJob*, std::pair<std::set<double>, std::set<double>>> additions;
+    auto add_split = [&](ArcJob& job, std::pair<double, double> split) {
+      if (split.first > 0) additions[&job].first.insert(split.first);
+      if (split.second > 0) additions[&job].second.insert(split.second);
+      return split.first > 0 || split.second > 0;
+    };
+    std::vector<Request> probes;
     for (size_t n = 0; n < centres.size(); ++n) {
       ArcJob& job = *centres[n].job;
       job.centres.push_back(centres[n].point);
       job.centre_figures.push_back(centre_figures[n]);
-      if (last) continue;
-      auto split = split_axes(job, centres[n].point, slowest(centre_figures[n]), limits,
-                              context.settings.stimulus.refine_fraction);
-      if (split.first > 0) additions[&job].first.insert(split.first);
-      if (split.second > 0) additions[&job].second.insert(split.second);
+      Figures simulated = slowest(centre_figures[n]);
+      if (!last && add_split(job, split_axes(job, centres[n].point, simulated, limits, refinement.refine_fraction)))
+        continue;
+      auto prediction = predict_worst(job, centres[n].point, simulated, limits, refinement.probe_steps);
+      if (prediction.ratio > refinement.probe_fraction) probes.push_back({&job, prediction.point, "probe"});
+    }
+    auto probe_figures = run_requests(context, probes, "grid refinement probes", &probe_stats);
+    for (size_t n = 0; n < probes.size(); ++n) {
+      ArcJob& job = *probes[n].job;
+      job.probes.push_back(probes[n].point);
+      job.probe_figures.push_back(probe_figures[n]);
+      if (!last)
+        add_split(job, split_axes(job, probes[n].point, slowest(probe_figures[n]), limits, refinement.refine_fraction));
     }
     if (additions.empty()) break;
 
@@ -396,9 +448,15 @@ void characterise(const CharacteriseOptions& options) {
         for (double x2 : job->index_2)
           if (!job->sims.count(key_of({x1, x2}))) new_points.push_back({job, {x1, x2}, "grid"});
     }
-    auto new_figures = run_requests(context, new_points, "grid refinement", &refine_stats);
+    auto new_figures = run_requests(context, new_points, "grid refinement lines", &line_stats);
     for (size_t n = 0; n < new_points.size(); ++n) new_points[n].job->sims[key_of(new_points[n].point)] = new_figures[n];
   }
+  print_phase("refinement centres", centre_stats);
+  print_phase("refinement probes", probe_stats);
+  print_phase("refinement lines", line_stats);
+  spice::SweepStats refine_stats{centre_stats.points + probe_stats.points + line_stats.points,
+                                 centre_stats.runs + probe_stats.runs + line_stats.runs,
+                                 centre_stats.cpu_seconds + probe_stats.cpu_seconds + line_stats.cpu_seconds};
   print_phase("grid refinement", refine_stats);
 
   // VALIDATION POINTS
@@ -408,11 +466,19 @@ void characterise(const CharacteriseOptions& options) {
     job.validation = validation_points(job.index_1, job.index_2, context.settings.stimulus.validation_points,
                                        context.settings.stimulus.validation_seed, stream, context.settings.stimulus.interval_margin,
                                        context.settings.stimulus.last_interval_points);
+    job.validation_sources.assign(job.validation.size(), "drawn");
     std::string key = report::arc_key("nldm", options.corner, job.cell->name, job.arc->related, job.output,
                                       job.arc->timing_type, job.arc->when);
     for (const auto& row : left_out)
       if (report::arc_key(row) == key)
-        for (const auto& point : row.points) job.validation.push_back(point);
+        for (const auto& point : row.points) {
+          job.validation.push_back(point);
+          job.validation_sources.push_back("pending row");
+        }
+    for (const auto& item : case_points(context, job)) {
+      job.validation.push_back(item.second);
+      job.validation_sources.push_back("case " + item.first);
+    }
     for (const auto& point : job.validation) validation.push_back({&job, point, "validation"});
   }
   spice::SweepStats validation_stats;
@@ -544,7 +610,7 @@ void characterise(const CharacteriseOptions& options) {
       arc["grid_state"] = chosen;
 
       auto points_json = [&](const std::vector<TablePoint>& points, const std::vector<std::vector<Figures>>& by_point,
-                             const std::string& source, size_t drawn) {
+                             const std::vector<std::string>& sources) {
         json list = json::array();
         for (size_t v = 0; v < points.size(); ++v) {
           Figures figures = slowest(by_point[v]);
@@ -554,15 +620,14 @@ void characterise(const CharacteriseOptions& options) {
             if (figures.count(key + ".delay"))
               item[edge] = {{"delay", figures.at(key + ".delay")}, {"slew", figures.at(key + ".slew")}};
           }
-          item["source"] = v < drawn ? source : "pending row";
+          item["source"] = sources.at(v);
           list.push_back(item);
         }
         return list;
       };
-      json validation = points_json(job.validation, job.validation_figures, "drawn",
-                                    static_cast<size_t>(context.settings.stimulus.validation_points));
-      arc["centres"] = points_json(job.centres, job.centre_figures, "centre", job.centres.size());
-      arc["validation"] = validation;
+      arc["centres"] = points_json(job.centres, job.centre_figures, std::vector<std::string>(job.centres.size(), "centre"));
+      arc["probes"] = points_json(job.probes, job.probe_figures, std::vector<std::string>(job.probes.size(), "probe"));
+      arc["validation"] = points_json(job.validation, job.validation_figures, job.validation_sources);
       out["arcs"].push_back(arc);
     }
 

@@ -187,8 +187,9 @@ StimulusConfig read_stimulus(const std::filesystem::path& path, const std::map<s
   known_keys(table_at(view["capacitance"], where + " [capacitance]"), {"transition_index", "settle_ns", "max_step_ps"}, where + " [capacitance]");
   known_keys(table_at(view["side_states"], where + " [side_states]"), {"band", "band_ps"}, where + " [side_states]");
   known_keys(table_at(view["validation"], where + " [validation]"),
-             {"seed", "points_per_arc", "interval_margin", "last_interval_points"}, where + " [validation]");
-  known_keys(table_at(view["refinement"], where + " [refinement]"), {"rounds", "fraction"}, where + " [refinement]");
+             {"seed", "points_per_arc", "interval_margin", "last_interval_points", "case"}, where + " [validation]");
+  known_keys(table_at(view["refinement"], where + " [refinement]"), {"rounds", "fraction", "probe_fraction", "probe_steps"},
+             where + " [refinement]");
 
   StimulusConfig s;
   auto stimulus = view["stimulus"];
@@ -224,6 +225,36 @@ StimulusConfig read_stimulus(const std::filesystem::path& path, const std::map<s
 
   s.refine_rounds = static_cast<int>(count_in_range(view["refinement"]["rounds"], where + " refinement.rounds", 0, 10));
   s.refine_fraction = in_range(view["refinement"]["fraction"], where + " refinement.fraction", 0, 1, true);
+  s.probe_fraction = in_range(view["refinement"]["probe_fraction"], where + " refinement.probe_fraction", 0, 1, true);
+  if (s.probe_fraction > s.refine_fraction)
+    throw Error(where + " refinement.probe_fraction must not exceed refinement.fraction");
+  s.probe_steps = static_cast<int>(count_in_range(view["refinement"]["probe_steps"], where + " refinement.probe_steps", 2, 64));
+
+  if (const toml::node* cases = file["validation"]["case"].node()) {
+    const toml::array* list = cases->as_array();
+    if (!list) throw Error(where + " [[validation.case]] must be an array of tables");
+    for (size_t k = 0; k < list->size(); ++k) {
+      std::string at = where + " validation.case " + std::to_string(k + 1);
+      const toml::table* entry = list->get(k)->as_table();
+      if (!entry) throw Error(at + " is not a table");
+      known_keys(*entry, {"name", "cell", "related", "output", "timing_type", "when", "transition_ns", "load_ff", "reason"}, at);
+      View item(*entry);
+      ValidationCase c;
+      c.name = required<std::string>(item["name"], at + " name");
+      c.cell = required<std::string>(item["cell"], at + " cell");
+      c.related = required<std::string>(item["related"], at + " related");
+      c.output = required<std::string>(item["output"], at + " output");
+      c.timing_type = required<std::string>(item["timing_type"], at + " timing_type");
+      c.when = optional_text(item["when"], at + " when");
+      c.transition = in_range(item["transition_ns"], at + " transition_ns", 0, 100, true) * 1e-9;
+      c.load = in_range(item["load_ff"], at + " load_ff", 0, 1e6, true) * 1e-15;
+      c.reason = required<std::string>(item["reason"], at + " reason");
+      if (c.name.empty() || c.reason.empty()) throw Error(at + " needs a name and a reason");
+      for (const auto& other : s.cases)
+        if (other.name == c.name) throw Error(at + ": the name " + c.name + " is used twice");
+      s.cases.push_back(c);
+    }
+  }
   return s;
 }
 

@@ -46,6 +46,15 @@ struct CornerConfig {
   std::string liberty;  // shipped library file of this corner
 };
 
+// A point of one arc that the gate judges by name, beside the drawn points
+struct ValidationCase {
+  std::string name;
+  std::string cell, related, output, timing_type, when;
+  double transition = 0;  // seconds
+  double load = 0;        // farads
+  std::string reason;
+};
+
 struct StimulusConfig {
   double start = 0;  // seconds
   double sharp = 0;
@@ -62,10 +71,13 @@ struct StimulusConfig {
   double side_state_floor = 0;  // seconds
   int refine_rounds = 0;
   double refine_fraction = 0;  // share of the bound at which a cell centre splits its cell
+  double probe_fraction = 0;   // share of the bound at which a cell's predicted worst point is simulated
+  int probe_steps = 0;         // steps across an interval in the search for that point
   unsigned long long validation_seed = 0;
   int validation_points = 0;
   double interval_margin = 0;
   int last_interval_points = 0;
+  std::vector<ValidationCase> cases;
 };
 
 struct CiSample {

@@ -1,6 +1,7 @@
 #include "report/gate.h"
 
 #include <cmath>
+#include <map>
 #include <cstdio>
 #include <fstream>
 #include <nlohmann/json.hpp>
@@ -217,8 +218,10 @@ int run_gate(const GateOptions& options) {
                                  model::bilinear(grid_1, grid_2, values, index_1[i], index_2[j]) * scale,
                                  simulated_grid.at(i).at(j).get<double>(), "grid"});
           std::vector<json> off_grid;
-          for (const char* list : {"validation", "centres"})
-            for (const auto& point : arc.value(list, json::array())) off_grid.push_back(point);
+          for (const char* list : {"validation", "centres", "probes"}) {
+            if (!arc.contains(list)) throw Error(key + ": the data has no list of " + list);
+            for (const auto& point : arc.at(list)) off_grid.push_back(point);
+          }
           for (const auto& point : off_grid) {
             if (!point.contains(edge)) throw Error(key + ": a point off the grid lacks the " + edge + " edge");
             double transition = point.at("transition");
@@ -247,6 +250,15 @@ int run_gate(const GateOptions& options) {
       std::printf("%-44s %-5s worst %6.2f %% %7.2f ps over %3d samples  %s\n", key.substr(key.find(':') + 1).c_str(),
                   verdict.miss ? "MISS" : "pass", verdict.worst_pct, verdict.worst_ps, verdict.samples,
                   verdict.worst_where.c_str());
+      // named cases, each judged on its own as well
+      std::map<std::string, std::vector<Sample>> cases;
+      for (const auto& sample : samples)
+        if (sample.source.rfind("case ", 0) == 0) cases[sample.source].push_back(sample);
+      for (const auto& [name, case_samples] : cases) {
+        Verdict judged = judge_arc(key, case_samples, limits);
+        std::printf("  %-42s %-5s worst %6.2f %% %7.2f ps  %s\n", name.c_str(), judged.miss ? "MISS" : "pass",
+                    judged.worst_pct, judged.worst_ps, judged.worst_where.c_str());
+      }
       report.push_back({{"key", key}, {"miss", verdict.miss}, {"worst_pct", verdict.worst_pct},
                         {"worst_ps", verdict.worst_ps}, {"where", verdict.worst_where}, {"samples", verdict.samples},
                         {"misses", verdict.misses}, {"written", group != nullptr}});

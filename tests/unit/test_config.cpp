@@ -171,3 +171,30 @@ TEST(Config, DeassertedControlsComeFromClearAndPreset) {
   cell.state.attributes = {{"clear", "!(RESET_B)"}};
   EXPECT_THROW(deasserted_controls(cell), Error);
 }
+
+TEST(Config, ProbeKeysJustPastTheirRange) {
+  EXPECT_TRUE(contains(stimulus_error("probe_fraction = 0.5", "probe_fraction = 0.81"), "must not exceed refinement.fraction"));
+  EXPECT_DOUBLE_EQ(read_stimulus(variant("characterisation.toml", "probe_fraction = 0.5", "probe_fraction = 0.8")).probe_fraction,
+                   0.8);
+  EXPECT_TRUE(contains(stimulus_error("probe_fraction = 0.5", "probe_fraction = 0"), "refinement.probe_fraction"));
+  EXPECT_TRUE(contains(stimulus_error("probe_steps = 16", "probe_steps = 1"), "refinement.probe_steps"));
+  EXPECT_EQ(read_stimulus(variant("characterisation.toml", "probe_steps = 16", "probe_steps = 2")).probe_steps, 2);
+  EXPECT_TRUE(contains(stimulus_error("probe_steps = 16", "# probe_steps = 16"), "refinement.probe_steps is missing"));
+}
+
+TEST(Config, ValidationCasesAreChecked) {
+  auto cases = read_stimulus("config/characterisation.toml").cases;
+  ASSERT_GE(cases.size(), 1u);
+  EXPECT_EQ(cases[0].name, "sdfbbp-clk-q-first-load-interval");
+  EXPECT_EQ(cases[0].when, "");
+  EXPECT_DOUBLE_EQ(cases[0].transition, 0.7604e-9);
+  EXPECT_DOUBLE_EQ(cases[0].load, 7.635e-15);
+
+  EXPECT_TRUE(contains(stimulus_error("load_ff = 7.635", "load_ff = 0"), "validation.case 1 load_ff"));
+  EXPECT_TRUE(contains(stimulus_error("transition_ns = 0.7604", "transition_ns = \"0.7604\""), "validation.case 1 transition_ns"));
+  EXPECT_TRUE(contains(stimulus_error("cell = \"sg13g2_sdfbbp_1\"", "cells = \"sg13g2_sdfbbp_1\""), "'cells'"));
+  EXPECT_TRUE(contains(stimulus_error("name = \"sdfbbp-clk-q-scan-first-load-interval\"", "name = \"sdfbbp-clk-q-first-load-interval\""),
+                       "used twice"));
+  std::string message = stimulus_error("reason = \"rise_transition", "because = \"rise_transition");
+  EXPECT_TRUE(contains(message, "validation.case 1")) << message;
+}

@@ -3,6 +3,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <nlohmann/json.hpp>
 #include <string>
 
@@ -79,8 +80,16 @@ struct GateFolder {
   }
 };
 
-// two edges, delay and slew, each at 16 grid points, 3 drawn points and 2 centres
-constexpr int samples_per_arc = 2 * 2 * (16 + 3 + 2);
+// two edges, delay and slew, each at 16 grid points, 3 drawn points, 2 centres and 1 probe
+constexpr int samples_per_arc = 2 * 2 * (16 + 3 + 2 + 1);
+
+// The fixture's data with one change, written into the gate's folder
+void edit_data(const GateFolder& folder, const std::function<void(json&)>& change) {
+  fs::path file = folder.root / "data/tt" / (cell + ".json");
+  json data = json::parse(dd::read_text(file));
+  change(data.at("arcs")[0]);
+  std::ofstream(file) << data.dump(1) << "\n";
+}
 
 }  // namespace
 
@@ -155,4 +164,40 @@ TEST(GateRun, RowPointThatWasNotSimulatedFails) {
     named = named || failure.get<std::string>().find("0.3 ns, 0.05 pF of pending line 1 has not been simulated") !=
                          std::string::npos;
   EXPECT_TRUE(named) << report.at("failures").dump(1);
+}
+
+// A probe point off the centre of its cell is judged like any other point off the grid.
+TEST(GateRun, ProbePointPastTheBoundIsAMiss) {
+  GateFolder folder(false);
+  edit_data(folder, [](json& arc) { arc.at("probes")[0].at("rise").at("slew") = 0.9 * 8.2197e-11; });
+  EXPECT_EQ(run_gate(folder.options), 1);
+  json report = folder.report();
+  ASSERT_EQ(report.at("failures").size(), 1u);
+  std::string failure = report.at("failures")[0];
+  EXPECT_NE(failure.find("slew rise at 0.1 ns, 0.012 pF (probe:"), std::string::npos) << failure;
+}
+
+TEST(GateRun, DataWithoutItsProbeListFails) {
+  GateFolder folder(false);
+  edit_data(folder, [](json& arc) { arc.erase("probes"); });
+  EXPECT_THROW(run_gate(folder.options), dd::Error);
+}
+
+// A named case is judged with the arc and printed on a line of its own
+TEST(GateRun, NamedCaseIsPrintedOnItsOwn) {
+  GateFolder folder(false);
+  edit_data(folder, [](json& arc) {
+    json point = arc.at("probes")[0];
+    point["source"] = "case first-load-interval";
+    point.at("fall").at("delay") = 1.2 * 1.4335e-10;
+    arc.at("validation").push_back(point);
+  });
+  ::testing::internal::CaptureStdout();
+  int failures = run_gate(folder.options);
+  std::string printed = ::testing::internal::GetCapturedStdout();
+  EXPECT_EQ(failures, 1);
+  size_t line = printed.find("  case first-load-interval");
+  ASSERT_NE(line, std::string::npos) << printed;
+  EXPECT_EQ(printed.substr(line, printed.find('\n', line) - line).find("MISS"), 45u) << printed;
+  EXPECT_EQ(folder.report().at("arcs")[0].at("samples"), samples_per_arc + 4);
 }

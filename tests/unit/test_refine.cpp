@@ -170,3 +170,102 @@ TEST(Refine, UnevenGridSplitsBothWhenNeitherBendDoubles) {
   auto split = cell_split(uneven_1, uneven_2, tables, {0.5, 5}, {{"Q.rise.delay", 60e-12}}, limits(), 0.8);
   EXPECT_EQ(split, std::make_pair(0.5, 5.0));
 }
+
+// PREDICTED WORST POINT
+
+namespace {
+
+// Curved in load only, with corners that all differ: the first load interval's centre passes at 0.62
+// of the bound, while the error over the bound peaks near its small end, where the figure is small
+double bent_in_load(double x, double y) { return 40 + 30 * x + 81.6 * y - 0.56 * y * y + 2 * x * y; }
+// Curved in both axes
+double bent_in_both(double x, double y) { return 40 + 300 * x - 20 * x * x + 81.6 * y - 0.56 * y * y + 2 * x * y; }
+
+// The largest error over the bound of the table against f at the prediction's lattice of a cell
+std::pair<TablePoint, double> worst_by_search(const std::function<double(double, double)>& f, size_t i, size_t j,
+                                              int steps) {
+  auto values = table(f);
+  std::pair<TablePoint, double> worst{{}, 0};
+  for (int p = 1; p < steps; ++p)
+    for (int q = 1; q < steps; ++q) {
+      if (2 * p == steps && 2 * q == steps) continue;
+      TablePoint point{rounded_inside(index_1[i], index_1[i + 1], double(p) / steps),
+                       rounded_inside(index_2[j], index_2[j + 1], double(q) / steps)};
+      double simulated = f(point.transition, point.load) * 1e-12;
+      double ratio = std::fabs(dd::model::bilinear(index_1, index_2, values, point.transition, point.load) - simulated) /
+                     std::max(0.05 * simulated, 2e-12);
+      if (ratio > worst.second) worst = {point, ratio};
+    }
+  return worst;
+}
+
+}  // namespace
+
+TEST(Refine, PredictionFindsTheWorstPointOfACellWhoseCentrePasses) {
+  Tables tables{{"Q.rise.slew", table(bent_in_load)}};
+  std::map<std::string, double> centre{{"Q.rise.slew", bent_in_load(0.5, 5) * 1e-12}};
+  ASSERT_EQ(cell_split(index_1, index_2, tables, {0.5, 5}, centre, limits(), 0.8), std::make_pair(0.0, 0.0));
+
+  CellPrediction prediction = predicted_worst(index_1, index_2, tables, {0.5, 5}, centre, limits(), 16);
+  auto searched = worst_by_search(bent_in_load, 0, 0, 16);
+  std::printf("predicted %.4f of the bound at %.4g, %.4g; searched %.4f at %.4g, %.4g\n", prediction.ratio,
+              prediction.point.transition, prediction.point.load, searched.second, searched.first.transition,
+              searched.first.load);
+  EXPECT_EQ(prediction.figure, "Q.rise.slew");
+  EXPECT_NEAR(prediction.ratio, searched.second, 1e-9);
+  EXPECT_DOUBLE_EQ(prediction.point.transition, searched.first.transition);
+  EXPECT_DOUBLE_EQ(prediction.point.load, searched.first.load);
+  EXPECT_GT(prediction.ratio, 0.8);
+  EXPECT_LT(prediction.point.load, 5);
+
+  // the simulated worst point then splits the load interval
+  std::map<std::string, double> at_probe{{"Q.rise.slew", bent_in_load(prediction.point.transition, prediction.point.load) * 1e-12}};
+  EXPECT_EQ(cell_split(index_1, index_2, tables, prediction.point, at_probe, limits(), 0.8), std::make_pair(0.0, 5.0));
+}
+
+TEST(Refine, PredictionInTheLastIntervalOfBothAxes) {
+  Tables tables{{"Q.fall.delay", table(bent_in_both)}};
+  TablePoint centre{2.5, 25};
+  std::map<std::string, double> simulated{{"Q.fall.delay", bent_in_both(2.5, 25) * 1e-12}};
+  CellPrediction prediction = predicted_worst(index_1, index_2, tables, centre, simulated, limits(), 8);
+  auto searched = worst_by_search(bent_in_both, 2, 2, 8);
+  EXPECT_NEAR(prediction.ratio, searched.second, 1e-9);
+  EXPECT_DOUBLE_EQ(prediction.point.transition, searched.first.transition);
+  EXPECT_DOUBLE_EQ(prediction.point.load, searched.first.load);
+  EXPECT_GT(prediction.point.transition, 2);
+  EXPECT_GT(prediction.point.load, 20);
+}
+
+TEST(Refine, PredictionTakesTheWorseFigureInEitherOrder) {
+  auto flat = table([](double x, double y) { return 400 + 10 * x + 3 * y; });
+  for (auto [bent, plain] : {std::pair{"Q.rise.slew", "Q.rise.delay"}, {"Q.fall.delay", "Q.fall.slew"}}) {
+    Tables tables{{bent, table(bent_in_load)}, {plain, flat}};
+    std::map<std::string, double> centre{{bent, bent_in_load(0.5, 5) * 1e-12}, {plain, 420e-12}};
+    CellPrediction prediction = predicted_worst(index_1, index_2, tables, {0.5, 5}, centre, limits(), 16);
+    EXPECT_EQ(prediction.figure, bent);
+    EXPECT_NEAR(prediction.ratio, worst_by_search(bent_in_load, 0, 0, 16).second, 1e-9);
+  }
+}
+
+TEST(Refine, PredictionRefusesGarbledInput) {
+  Tables tables{{"Q.rise.slew", table(bent_in_load)}};
+  std::map<std::string, double> centre{{"Q.rise.slew", 450e-12}};
+  EXPECT_THROW(predicted_worst(index_1, index_2, tables, {0.5, 5}, centre, limits(), 1), dd::Error);
+  EXPECT_NO_THROW(predicted_worst(index_1, index_2, tables, {0.5, 5}, centre, limits(), 2));
+  EXPECT_THROW(predicted_worst(index_1, index_2, tables, {0.4, 5}, centre, limits(), 16), dd::Error);
+  EXPECT_THROW(predicted_worst(index_1, index_2, tables, {3.5, 5}, centre, limits(), 16), dd::Error);
+  EXPECT_THROW(predicted_worst(index_1, index_2, tables, {0.5, 5}, {{"Q.fall.slew", 450e-12}}, limits(), 16), dd::Error);
+}
+
+// Under the 2 ps floor the bow peaks at the centre, whose figure is known, so the next point is given
+TEST(Refine, PredictionLeavesOutTheCentre) {
+  auto small = [](double x, double y) { return 5 + 2 * x + 0.3 * y + 0.02 * y * y + 0.1 * x * y; };
+  Tables tables{{"Q.fall.slew", table(small)}};
+  std::map<std::string, double> centre{{"Q.fall.slew", small(0.5, 5) * 1e-12}};
+  CellPrediction prediction = predicted_worst(index_1, index_2, tables, {0.5, 5}, centre, limits(), 4);
+  // the table is straight along the transition, so the bow of 0.5 ps lies on the whole middle load line;
+  // the first point of it that is not the centre is taken
+  EXPECT_NEAR(prediction.ratio, 0.5 / 2, 1e-9);
+  EXPECT_DOUBLE_EQ(prediction.point.transition, 0.25);
+  EXPECT_DOUBLE_EQ(prediction.point.load, 5);
+}
