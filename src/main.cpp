@@ -20,32 +20,12 @@
 #include "common/files.h"
 #include "spice/session.h"
 #include "spice/sweep.h"
+#include "spice/sweep_files.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
 
 namespace {
-
-std::vector<dd::spice::Point> read_points(const fs::path& points_file) {
-  json items = dd::read_json(points_file);
-  if (!items.is_array()) throw dd::Error(points_file.string() + " is not a list of points");
-  std::vector<dd::spice::Point> points;
-  for (const auto& item : items) {
-    dd::spice::Point point;
-    point.label = "point " + std::to_string(points.size());
-    try {
-      point.label = item.value("label", point.label);
-      point.deck = item.at("deck");
-      point.fixed = item.value("fixed", std::map<std::string, std::string>{});
-      point.parameters = item.value("parameters", std::map<std::string, double>{});
-      point.request = item.at("request");
-    } catch (const json::exception& error) {
-      throw dd::Error(points_file.string() + ", " + point.label + ": " + error.what());
-    }
-    points.push_back(point);
-  }
-  return points;
-}
 
 void write_text(const fs::path& file, const std::string& text) {
   std::ofstream out(file);
@@ -53,10 +33,26 @@ void write_text(const fs::path& file, const std::string& text) {
   if (!out) throw dd::Error("cannot write " + file.string());
 }
 
+// Every subcommand but sweep and worker, and a sweep with primitive points, reads config/, decks/ and
+// signoff/ below the working folder
+void require_project_root() {
+  for (const char* file : {"config/cells.toml", "decks/arc.sp", "signoff/pending"})
+    if (!fs::exists(file))
+      throw dd::Error("no " + std::string(file) + " in " + fs::current_path().string() +
+                      "; run drivedelay from the project's root");
+}
+
 int sweep_command(const fs::path& points_file, const fs::path& out_file, int workers, const fs::path& cache_dir,
                   const fs::path& run_root) {
   dd::spice::check_sweep_files(points_file, out_file);
-  std::vector<dd::spice::Point> points = read_points(points_file);
+  std::vector<dd::spice::Point> points = dd::spice::read_points(points_file);
+  dd::spice::check_stepped_values(points);
+  if (std::any_of(points.begin(), points.end(), dd::primitive::names_a_primitive)) {
+    require_project_root();
+    auto sample = dd::cell::read_ci_sample("config/ci.toml");
+    dd::primitive::check_primitive_points(points,
+                                          dd::primitive::read_primitive_settings("config/primitives.toml", sample.cells));
+  }
   dd::spice::SweepOptions options;
   options.workers = workers;
   options.cache_dir = cache_dir;
@@ -64,9 +60,7 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
   options.phase = "sweep";
   dd::spice::SweepStats stats;
   auto results = dd::spice::run_sweep(points, options, &stats);
-  std::ofstream out(out_file);
-  out << json(results).dump(1) << "\n";
-  if (!out) throw dd::Error("cannot write " + out_file.string());
+  dd::spice::write_results(out_file, points, results);
   std::fprintf(stderr, "sweep: %d points, %d runs, %.1f s CPU\n", stats.points, stats.runs, stats.cpu_seconds);
   return 0;
 }
@@ -75,7 +69,7 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
 std::string deck_name(size_t k) { return "point-" + std::to_string(k) + ".sp"; }
 
 int decks_command(const fs::path& points_file, const fs::path& folder) {
-  std::vector<dd::spice::Point> points = read_points(points_file);
+  std::vector<dd::spice::Point> points = dd::spice::read_points(points_file);
   dd::require_writable_folder(folder, "deck folder");
   for (size_t k = 0; k < points.size(); ++k)
     write_text(folder / deck_name(k), dd::spice::render_point_with_measures(points[k]));
@@ -86,11 +80,9 @@ int decks_command(const fs::path& points_file, const fs::path& folder) {
 // What ngspice printed for a deck is in a file of the deck's name with .log for .sp
 int compare_command(const fs::path& points_file, const fs::path& results_file, const fs::path& folder) {
   const double agreement = 0.001;
-  std::vector<dd::spice::Point> points = read_points(points_file);
-  json results = dd::read_json(results_file);
-  if (!results.is_array() || results.size() != points.size())
-    throw dd::Error(results_file.string() + " does not hold one result for each of the " +
-                    std::to_string(points.size()) + " points of " + points_file.string());
+  std::vector<dd::spice::Point> points = dd::spice::read_points(points_file);
+  std::vector<dd::spice::PointResult> results = dd::spice::read_results(results_file);
+  dd::spice::check_results(points, points_file, results, results_file);
 
   int figures = 0;
   double largest = 0;
@@ -98,9 +90,9 @@ int compare_command(const fs::path& points_file, const fs::path& results_file, c
   for (size_t k = 0; k < points.size(); ++k) {
     fs::path log = folder / fs::path(deck_name(k)).replace_extension(".log");
     std::string where = points[k].label + " (" + log.string() + ")";
-    dd::spice::Result ours, plain;
+    const dd::spice::Result& ours = results[k].values;
+    dd::spice::Result plain;
     try {
-      ours = results[k].get<dd::spice::Result>();
       plain = dd::spice::read_measure_printout(points[k].request, dd::read_text(log), where);
     } catch (const std::exception& error) {
       std::string message = error.what();
@@ -153,14 +145,6 @@ int devices_command(const std::string& corner, int workers) {
   std::printf("devices %s: %d points, %d runs, %.1f s CPU, %s\n", corner.c_str(), stats.points, stats.runs,
               stats.cpu_seconds, file.c_str());
   return 0;
-}
-
-// Every subcommand but sweep and worker reads config/, decks/ and signoff/ below the working folder
-void require_project_root() {
-  for (const char* file : {"config/cells.toml", "decks/arc.sp", "signoff/pending"})
-    if (!fs::exists(file))
-      throw dd::Error("no " + std::string(file) + " in " + fs::current_path().string() +
-                      "; run drivedelay from the project's root");
 }
 
 // The cells and corner of a subcommand: as given, else the CI sample of config/ci.toml

@@ -1,6 +1,7 @@
 #include <cstdio>
 #include <fstream>
 #include <map>
+#include <set>
 #include <nlohmann/json.hpp>
 
 #include "cell/deck_point.h"
@@ -9,6 +10,7 @@
 #include "common/kit.h"
 #include "netlist/netlist.h"
 #include "primitive/primitives.h"
+#include "spice/sweep_files.h"
 
 namespace dd::primitive {
 
@@ -73,36 +75,63 @@ void write_sweep_points(const PrimitiveOptions& options, const fs::path& points_
 
 void write_tables(const PrimitiveOptions& options, const fs::path& points_file, const fs::path& results_file) {
   Plan plan = make_plan(options);
-  json points = read_json(points_file), results = read_json(results_file);
-  if (!points.is_array() || points.size() != plan.points.size())
-    throw Error(points_file.string() + " does not hold the " + std::to_string(plan.points.size()) +
-                " points that " + (options.config_dir / "primitives.toml").string() + " draws");
-  if (!results.is_array() || results.size() != points.size())
-    throw Error(results_file.string() + " does not hold one result for each of the " + std::to_string(points.size()) +
-                " points of " + points_file.string());
+  std::vector<spice::Point> listed = spice::read_points(points_file);
+  std::vector<spice::PointResult> results = spice::read_results(results_file);
+  if (listed.size() != plan.points.size())
+    throw Error(points_file.string() + " holds " + std::to_string(listed.size()) + " points where " +
+                (options.config_dir / "primitives.toml").string() + " draws " + std::to_string(plan.points.size()));
+  if (results.size() != listed.size())
+    throw Error(results_file.string() + " holds " + std::to_string(results.size()) + " results for the " +
+                std::to_string(listed.size()) + " points of " + points_file.string());
 
+  // POINTS AGAINST A FRESH DRAW
+  std::vector<std::string> refused;
   std::map<std::pair<std::string, RangeClass>, std::vector<Measured>> tables;
   for (size_t k = 0; k < plan.points.size(); ++k) {
     const PrimitivePoint& point = plan.points[k];
-    std::string label = points[k].value("label", "");
-    if (label != point.label())
-      throw Error(points_file.string() + ": point " + std::to_string(k) + " is '" + label + "' where the configuration draws '" +
-                  point.label() + "'");
+    spice::Point fresh = sweep_point(find_primitive(point.primitive), point, plan.settings, plan.context, plan.shape);
+    std::string entry = ", entry " + std::to_string(k) + " (" + fresh.label + "): ";
+    for (const auto& line : spice::point_differences(fresh, listed[k]))
+      refused.push_back(points_file.string() + entry + line);
+    for (const auto& line : spice::result_differences(fresh, results[k]))
+      refused.push_back(results_file.string() + entry + line);
+
     Measured row{point, 0, 0, 0};
     for (auto [name, figure] : {std::pair{"stage.delay", &row.delay}, {"stage.slew", &row.slew},
                                 {"stage.from_start", &row.from_start}}) {
-      if (!results[k].is_object() || !results[k].contains(name) || !results[k][name].is_number())
-        throw Error(results_file.string() + ": " + label + " has no " + name);
-      *figure = results[k][name].get<double>();
+      auto found = results[k].values.find(name);
+      if (found == results[k].values.end()) refused.push_back(results_file.string() + entry + "has no " + name);
+      else *figure = found->second;
     }
     tables[{point.primitive, point.range_class}].push_back(row);
   }
+  if (!refused.empty())
+    throw Error(spice::refusal_list("the sweep's points and results are not the draw of " +
+                                        (options.config_dir / "primitives.toml").string() + ", so no table was written",
+                                    refused));
 
-  for (const auto& [key, rows] : tables) {
-    fs::path file = options.out_dir / table_name(key.first, key.second);
-    write_table(file, find_primitive(key.first), rows);
-    std::printf("primitives: %zu points in %s\n", rows.size(), file.c_str());
+  // TEXTS
+  std::map<std::string, std::string> texts;
+  for (const auto& [key, rows] : tables) texts[table_name(key.first, key.second)] = table_text(find_primitive(key.first), rows);
+
+  // FOLDER
+  // The tables replace the folder as a whole, so it must not hold anything else.
+  std::set<std::string> known;
+  for (const auto& primitive : primitives())
+    for (RangeClass range_class : {RangeClass::internal, RangeClass::pin})
+      if (range_class == RangeClass::internal || primitive.pin_class) known.insert(table_name(primitive.name, range_class));
+  std::error_code error;
+  if (fs::exists(fs::symlink_status(options.out_dir, error))) {
+    if (!fs::is_directory(fs::symlink_status(options.out_dir, error)))
+      throw Error("the table folder " + options.out_dir.string() + " is not a folder");
+    for (const auto& item : fs::directory_iterator(options.out_dir))
+      if (!item.is_regular_file() || !known.count(item.path().filename().string()))
+        throw Error("the table folder " + options.out_dir.string() + " holds " + item.path().filename().string() +
+                    ", which is not a primitive table; the tables replace the folder as a whole, so nothing was written");
   }
+  replace_folder(options.out_dir, texts, "table folder");
+  for (const auto& [key, rows] : tables)
+    std::printf("primitives: %zu points in %s\n", rows.size(), (options.out_dir / table_name(key.first, key.second)).c_str());
 }
 
 }  // namespace dd::primitive

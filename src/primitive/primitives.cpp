@@ -254,6 +254,66 @@ void check_in_class(const Primitive& primitive, const ClassRanges& ranges, const
   }
 }
 
+bool names_a_primitive(const spice::Point& point) {
+  std::string first = point.label.substr(0, point.label.find(' '));
+  return std::any_of(primitives().begin(), primitives().end(),
+                     [&](const Primitive& primitive) { return primitive.name == first; });
+}
+
+void check_primitive_points(const std::vector<spice::Point>& points, const PrimitiveSettings& settings) {
+  std::vector<std::string> refused;
+  for (const auto& point : points) {
+    if (!names_a_primitive(point)) continue;
+
+    // LABEL
+    std::vector<std::string> words;
+    std::istringstream stream(point.label);
+    for (std::string word; stream >> word;) words.push_back(word);
+    const Primitive& primitive = find_primitive(words[0]);
+    PrimitivePoint parsed{primitive.name, RangeClass::internal, PointSet::fit, 0, {}};
+    bool whole = words.size() == 4 && (words[1] == "internal" || (words[1] == "pin" && primitive.pin_class)) &&
+                 (words[2] == "fit" || words[2] == "validation") && !words[3].empty() && words[3].size() <= 9 &&
+                 words[3].find_first_not_of("0123456789") == std::string::npos;
+    if (whole) {
+      parsed.range_class = words[1] == "pin" ? RangeClass::pin : RangeClass::internal;
+      parsed.set = words[2] == "fit" ? PointSet::fit : PointSet::validation;
+      parsed.index = std::stoi(words[3]);
+      whole = parsed.label() == point.label;
+    }
+    if (!whole) {
+      refused.push_back(point.label + ": the label is not '" + primitive.name + " CLASS SET INDEX' of a class of " +
+                        primitive.name);
+      continue;
+    }
+
+    // DECK AND VALUES
+    if (point.deck != primitive.deck) {
+      refused.push_back(point.label + ": runs deck " + point.deck + " where " + primitive.deck + " belongs");
+      continue;
+    }
+    bool stepped = true;
+    for (const auto& variable : primitive.variables) {
+      auto found = point.parameters.find(variable.name);
+      if (found == point.parameters.end()) {
+        refused.push_back(point.label + ": " + variable.name + " is not stepped");
+        stepped = false;
+      } else {
+        parsed.values.push_back(found->second);
+      }
+    }
+    if (!stepped) continue;
+    try {
+      check_in_class(primitive, settings.ranges(parsed.range_class), parsed);
+    } catch (const Error& error) {
+      refused.push_back(error.what());
+    }
+  }
+  if (refused.empty()) return;
+  std::string message = std::to_string(refused.size()) + " primitive points are not points of their class, so nothing ran:";
+  for (const auto& line : refused) message += "\n  " + line;
+  throw Error(message);
+}
+
 std::vector<PrimitivePoint> all_points(const PrimitiveSettings& settings) {
   std::vector<PrimitivePoint> points;
   for (const auto& primitive : primitives())
@@ -375,29 +435,27 @@ spice::Point sweep_point(const Primitive& primitive, const PrimitivePoint& point
 
 // TABLES
 
-void write_table(const fs::path& file, const Primitive& primitive, const std::vector<Measured>& rows) {
-  fs::create_directories(file.parent_path());
-  std::ofstream out(file);
-  out << "set,index";
-  for (const auto& variable : primitive.variables) out << "," << variable.name;
-  out << ",delay,slew,from_start\n";
+std::string table_text(const Primitive& primitive, const std::vector<Measured>& rows) {
+  std::string text = "set,index";
+  for (const auto& variable : primitive.variables) text += "," + variable.name;
+  text += ",delay,slew,from_start\n";
   char number[32];
   for (const auto& row : rows) {
     if (row.point.primitive != primitive.name) throw Error(row.point.label() + " is not a point of " + primitive.name);
     if (!(row.slew > 0) || !(row.from_start > 0) || !std::isfinite(row.delay))
       throw Error(row.point.label() + ": slew and the time from the input's start must be positive, and the delay a number");
-    out << set_name(row.point.set) << "," << row.point.index;
+    text += std::string(set_name(row.point.set)) + "," + std::to_string(row.point.index);
     for (double value : row.point.values) {
       std::snprintf(number, sizeof number, "%.17g", value);
-      out << "," << number;
+      text += std::string(",") + number;
     }
     for (double value : {row.delay, row.slew, row.from_start}) {
       std::snprintf(number, sizeof number, "%.17g", value);
-      out << "," << number;
+      text += std::string(",") + number;
     }
-    out << "\n";
+    text += "\n";
   }
-  if (!out) throw Error("cannot write " + file.string());
+  return text;
 }
 
 std::vector<Measured> read_table(const fs::path& file, const Primitive& primitive, RangeClass range_class,

@@ -122,6 +122,13 @@ std::vector<PrimitivePoint> draw_points(const Primitive& primitive, RangeClass r
 // outside its range or the point does not have one value a variable.
 void check_in_class(const Primitive& primitive, const ClassRanges& ranges, const PrimitivePoint& point);
 
+// A point of `drivedelay sweep` is a primitive's when its label begins with a primitive's name. Such a
+// point must carry a whole label of that primitive (NAME CLASS SET INDEX), run its deck and step each
+// of its variables inside the class's ranges, as check_in_class() has them. Any other throws dd::Error
+// naming every refused point.
+bool names_a_primitive(const spice::Point& point);
+void check_primitive_points(const std::vector<spice::Point>& points, const PrimitiveSettings& settings);
+
 // SWEEP
 
 // What every primitive deck shares at one corner
@@ -151,10 +158,11 @@ struct Measured {
   double from_start = 0;  // start of the input edge to the output threshold
 };
 
-// build/data/primitives/NAME-CLASS.csv, written and read only here. Reading refuses a missing file, a
-// garbled or short line, a header that does not name the primitive's variables, and a point outside
-// the class.
-void write_table(const std::filesystem::path& file, const Primitive& primitive, const std::vector<Measured>& rows);
+// build/data/primitives/NAME-CLASS.csv, made and read only here. Making one refuses a row of another
+// primitive, a slew or a time from the input's start that is not positive and a delay that is not a
+// number. Reading refuses a missing file, a garbled or short line, a header that does not name the
+// primitive's variables, and a point outside the class.
+std::string table_text(const Primitive& primitive, const std::vector<Measured>& rows);
 std::vector<Measured> read_table(const std::filesystem::path& file, const Primitive& primitive, RangeClass range_class,
                                  const ClassRanges& ranges);
 
@@ -179,8 +187,10 @@ SweepSetup read_setup(const PrimitiveOptions& options);
 // Every point of every primitive, class and set as a points file of `drivedelay sweep`
 void write_sweep_points(const PrimitiveOptions& options, const std::filesystem::path& points_file);
 
-// The sweep's results as one table a primitive and class. The points file must hold exactly the points
-// that the configuration draws, in order, and every point needs its three figures.
+// The sweep's results as one table a primitive and class. Every point of the points file must be the
+// configured draw as sweep_point() makes it, to the bit and fixed values included, and every result
+// must belong to its point and hold its three figures. Every table is made before any is written, and
+// the tables replace the output folder as a whole, which must hold nothing but tables.
 void write_tables(const PrimitiveOptions& options, const std::filesystem::path& points_file,
                   const std::filesystem::path& results_file);
 

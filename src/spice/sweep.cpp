@@ -505,20 +505,36 @@ int worker_main(const WorkerSettings& settings) {
 
 // CHECKS
 
-void check_transition_and_load(const std::vector<Point>& points) {
-  static const std::vector<std::pair<std::string, std::string>> meanings{{"TR", "input transition"}, {"CL", "load"}};
+void check_stepped_values(const std::vector<Point>& points) {
+  auto shown = [](double value) { return std::isnan(value) ? std::string("NaN") : format_number(value); };
   std::vector<std::string> refused;
-  for (const auto& point : points)
-    for (const auto& [name, meaning] : meanings) {
-      auto found = point.parameters.find(name);
-      if (found == point.parameters.end()) continue;
-      if (std::isfinite(found->second) && found->second > 0) continue;
-      std::string value = std::isnan(found->second) ? "NaN" : format_number(found->second);
-      refused.push_back(point.label + ": " + name + " = " + value + " is not a positive " + meaning);
+  for (const auto& point : points) {
+    std::string named = point.label + ": ";
+    for (const auto& [name, value] : point.parameters) {
+      std::string meaning = name == "TR" ? "input transition" : name == "CL" ? "load" : "";
+      if (name.rfind('W', 0) == 0) meaning = "width";
+      if (meaning.empty() || (std::isfinite(value) && value > 0)) continue;
+      refused.push_back(named + name + " = " + shown(value) + " is not a positive " + meaning);
     }
+
+    // TRANSIENT WINDOW
+    auto start = point.parameters.find("TSTART"), stop = point.parameters.find("TSTOP");
+    double earliest = 0;
+    std::string after = "time 0";
+    if (start != point.parameters.end()) {
+      if (std::isfinite(start->second) && start->second >= 0) {
+        earliest = start->second;
+        after = "TSTART = " + shown(earliest);
+      } else {
+        refused.push_back(named + "TSTART = " + shown(start->second) + " is not a finite time of zero or more");
+      }
+    }
+    if (stop != point.parameters.end() && !(std::isfinite(stop->second) && stop->second > earliest))
+      refused.push_back(named + "TSTOP = " + shown(stop->second) +
+                        (std::isfinite(stop->second) ? " does not lie after " + after : " is not a finite time"));
+  }
   if (refused.empty()) return;
-  std::string message =
-      std::to_string(refused.size()) + " stepped values are not positive finite numbers, so nothing ran:";
+  std::string message = std::to_string(refused.size()) + " stepped values cannot be run, so nothing ran:";
   for (const auto& line : refused) message += "\n  " + line;
   throw Error(message);
 }
@@ -694,7 +710,7 @@ std::vector<int> WorkerPool::worker_processes() const {
 std::vector<Result> WorkerPool::run(const std::vector<Point>& points, const std::string& phase, SweepStats* stats) {
   State& state = *state_;
   if (state.finished) throw Error(phase + ": the worker pool has ended");
-  check_transition_and_load(points);
+  check_stepped_values(points);
   check_costs(points);
   std::vector<std::set<std::string>> expected;
   for (const auto& point : points) {
@@ -936,7 +952,7 @@ std::vector<Result> WorkerPool::run(const std::vector<Point>& points, const std:
 
 std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats) {
   // refused points leave no run folder behind
-  check_transition_and_load(points);
+  check_stepped_values(points);
   WorkerPool pool(options);
   std::vector<Result> results = pool.run(points, options.phase, stats);
   pool.finish();

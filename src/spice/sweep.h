@@ -84,9 +84,11 @@ class WorkerPool {
 // One batch on a pool of its own
 std::vector<Result> run_sweep(const std::vector<Point>& points, const SweepOptions& options, SweepStats* stats = nullptr);
 
-// Every deck steps TR as the input transition in seconds and CL as the load in farads. A point whose
-// TR or CL is zero, negative or not finite throws dd::Error, which names all such points.
-void check_transition_and_load(const std::vector<Point>& points);
+// Every deck steps TR as the input transition in seconds and CL as the load in farads, and stepped
+// names that begin with W are device widths in metres. Each of them must be positive and finite.
+// TSTART must be finite and zero or more, and TSTOP finite and later than TSTART (or time 0). Any
+// other value throws dd::Error, which names every such point and value.
+void check_stepped_values(const std::vector<Point>& points);
 
 // Before `drivedelay sweep` runs anything: the output must not be the points file under any
 // spelling or link, and its folder must take a new file.

@@ -8,8 +8,12 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include "cell/config.h"
+#include "cell/deck_point.h"
 #include "common/files.h"
 #include "helpers.h"
+#include "spice/sweep_files.h"
+#include "spice_fixture.h"
 
 using dd::test::contains;
 
@@ -75,6 +79,91 @@ TEST(Command, SweepReadsNoProjectConfiguration) {
   Outcome outcome = run("sweep points.json -o results.json --cache cache --run-root run", folder);
   EXPECT_EQ(outcome.status, 0) << outcome.output;
   EXPECT_EQ(dd::read_text(folder / "results.json"), "[]\n");
+}
+
+// The probe's cases: a start before time 0 ran and gave a delay from the wrong edge, a negative width
+// crashed the worker, and a primitive point outside its class ran.
+TEST(Command, SweepRefusesUnusableValuesBeforeAnyRun) {
+  fs::path folder = scratch("unusable");
+  auto point = [](const std::string& label, const std::string& parameters) {
+    return "{\"deck\": \"decks/primitives/inv_fall.sp\", \"label\": \"" + label +
+           "\", \"request\": {}, \"parameters\": {" + parameters + "}}";
+  };
+  const std::string widths = "\"WSW\": 1e-06, \"WOP\": 1e-06, ";
+  const std::string usable = "\"TR\": 1e-10, \"CL\": 5e-15, " + widths + "\"TSTART\": 1e-10, \"TSTOP\": 2e-09";
+  struct Case {
+    std::string parameters;
+    std::string refusal;
+  };
+  for (const Case& bad :
+       {Case{"\"TR\": 1e-10, \"CL\": 5e-15, " + widths + "\"TSTART\": -1e-09, \"TSTOP\": 2e-09",
+             "InvFall internal fit 0: TSTART = -1e-09 is not a finite time of zero or more"},
+        Case{"\"TR\": 1e-10, \"CL\": 5e-15, \"WSW\": 1e-06, \"WOP\": -2e-07, \"TSTART\": 1e-10, \"TSTOP\": 2e-09",
+             "InvFall internal fit 0: WOP = -2e-07 is not a positive width"},
+        Case{"\"TR\": 5e-12, \"CL\": 5e-15, " + widths + "\"TSTART\": 1e-10, \"TSTOP\": 2e-09",
+             "InvFall internal fit 0: TR = 5e-12 lies outside the internal class's range"},
+        Case{"\"TR\": 1e-10, \"CL\": 5e-15, " + widths + "\"TSTART\": \"abc\", \"TSTOP\": 2e-09",
+             "InvFall internal fit 0: "}}) {
+    std::ofstream(folder / "points.json") << "[" << point("InvFall internal fit 1", usable) << ", "
+                                          << point("InvFall internal fit 0", bad.parameters) << "]\n";
+    Outcome outcome = run("sweep " + (folder / "points.json").string() + " -o " + (folder / "results.json").string() +
+                          " --no-cache --run-root " + (folder / "run").string());
+    EXPECT_EQ(outcome.status, 1) << outcome.output;
+    EXPECT_TRUE(contains(outcome.output, bad.refusal)) << outcome.output;
+    EXPECT_FALSE(contains(outcome.output, "fit 1")) << outcome.output;
+    EXPECT_FALSE(fs::exists(folder / "run")) << bad.refusal;
+    EXPECT_FALSE(fs::exists(folder / "results.json")) << bad.refusal;
+  }
+
+  // the class's ranges come from the project's configuration
+  std::ofstream(folder / "points.json") << "[" << point("InvFall internal fit 1", usable) << "]\n";
+  Outcome outcome = run("sweep points.json -o results.json --no-cache --run-root run", folder);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_TRUE(contains(outcome.output, "run drivedelay from the project's root")) << outcome.output;
+}
+
+// Two runs of the kit inverter: each result names its point, and compare refuses results that
+// belong to other points before it reads any printout.
+TEST(Command, SweepResultsNameTheirPoints) {
+  fs::path folder = scratch("results");
+  nlohmann::json points = nlohmann::json::array();
+  for (double load : {2e-15, 20e-15})
+    points.push_back({{"deck", "tests/cases/decks/inverter.sp"},
+                      {"label", "inverter at " + std::to_string(points.size())},
+                      {"fixed", {{"CORNER", "mos_tt"}, {"SUBCKT", dd::test::subckt_text("sg13g2_inv_1")}, {"VDD", "1.2"}}},
+                      {"parameters", {{"TR", 100e-12}, {"CL", load}}},
+                      {"request",
+                       {{"vdd", 1.2},
+                        {"thresholds", dd::cell::thresholds_to_json(dd::cell::load_settings("config", "tt").thresholds)},
+                        {"measures",
+                         {{{"name", "y.fall"}, {"kind", "arc"}, {"input", "a"}, {"input_edge", "rise"},
+                           {"occurrence", 1}, {"output", "y"}, {"output_edge", "fall"}}}}}}});
+  std::ofstream(folder / "points.json") << points.dump(1) << "\n";
+  Outcome outcome = run("sweep " + (folder / "points.json").string() + " -o " + (folder / "results.json").string() +
+                        " -j 1 --no-cache --run-root " + (folder / "run").string());
+  ASSERT_EQ(outcome.status, 0) << outcome.output;
+
+  auto listed = dd::spice::read_points(folder / "points.json");
+  auto results = dd::spice::read_results(folder / "results.json");
+  ASSERT_EQ(results.size(), 2u);
+  for (size_t k = 0; k < 2; ++k) {
+    EXPECT_EQ(results[k].label, listed[k].label);
+    EXPECT_EQ(results[k].parameters, listed[k].parameters);
+    EXPECT_EQ(results[k].digest, dd::spice::point_digest(listed[k]));
+    EXPECT_GT(results[k].values.at("y.fall.delay"), 0);
+  }
+  EXPECT_LT(results[0].values.at("y.fall.delay"), results[1].values.at("y.fall.delay"));
+
+  auto items = dd::read_json(folder / "results.json");
+  std::swap(items[0], items[1]);
+  std::ofstream(folder / "results.json") << items.dump(1) << "\n";
+  outcome = run("compare " + (folder / "points.json").string() + " " + (folder / "results.json").string() + " " +
+                (folder / "logs").string());
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_TRUE(contains(outcome.output, (folder / "results.json").string() +
+                                           ", entry 0 (inverter at 0): holds the result of 'inverter at 1'"))
+      << outcome.output;
+  EXPECT_FALSE(contains(outcome.output, "point-0.log")) << outcome.output;
 }
 
 TEST(Command, GarbledPointsFileNamesThePoint) {

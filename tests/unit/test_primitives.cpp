@@ -1,18 +1,25 @@
 #include <gtest/gtest.h>
+#include <sys/resource.h>
 #include <unistd.h>
 
 #include <cmath>
+#include <csignal>
 #include <cstdio>
 #include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
 
 #include "cell/config.h"
+#include "common/files.h"
 #include "helpers.h"
 #include "primitive/primitives.h"
 #include "spice/deck.h"
 #include "spice/sweep.h"
+#include "spice/sweep_files.h"
 #include "spice_fixture.h"
 
 namespace {
@@ -51,6 +58,80 @@ dd::spice::Point deck_point(const std::string& primitive, RangeClass range_class
 }
 
 double gap(double ours, double reference) { return std::fabs(ours - reference) / std::fabs(reference); }
+
+// A copy of config/ that draws 3 fit and 2 validation points a primitive and class, its points file,
+// a results file of made-up figures as `drivedelay sweep` writes it, and a table folder
+struct SmallSweep {
+  fs::path folder;
+  fs::path points_file;
+  fs::path results_file;
+  PrimitiveOptions options;
+};
+
+void replace_in_file(const fs::path& file, const std::string& from, const std::string& to, int times) {
+  std::string text = dd::read_text(file);
+  for (int n = 0; n < times; ++n) {
+    size_t at = text.find(from);
+    ASSERT_NE(at, std::string::npos) << file << " does not hold '" << from << "' " << times << " times";
+    text.replace(at, from.size(), to);
+  }
+  std::ofstream(file) << text;
+}
+
+// Figures for every point of the points file, as the sweep would write them after running those points
+void write_results_for(const SmallSweep& sweep, double shift) {
+  auto points = dd::spice::read_points(sweep.points_file);
+  std::vector<dd::spice::Result> results;
+  for (size_t k = 0; k < points.size(); ++k)
+    results.push_back({{"stage.delay", (k + 1) * 1e-12 + shift}, {"stage.slew", 20e-12}, {"stage.from_start", 40e-12}});
+  dd::spice::write_results(sweep.results_file, points, results);
+}
+
+SmallSweep small_sweep(const std::string& name) {
+  SmallSweep sweep;
+  sweep.folder = fs::absolute("build/test/primitives-" + name + "-" + std::to_string(getpid()));
+  fs::remove_all(sweep.folder);
+  fs::create_directories(sweep.folder / "config");
+  for (const char* file : {"cells.toml", "characterisation.toml", "ci.toml", "corners.toml", "primitives.toml"})
+    fs::copy_file(fs::path("config") / file, sweep.folder / "config" / file);
+  replace_in_file(sweep.folder / "config/primitives.toml", "fit_points = 800", "fit_points = 3", 2);
+  replace_in_file(sweep.folder / "config/primitives.toml", "validation_points = 300", "validation_points = 2", 2);
+  sweep.options = options();
+  sweep.options.config_dir = sweep.folder / "config";
+  sweep.options.out_dir = sweep.folder / "tables";
+  sweep.points_file = sweep.folder / "points.json";
+  sweep.results_file = sweep.folder / "results.json";
+  write_sweep_points(sweep.options, sweep.points_file);
+  write_results_for(sweep, 0);
+  return sweep;
+}
+
+void edit_json(const fs::path& file, const std::function<void(nlohmann::json&)>& edit) {
+  auto items = dd::read_json(file);
+  edit(items);
+  std::ofstream(file) << items.dump(1) << "\n";
+}
+
+// Every file of a folder by name, with its bytes
+std::map<std::string, std::string> folder_files(const fs::path& folder) {
+  std::map<std::string, std::string> files;
+  for (const auto& item : fs::directory_iterator(folder)) files[item.path().filename().string()] = dd::read_text(item.path());
+  return files;
+}
+
+// Folders beside the table folder other than the table folder and config/
+std::vector<std::string> left_beside(const SmallSweep& sweep) {
+  std::vector<std::string> names;
+  for (const auto& item : fs::directory_iterator(sweep.folder)) {
+    std::string name = item.path().filename().string();
+    if (item.is_directory() && name != "tables" && name != "config") names.push_back(name);
+  }
+  return names;
+}
+
+std::string tables_error(const SmallSweep& sweep) {
+  return error_of([&] { write_tables(sweep.options, sweep.points_file, sweep.results_file); });
+}
 
 }  // namespace
 
@@ -213,6 +294,42 @@ TEST(PrimitiveRanges, SweepPointRefusesAPointOutsideItsClass) {
   deck_point("InvFall", RangeClass::pin, {1e-9, 5e-15, 1e-6, 1e-6}, "x");
 }
 
+TEST(PrimitiveRanges, SweepRefusesPrimitivePointsOutsideTheirClass) {
+  const ClassRanges& ranges = setup().settings.internal;
+  auto at = [&](const std::string& label) {
+    return deck_point("InvFall", RangeClass::internal, {ranges.transition[0], 5e-15, 1e-6, 1e-6}, label);
+  };
+  std::vector<dd::spice::Point> points{at("InvFall internal fit 0")};
+  points.push_back(at("InvFall internal fit 1"));
+  points[1].parameters["TR"] = ranges.transition[0] * (1 - 1e-9);
+  points.push_back(at("InvFall internal validation 2"));
+  points[2].parameters["CL"] = ranges.load[1] * (1 + 1e-9);
+  points.push_back(at("InvFall internal fit 3"));
+  points[3].parameters.erase("WOP");
+  points.push_back(at("InvFall internal fit x"));
+  points.push_back(at("InvFall internal fit 05"));
+  points.push_back(at("InvFall"));
+  points.push_back(at("InvFall internal fit 6"));
+  points[7].deck = "decks/primitives/inv_rise.sp";
+  points.push_back(at("PrimFallA pin fit 0"));
+  points.push_back(at("InvFall pin fit 9"));  // 15 ps lies inside the pin class too
+  points.push_back(at("inverter 0"));
+  points[10].parameters["TR"] = 1e-15;  // not a primitive's label, so no class applies
+
+  std::string message = error_of([&] { check_primitive_points(points, setup().settings); });
+  for (const char* line :
+       {"InvFall internal fit 1: TR = 1.4999999985e-11 lies outside the internal class's range",
+        "InvFall internal validation 2: CL = 3.000000003e-14 lies outside", "InvFall internal fit 3: WOP is not stepped",
+        "InvFall internal fit x: the label is not", "InvFall internal fit 05: the label is not",
+        "InvFall: the label is not", "InvFall internal fit 6: runs deck decks/primitives/inv_rise.sp",
+        "PrimFallA pin fit 0: the label is not"})
+    EXPECT_TRUE(contains(message, line)) << line << "\n" << message;
+  EXPECT_TRUE(contains(message, "8 primitive points are not points of their class")) << message;
+  for (const char* passed : {"InvFall internal fit 0:", "pin fit 9", "inverter 0"}) EXPECT_FALSE(contains(message, passed)) << passed;
+  EXPECT_TRUE(names_a_primitive(points[0]));
+  EXPECT_FALSE(names_a_primitive(points[10]));
+}
+
 TEST(PrimitiveRanges, PrechargeLongerThanTheHoldIsRefused) {
   PrimitiveSettings settings = setup().settings;
   const std::vector<double> slow{100e-12, 30e-15, 2e-6, 0.2e-6, 0.2e-6};
@@ -239,7 +356,8 @@ TEST(PrimitiveTables, WrittenTableReadsBack) {
   EXPECT_EQ(rows[1].point.index, 3);
   EXPECT_DOUBLE_EQ(rows[1].delay, -5e-12);
   fs::path copy = "build/test/primitives-table-" + std::to_string(getpid()) + "/InvFall-internal.csv";
-  write_table(copy, primitive, rows);
+  fs::create_directories(copy.parent_path());
+  std::ofstream(copy) << table_text(primitive, rows);
   auto again = read_table(copy, primitive, RangeClass::internal, setup().settings.internal);
   ASSERT_EQ(again.size(), 2u);
   EXPECT_EQ(again[1].point.values, rows[1].point.values);
@@ -250,8 +368,7 @@ TEST(PrimitiveTables, RowWithoutAPositiveTimeFromStartIsNotWritten) {
   const Primitive& primitive = find_primitive("InvFall");
   auto rows = read_table(cases / "table_good.csv", primitive, RangeClass::internal, setup().settings.internal);
   rows[1].from_start = 0;
-  fs::path file = "build/test/primitives-zero-" + std::to_string(getpid()) + "/InvFall-internal.csv";
-  EXPECT_TRUE(contains(error_of([&] { write_table(file, primitive, rows); }), "InvFall internal validation 3: slew"));
+  EXPECT_TRUE(contains(error_of([&] { table_text(primitive, rows); }), "InvFall internal validation 3: slew"));
 }
 
 TEST(PrimitiveTables, BadTablesAreRefused) {
@@ -265,6 +382,165 @@ TEST(PrimitiveTables, BadTablesAreRefused) {
   EXPECT_TRUE(contains(refused("table_header.csv"), "table_header.csv:1: the header is not"));
   EXPECT_TRUE(contains(refused("table_outside.csv"), "InvFall internal validation 0: CL = 3.1e-14 lies outside"));
   EXPECT_TRUE(contains(refused("nokit.csv"), "cannot read the primitive table"));
+}
+
+
+// The sweep's points and results against the configured draw
+
+TEST(PrimitiveTables, ConfiguredDrawWithItsOwnResultsIsWritten) {
+  SmallSweep sweep = small_sweep("tables-good");
+  write_tables(sweep.options, sweep.points_file, sweep.results_file);
+  auto files = folder_files(sweep.options.out_dir);
+  EXPECT_EQ(files.size(), 14u);
+  const Primitive& primitive = find_primitive("InvFall");
+  auto rows = read_table(sweep.options.out_dir / "InvFall-internal.csv", primitive, RangeClass::internal,
+                         setup().settings.internal);
+  auto points = dd::spice::read_points(sweep.points_file);
+  ASSERT_EQ(rows.size(), 5u);
+  EXPECT_EQ(rows[1].point.values[0], points[1].parameters.at("TR"));
+  EXPECT_EQ(rows[1].delay, 2e-12);
+
+  // a second run replaces every table and leaves no folder beside
+  write_results_for(sweep, 1e-12);
+  write_tables(sweep.options, sweep.points_file, sweep.results_file);
+  rows = read_table(sweep.options.out_dir / "InvFall-internal.csv", primitive, RangeClass::internal,
+                    setup().settings.internal);
+  EXPECT_EQ(rows[1].delay, 3e-12);
+  EXPECT_EQ(left_beside(sweep), std::vector<std::string>{});
+}
+
+TEST(PrimitiveTables, SeedOrRangeChangedAfterTheSweepIsRefused) {
+  for (auto [from, to] : {std::pair{"fit_seed = 20261221", "fit_seed = 20261231"},
+                          {"transition_ps = [15, 400]", "transition_ps = [16, 400]"}}) {
+    SmallSweep sweep = small_sweep("tables-seed");
+    replace_in_file(sweep.options.config_dir / "primitives.toml", from, to, 1);
+    std::string message = tables_error(sweep);
+    EXPECT_TRUE(contains(message, sweep.points_file.string() + ", entry 0 (InvFall internal fit 0): TR = ")) << message;
+    EXPECT_TRUE(contains(message, sweep.results_file.string() + ", entry 0 (InvFall internal fit 0): was run with")) << message;
+    EXPECT_FALSE(fs::exists(sweep.options.out_dir)) << to;
+  }
+}
+
+TEST(PrimitiveTables, PointEditedOutsideItsClassIsRefused) {
+  SmallSweep sweep = small_sweep("tables-edited");
+  edit_json(sweep.points_file, [](nlohmann::json& items) { items[1]["parameters"]["TR"] = 5e-12; });
+  write_results_for(sweep, 0);
+  std::string message = tables_error(sweep);
+  EXPECT_TRUE(contains(message, sweep.points_file.string() + ", entry 1 (InvFall internal fit 1): TR = 4.9999999999999997e-12 where "))
+      << message;
+  EXPECT_TRUE(contains(message, sweep.results_file.string() + ", entry 1 (InvFall internal fit 1): was run with other stepped values: TR"))
+      << message;
+  EXPECT_FALSE(contains(message, "entry 0 ")) << message;
+  EXPECT_FALSE(fs::exists(sweep.options.out_dir));
+}
+
+TEST(PrimitiveTables, ResultCopiedOverItsNeighbourIsRefused) {
+  SmallSweep sweep = small_sweep("tables-copied");
+  edit_json(sweep.results_file, [](nlohmann::json& items) { items[1] = items[0]; });
+  std::string message = tables_error(sweep);
+  EXPECT_TRUE(contains(message, sweep.results_file.string() +
+                                    ", entry 1 (InvFall internal fit 1): holds the result of 'InvFall internal fit 0'"))
+      << message;
+  EXPECT_FALSE(contains(message, "entry 0 ")) << message;
+  EXPECT_FALSE(fs::exists(sweep.options.out_dir));
+}
+
+TEST(PrimitiveTables, SwappedResultsAreRefused) {
+  SmallSweep sweep = small_sweep("tables-swapped");
+  edit_json(sweep.results_file, [](nlohmann::json& items) { std::swap(items[3], items[4]); });
+  std::string message = tables_error(sweep);
+  EXPECT_TRUE(contains(message, sweep.results_file.string() +
+                                    ", entry 3 (InvFall internal validation 0): holds the result of 'InvFall internal validation 1'"))
+      << message;
+  EXPECT_TRUE(contains(message, sweep.results_file.string() +
+                                    ", entry 4 (InvFall internal validation 1): holds the result of 'InvFall internal validation 0'"))
+      << message;
+  EXPECT_FALSE(fs::exists(sweep.options.out_dir));
+}
+
+TEST(PrimitiveTables, CornerChangedInOnePointIsRefused) {
+  SmallSweep sweep = small_sweep("tables-corner");
+  edit_json(sweep.points_file, [](nlohmann::json& items) { items[2]["fixed"]["CORNER"] = "mos_ff"; });
+  write_results_for(sweep, 0);
+  std::string message = tables_error(sweep);
+  EXPECT_TRUE(contains(message, sweep.points_file.string() +
+                                    ", entry 2 (InvFall internal fit 2): fixes CORNER = 'mos_ff' where 'mos_tt' belongs"))
+      << message;
+  EXPECT_TRUE(contains(message, sweep.results_file.string() +
+                                    ", entry 2 (InvFall internal fit 2): was run with another deck, other fixed values"))
+      << message;
+  EXPECT_FALSE(fs::exists(sweep.options.out_dir));
+}
+
+TEST(PrimitiveTables, ResultsOfAnotherCountOrWithoutAFigureAreRefused) {
+  SmallSweep sweep = small_sweep("tables-count");
+  edit_json(sweep.results_file, [](nlohmann::json& items) { items.erase(items.size() - 1); });
+  EXPECT_TRUE(contains(tables_error(sweep), sweep.results_file.string() + " holds 69 results for the 70 points"));
+  write_results_for(sweep, 0);
+  edit_json(sweep.results_file, [](nlohmann::json& items) { items[5]["result"].erase("stage.from_start"); });
+  EXPECT_TRUE(contains(tables_error(sweep), "entry 5 (InvFall pin fit 0): has no stage.from_start"));
+  edit_json(sweep.points_file, [](nlohmann::json& items) { items.erase(items.size() - 1); });
+  EXPECT_TRUE(contains(tables_error(sweep), sweep.points_file.string() + " holds 69 points where"));
+}
+
+// Every table is made before the folder is replaced
+
+TEST(PrimitiveTables, BadRowLeavesTheOldTables) {
+  SmallSweep sweep = small_sweep("tables-bad-row");
+  write_tables(sweep.options, sweep.points_file, sweep.results_file);
+  auto before = folder_files(sweep.options.out_dir);
+
+  // the last point is in the last table, so every other table would differ if it were written
+  auto points = dd::spice::read_points(sweep.points_file);
+  std::vector<dd::spice::Result> results;
+  for (size_t k = 0; k < points.size(); ++k)
+    results.push_back({{"stage.delay", 5e-12}, {"stage.slew", k + 1 == points.size() ? 0 : 20e-12}, {"stage.from_start", 40e-12}});
+  dd::spice::write_results(sweep.results_file, points, results);
+  std::string message = tables_error(sweep);
+  EXPECT_TRUE(contains(message, "SeqRiseData internal validation 1: slew and the time from the input's start must be positive"))
+      << message;
+  EXPECT_EQ(folder_files(sweep.options.out_dir), before);
+  EXPECT_EQ(left_beside(sweep), std::vector<std::string>{});
+}
+
+// Tests run as root, which permission bits do not stop, so a file-size limit makes every write of
+// the new tables fail as a full disk would.
+TEST(PrimitiveTables, UnwritableOutputLeavesTheOldTables) {
+  SmallSweep sweep = small_sweep("tables-unwritable");
+  write_tables(sweep.options, sweep.points_file, sweep.results_file);
+  auto before = folder_files(sweep.options.out_dir);
+  write_results_for(sweep, 1e-12);
+
+  rlimit old_limit{};
+  ASSERT_EQ(getrlimit(RLIMIT_FSIZE, &old_limit), 0);
+  auto old_handler = std::signal(SIGXFSZ, SIG_IGN);
+  rlimit small = old_limit;
+  small.rlim_cur = 64;
+  ASSERT_EQ(setrlimit(RLIMIT_FSIZE, &small), 0);
+  std::string message = tables_error(sweep);
+  setrlimit(RLIMIT_FSIZE, &old_limit);
+  std::signal(SIGXFSZ, old_handler);
+
+  EXPECT_TRUE(contains(message, "the table folder " + sweep.options.out_dir.string() + " is left as it was")) << message;
+  EXPECT_EQ(folder_files(sweep.options.out_dir), before);
+  EXPECT_EQ(left_beside(sweep), std::vector<std::string>{});
+
+  // a table folder below a file
+  std::ofstream(sweep.folder / "blocked") << "not a folder\n";
+  sweep.options.out_dir = sweep.folder / "blocked" / "tables";
+  message = tables_error(sweep);
+  EXPECT_TRUE(contains(message, "the table folder " + sweep.options.out_dir.string())) << message;
+}
+
+TEST(PrimitiveTables, TableFolderHoldsTablesOnly) {
+  SmallSweep sweep = small_sweep("tables-only");
+  write_tables(sweep.options, sweep.points_file, sweep.results_file);
+  fs::copy_file(sweep.points_file, sweep.options.out_dir / "points.json");
+  auto before = folder_files(sweep.options.out_dir);
+  write_results_for(sweep, 1e-12);
+  std::string message = tables_error(sweep);
+  EXPECT_TRUE(contains(message, "the table folder " + sweep.options.out_dir.string() + " holds points.json")) << message;
+  EXPECT_EQ(folder_files(sweep.options.out_dir), before);
 }
 
 // DECKS

@@ -17,6 +17,7 @@
 #include "netlist/netlist.h"
 #include "spice/deck.h"
 #include "spice/sweep.h"
+#include "spice/sweep_files.h"
 #include "spice_fixture.h"
 
 using namespace dd;
@@ -128,9 +129,108 @@ TEST(Sweep, OneFemtosecondTransitionPassesTheCheck) {
   points[1].parameters["CL"] = 1e-18;
   points[1].parameters.erase("TR");
   points[1].fixed["TR"] = "1e-10";
-  EXPECT_NO_THROW(spice::check_transition_and_load(points));
+  EXPECT_NO_THROW(spice::check_stepped_values(points));
   auto results = spice::run_sweep(points, scripted("answers.sh", 1, "femtosecond"));
   EXPECT_EQ(results.size(), 2u);
+}
+
+TEST(Sweep, WidthsAndWindowJustPastTheirLimitsAreRefused) {
+  auto points = scripted_points(10);
+  auto set = [&](int k, const std::string& label, std::map<std::string, double> values) {
+    points[k].label = label;
+    for (const auto& [name, value] : values) points[k].parameters[name] = value;
+  };
+  set(0, "start before zero", {{"TSTART", -1e-15}, {"TSTOP", 1e-9}});
+  set(1, "stop at start", {{"TSTART", 1e-10}, {"TSTOP", 1e-10}});
+  set(2, "zero width", {{"WOP", 0}});
+  set(3, "negative width", {{"WOP", -1e-7}});
+  set(4, "width not a number", {{"WSW", std::numeric_limits<double>::quiet_NaN()}});
+  set(5, "infinite stop", {{"TSTART", 0}, {"TSTOP", std::numeric_limits<double>::infinity()}});
+  set(6, "stop before zero", {{"TSTOP", -1e-15}});
+  set(7, "start not a number", {{"TSTART", std::numeric_limits<double>::quiet_NaN()}, {"TSTOP", 1e-9}});
+  set(8, "just inside", {{"TSTART", 0}, {"TSTOP", 1e-15}, {"WOP", 1e-12}, {"WIDTH", 1e-12}});
+  set(9, "stop just after zero", {{"TSTOP", 1e-15}});
+  spice::SweepOptions options = scripted("answers.sh", 1, "windows");
+  fs::remove_all(options.run_root);
+
+  std::string message = test::error_of([&] { spice::run_sweep(points, options); });
+  for (const char* line : {"start before zero: TSTART = -1e-15 is not a finite time of zero or more",
+                           "stop at start: TSTOP = 1e-10 does not lie after TSTART = 1e-10",
+                           "zero width: WOP = 0 is not a positive width", "negative width: WOP = -1e-07",
+                           "width not a number: WSW = NaN", "infinite stop: TSTOP = inf is not a finite time",
+                           "stop before zero: TSTOP = -1e-15 does not lie after time 0",
+                           "start not a number: TSTART = NaN"})
+    EXPECT_TRUE(test::contains(message, line)) << line << "\n" << message;
+  EXPECT_FALSE(test::contains(message, "just inside")) << message;
+  EXPECT_FALSE(test::contains(message, "stop just after zero")) << message;
+  EXPECT_TRUE(test::contains(message, "8 stepped values cannot be run")) << message;
+  EXPECT_FALSE(fs::exists(options.run_root)) << "the sweep went on to its run folder";
+}
+
+// RESULTS FILE
+
+TEST(Sweep, ResultsFileNamesThePointOfEachResult) {
+  fs::path folder = fs::absolute("build/test/sweep-results-" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  auto points = scripted_points(3);
+  std::vector<spice::Result> results{{{"y.delay", 1e-12}}, {{"y.delay", 2e-12}}, {{"y.delay", 3e-12}}};
+  spice::write_results(folder / "results.json", points, results);
+  auto read = spice::read_results(folder / "results.json");
+  ASSERT_EQ(read.size(), 3u);
+  for (size_t k = 0; k < 3; ++k) {
+    EXPECT_EQ(read[k].label, points[k].label);
+    EXPECT_EQ(read[k].parameters, points[k].parameters);
+    EXPECT_EQ(read[k].digest, spice::point_digest(points[k]));
+    EXPECT_EQ(read[k].values, results[k]);
+  }
+  EXPECT_NO_THROW(spice::check_results(points, "points.json", read, folder / "results.json"));
+
+  // the points of another sweep, in both orders of a swap
+  std::swap(read[0], read[1]);
+  std::string message = test::error_of([&] { spice::check_results(points, "points.json", read, "results.json"); });
+  EXPECT_TRUE(test::contains(message, "results.json, entry 0 (point-00): holds the result of 'point-01'")) << message;
+  EXPECT_TRUE(test::contains(message, "results.json, entry 1 (point-01): holds the result of 'point-00'")) << message;
+  std::swap(read[0], read[1]);
+  auto changed = points;
+  changed[2].fixed["CORNER"] = "mos_ff";
+  message = test::error_of([&] { spice::check_results(changed, "points.json", read, "results.json"); });
+  EXPECT_TRUE(test::contains(message, "entry 2 (point-02): was run with another deck, other fixed values")) << message;
+  changed = points;
+  changed[1].parameters["TR"] = std::nextafter(changed[1].parameters["TR"], 1.0);
+  message = test::error_of([&] { spice::check_results(changed, "points.json", read, "results.json"); });
+  EXPECT_TRUE(test::contains(message, "entry 1 (point-01): was run with other stepped values: TR = 1e-10 where 1.0000000000000002e-10"))
+      << message;
+  changed.pop_back();
+  message = test::error_of([&] { spice::check_results(changed, "points.json", read, "results.json"); });
+  EXPECT_TRUE(test::contains(message, "holds 3 results for the 2 points of points.json")) << message;
+
+  auto differences = spice::point_differences(points[0], changed[1]);
+  std::string joined;
+  for (const auto& line : differences) joined += line + "\n";
+  EXPECT_TRUE(test::contains(joined, "is labelled 'point-01' where 'point-00' belongs")) << joined;
+  EXPECT_TRUE(test::contains(joined, "TR = 1.0000000000000002e-10 where 1e-10 belongs")) << joined;
+  EXPECT_TRUE(spice::point_differences(points[0], points[0]).empty());
+}
+
+TEST(Sweep, GarbledResultsFileIsRefused) {
+  fs::path folder = fs::absolute("build/test/sweep-garbled-results-" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  auto refused = [&](const std::string& text) {
+    std::ofstream(folder / "results.json") << text;
+    return test::error_of([&] { spice::read_results(folder / "results.json"); });
+  };
+  std::string entry = R"("label": "point-00", "parameters": {"TR": 1e-10}, "point_sha256": "ab")";
+  EXPECT_TRUE(test::contains(refused(R"([{"y.delay": 1e-12}])"), "entry 0 holds an unknown key 'y.delay'"));
+  EXPECT_TRUE(test::contains(refused("[{" + entry + R"(, "result": {"y.delay": null}}])"), "entry 0 (point-00): "));
+  EXPECT_TRUE(test::contains(refused("[{" + entry + R"(, "result": {"y.delay": "abc"}}])"), "entry 0 (point-00): "));
+  EXPECT_TRUE(test::contains(refused("[{" + entry + R"(, "result": {}, "waveform": []}])"), "unknown key 'waveform'"));
+  EXPECT_TRUE(test::contains(refused("[{" + entry + "}]"), "entry 0 (point-00): "));
+  EXPECT_TRUE(test::contains(refused("[3]"), "entry 0 is not an object"));
+  EXPECT_TRUE(test::contains(refused("{}"), "is not a list of results"));
+  EXPECT_TRUE(test::contains(refused("[{"), "results.json"));
+  EXPECT_TRUE(test::contains(test::error_of([&] { spice::read_results(folder / "nokit.json"); }), "cannot read"));
 }
 
 TEST(Sweep, RequestedValuesFollowTheMeasures) {
