@@ -88,7 +88,7 @@ std::vector<PointResult> read_results(const fs::path& file) {
       if (!item.is_object()) throw Error(where + " is not an object");
       for (const auto& [key, value] : item.items())
         if (key != "label" && key != "parameters" && key != "point_sha256" && key != "result")
-          throw Error(where + " holds an unknown key '" + key + "'");
+          throw Error(where + " holds an unknown key '" + key + "'; an entry holds label, parameters, point_sha256 and result");
       result.label = item.at("label").get<std::string>();
       where += " (" + result.label + ")";
       result.parameters = item.at("parameters").get<std::map<std::string, double>>();
