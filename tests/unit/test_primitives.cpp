@@ -119,6 +119,17 @@ std::map<std::string, std::string> folder_files(const fs::path& folder) {
   return files;
 }
 
+// Names of the files that were added, removed or changed since `before`
+std::vector<std::string> changed_files(const std::map<std::string, std::string>& before, const fs::path& folder) {
+  auto after = folder_files(folder);
+  std::vector<std::string> names;
+  for (const auto& [name, text] : before)
+    if (!after.count(name) || after.at(name) != text) names.push_back(name);
+  for (const auto& [name, text] : after)
+    if (!before.count(name)) names.push_back(name);
+  return names;
+}
+
 // Folders beside the table folder other than the table folder and config/
 std::vector<std::string> left_beside(const SmallSweep& sweep) {
   std::vector<std::string> names;
@@ -499,7 +510,7 @@ TEST(PrimitiveTables, BadRowLeavesTheOldTables) {
   std::string message = tables_error(sweep);
   EXPECT_TRUE(contains(message, "SeqRiseData internal validation 1: slew and the time from the input's start must be positive"))
       << message;
-  EXPECT_EQ(folder_files(sweep.options.out_dir), before);
+  EXPECT_EQ(changed_files(before, sweep.options.out_dir), std::vector<std::string>{});
   EXPECT_EQ(left_beside(sweep), std::vector<std::string>{});
 }
 
@@ -522,7 +533,7 @@ TEST(PrimitiveTables, UnwritableOutputLeavesTheOldTables) {
   std::signal(SIGXFSZ, old_handler);
 
   EXPECT_TRUE(contains(message, "the table folder " + sweep.options.out_dir.string() + " is left as it was")) << message;
-  EXPECT_EQ(folder_files(sweep.options.out_dir), before);
+  EXPECT_EQ(changed_files(before, sweep.options.out_dir), std::vector<std::string>{});
   EXPECT_EQ(left_beside(sweep), std::vector<std::string>{});
 
   // a table folder below a file
@@ -540,7 +551,7 @@ TEST(PrimitiveTables, TableFolderHoldsTablesOnly) {
   write_results_for(sweep, 1e-12);
   std::string message = tables_error(sweep);
   EXPECT_TRUE(contains(message, "the table folder " + sweep.options.out_dir.string() + " holds points.json")) << message;
-  EXPECT_EQ(folder_files(sweep.options.out_dir), before);
+  EXPECT_EQ(changed_files(before, sweep.options.out_dir), std::vector<std::string>{});
 }
 
 // DECKS
