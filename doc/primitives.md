@@ -65,7 +65,7 @@ drivedelay primitives tables build/data/primitive-sweep/points.json build/data/p
 
 The sweep runs on the worker pool with the cache, and each worker loads a primitive and class deck once and steps the rest of its points with alterparam. Before any run the sweep refuses a primitive point outside its class, as `primitives points` would, and any point with a width, TR or CL that is not positive, a TSTART before time 0 or a TSTOP that does not follow it. Any failed run fails the sweep, and the error names the primitive, class, set and index of every point that failed. Each entry of the results file carries the label, the stepped values and the SHA-256 of the point that ran, besides its figures. `drivedelay decks` renders any point with `.meas` statements for plain `ngspice -b`.
 
-The tables step draws the points afresh from `config/primitives.toml` and refuses a points file that differs from that draw in any value, fixed values included, and a result that belongs to another point. The error names each such point with its entry and file. Every table is made and its rows checked before any is written. The tables go into a new folder beside `build/data/primitives`, which then takes the old folder's place, so a failure leaves the old tables whole. For this reason the table folder holds the tables and nothing else, and the points and results stay in `build/data/primitive-sweep`. The tables give every figure in SI units.
+The tables step draws the points afresh from `config/primitives.toml` and refuses a points file that differs from that draw in any value, fixed values included, and a result that belongs to another point. The error names each such point with its entry and file. Every table is made and its rows checked before any is written. The tables go into a new folder beside `build/data/primitives`, which then takes the old folder's place, so a failure leaves the old tables whole. For this reason the table folder holds the tables and nothing else, and the points and results stay in `build/data/primitive-sweep`. The tables give every figure in SI units. The checks run no simulation, and on the 15,400 points of the configured draw the step took 3.0 s, against 1.5 s at commit 4f50711 without them.
 
 The transient window ends 400 ps after the input edge plus four times a deliberately high path resistance (10 kohm um for NMOS, 25 kohm um for PMOS) times the load and 2 fF/um of the output's own devices. A run whose output does not reach its slew thresholds inside the window fails. In the clean-clone CI run of commit d704929 on two cores the 15,400 runs took 273 s and 529 s of CPU, and the whole of `.ci/run` took 34 minutes, under the 45 minutes at which validation points would be cut first, so none is cut.
 
