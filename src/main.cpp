@@ -6,6 +6,7 @@
 #include <iostream>
 #include <optional>
 #include <sstream>
+#include <tuple>
 #include <nlohmann/json.hpp>
 
 #include "cell/characterise.h"
@@ -18,6 +19,7 @@
 #include "report/gate.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "spice/plain.h"
 #include "spice/session.h"
 #include "spice/sweep.h"
 
@@ -71,62 +73,44 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
   return 0;
 }
 
-// Deck K of the folder is point K of the file
-std::string deck_name(size_t k) { return "point-" + std::to_string(k) + ".sp"; }
-
 int decks_command(const fs::path& points_file, const fs::path& folder) {
   std::vector<dd::spice::Point> points = read_points(points_file);
   dd::require_writable_folder(folder, "deck folder");
   for (size_t k = 0; k < points.size(); ++k)
-    write_text(folder / deck_name(k), dd::spice::render_point_with_measures(points[k]));
+    write_text(folder / dd::spice::deck_name(k), dd::spice::render_point_with_measures(points[k]));
   std::fprintf(stderr, "decks: %zu decks in %s\n", points.size(), folder.c_str());
   return 0;
 }
 
-// What ngspice printed for a deck is in a file of the deck's name with .log for .sp
-int compare_command(const fs::path& points_file, const fs::path& results_file, const fs::path& folder) {
-  const double agreement = 0.001;
-  std::vector<dd::spice::Point> points = read_points(points_file);
-  json results = dd::read_json(results_file);
-  if (!results.is_array() || results.size() != points.size())
-    throw dd::Error(results_file.string() + " does not hold one result for each of the " +
-                    std::to_string(points.size()) + " points of " + points_file.string());
-
-  int figures = 0;
-  double largest = 0;
-  std::vector<std::string> problems;
-  for (size_t k = 0; k < points.size(); ++k) {
-    fs::path log = folder / fs::path(deck_name(k)).replace_extension(".log");
-    std::string where = points[k].label + " (" + log.string() + ")";
-    dd::spice::Result ours, plain;
-    try {
-      ours = results[k].get<dd::spice::Result>();
-      plain = dd::spice::read_measure_printout(points[k].request, dd::read_text(log), where);
-    } catch (const std::exception& error) {
-      std::string message = error.what();
-      problems.push_back(message.rfind(where, 0) == 0 ? message : where + ": " + message);
-      continue;
-    }
-    for (const auto& name : dd::spice::requested_values(points[k].request)) {
-      auto found = ours.find(name);
-      if (found == ours.end()) {
-        problems.push_back(points[k].label + ": the sweep gave no " + name);
-        continue;
-      }
-      double gap = std::fabs(plain.at(name) - found->second) / std::fabs(found->second);
-      ++figures;
-      largest = std::max(largest, gap);
-      if (gap <= agreement) continue;
-      char text[160];
-      std::snprintf(text, sizeof text, ": %s is %.6g s in the sweep and %.6g s in plain ngspice, %.3f %% apart",
-                    name.c_str(), found->second, plain.at(name), 100 * gap);
-      problems.push_back(points[k].label + text);
-    }
+// Exit status 2 when a figure could not be read, else 1 when a figure lies beyond its limit
+int compare_command(const fs::path& points_file, const fs::path& candidate, const fs::path& folder,
+                    const dd::spice::Agreement& agreement) {
+  dd::spice::Comparison comparison;
+  size_t count = 0;
+  try {
+    std::vector<dd::spice::Point> points = read_points(points_file);
+    count = points.size();
+    auto figures = fs::is_directory(candidate) ? dd::spice::measure_printouts(candidate, points)
+                                               : dd::spice::sweep_results(candidate, points);
+    comparison = dd::spice::compare_figures(points, figures, dd::spice::measure_printouts(folder, points), agreement);
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "compare: %s\n", error.what());
+    return 2;
   }
-  for (const auto& line : problems) std::fprintf(stderr, "compare: %s\n", line.c_str());
-  std::printf("compare: %zu points, %d figures, largest gap %.4f %% of the %.1f %% allowed, %zu problems\n",
-              points.size(), figures, 100 * largest, 100 * agreement, problems.size());
-  return problems.empty() ? 0 : 1;
+
+  // REPORT
+  for (const auto& line : comparison.unread) std::fprintf(stderr, "compare: %s\n", line.c_str());
+  for (const auto& line : comparison.apart) std::fprintf(stderr, "compare: %s\n", line.c_str());
+  std::printf("compare: %zu points, %d figures, %zu unread, %zu beyond their limit\n", count, comparison.figures,
+              comparison.unread.size(), comparison.apart.size());
+  for (const auto& [kind, gap, limit] : {std::tuple{"delay", comparison.delay, agreement.other},
+                                         std::tuple{"slew", comparison.slew, agreement.slew},
+                                         std::tuple{"other", comparison.other, agreement.other}})
+    if (!gap.where.empty())
+      std::printf("compare: %s gap %+.4f %% largest, %.4g %% allowed, at %s\n", kind, 100 * gap.relative, 100 * limit,
+                  gap.where.c_str());
+  if (!comparison.unread.empty()) return 2;
+  return comparison.apart.empty() ? 0 : 1;
 }
 
 int devices_command(const std::string& corner, int workers) {
@@ -208,10 +192,15 @@ int main(int argc, char** argv) {
 
   // COMPARE
   fs::path results_file, log_folder;
-  auto* compare = app.add_subcommand("compare", "sweep results against plain ngspice's .meas printouts, point-K.log");
+  double within = 0.1, slew_within = 0.1;
+  auto* compare = app.add_subcommand("compare", "sweep results or printouts against plain ngspice's .meas printouts, point-K.log");
   compare->add_option("points", points_file, "JSON list of points")->required();
-  compare->add_option("results", results_file, "results of drivedelay sweep")->required();
-  compare->add_option("logs", log_folder, "folder of the printouts")->required();
+  compare->add_option("results", results_file, "results of drivedelay sweep, or a folder of printouts")->required();
+  compare->add_option("logs", log_folder, "folder of the reference printouts")->required();
+  compare->add_option("--within", within, "limit of delays and other figures, % (default: 0.1)")
+      ->check(CLI::NonNegativeNumber);
+  auto* slew_option = compare->add_option("--slew-within", slew_within, "limit of slews, % (default: that of --within)")
+      ->check(CLI::NonNegativeNumber);
 
   // PRIMITIVES
   dd::primitive::PrimitiveOptions primitive_options;
@@ -307,7 +296,10 @@ int main(int argc, char** argv) {
     if (*worker) return dd::spice::worker_main(worker_settings);
     if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
     if (*decks) return decks_command(points_file, deck_folder);
-    if (*compare) return compare_command(points_file, results_file, log_folder);
+    if (*compare) {
+      if (slew_option->count() == 0) slew_within = within;
+      return compare_command(points_file, results_file, log_folder, {slew_within / 100, within / 100});
+    }
     require_project_root();
     if (*primitives) {
       auto sample = dd::cell::read_ci_sample("config/ci.toml");
