@@ -128,3 +128,37 @@ TEST(Command, DevicesRefusesAnUnknownCornerBeforeAnyRun) {
   EXPECT_TRUE(contains(outcome.output, "corner nokit_corner is not in config/corners.toml")) << outcome.output;
   EXPECT_FALSE(contains(outcome.output, "runs")) << outcome.output;
 }
+
+TEST(Command, CompareTellsFiguresApartFromFiguresUnread) {
+  std::string folder = "tests/cases/compare/";
+  std::string points = folder + "points.json ";
+  std::string reference = " " + folder + "reference";
+
+  // the slews of the candidates lie 0.3 % from the reference, the delays within 0.1 %
+  Outcome apart = run("compare " + points + folder + "results.json" + reference);
+  EXPECT_EQ(apart.status, 1) << apart.output;
+  EXPECT_TRUE(contains(apart.output, "first point: Q.rise.slew is 2.006e-11 in the candidate and 2e-11 in the "
+                                     "reference, +0.300 % apart"))
+      << apart.output;
+  for (const char* candidate : {"results.json", "near"}) {
+    Outcome within = run("compare " + points + folder + candidate + reference + " --slew-within 0.5");
+    EXPECT_EQ(within.status, 0) << within.output;
+    EXPECT_TRUE(contains(within.output, "compare: 2 points, 4 figures, 0 unread, 0 beyond their limit")) << within.output;
+    EXPECT_TRUE(contains(within.output, "compare: delay gap +0.0900 % largest, 0.1 % allowed, at first point "
+                                        "Q.rise.delay"))
+        << within.output;
+    EXPECT_TRUE(contains(within.output, "compare: slew gap +0.3000 % largest, 0.5 % allowed, at first point "
+                                        "Q.rise.slew"))
+        << within.output;
+  }
+  Outcome tight = run("compare " + points + folder + "near" + reference + " --within 0.08 --slew-within 0.5");
+  EXPECT_EQ(tight.status, 1) << tight.output;
+
+  // a figure that can't be read outweighs one apart
+  for (const char* candidate : {"garbled", "absent", "one_result.json", "garbled_results.json"}) {
+    Outcome unread = run("compare " + points + folder + candidate + reference);
+    EXPECT_EQ(unread.status, 2) << candidate << ": " << unread.output;
+    EXPECT_TRUE(contains(unread.output, candidate)) << unread.output;
+  }
+  EXPECT_EQ(run("compare " + points + folder + "results.json " + folder + "absent").status, 2);
+}
