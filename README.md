@@ -50,7 +50,26 @@ All phases of `characterise` run on one set of workers, which keep their ngspice
 ## Benchmark
 
 ```
-taskset -c 2 bench/plain_ngspice.sh
+taskset -c 7 bench/plain_ngspice.sh
 ```
 
-The benchmark runs the 49 grid points of CLK to Q of sg13g2_dfrbp_1 twice. The first run is `drivedelay sweep` with one worker and a cold cache, two processes with its driver. The second gives each point's deck to its own plain `ngspice -b` process. Those run in a folder that holds the kit's `.spiceinit` and sets one thread as our worker does, with the same netlist, models and options. The plain decks carry `.meas` statements in place of our measurements. They search each output edge from the start of the transient, which is right because every output edge of these decks happens once. The script fails unless every delay and slew of every point agrees within 0.1 % between the two runs. It prints the number of points and processes of each run, their CPU time (user and system, children included) and the ratio of plain ngspice to ours. One core takes a few minutes. The benchmark is run by hand and is no part of CI or the tests. Its files stay in `build/bench`.
+The benchmark runs the 49 grid points of CLK to Q of sg13g2_dfrbp_1 three times:
+
+| run | processes | step settings |
+|---|---|---|
+| `drivedelay sweep`, one worker, cold cache | 2, the driver and its worker | as configured |
+| plain `ngspice -b` | 49, one a deck | as configured |
+| plain `ngspice -b` at 1 ps | 49, one a deck | 1 ps maximum and print step, reltol 1e-5, trtol 1 |
+
+The plain runs use a folder that holds the kit's `.spiceinit` and sets one thread as our worker does, with the same netlist, models and options. Their decks come from `drivedelay decks` and carry `.meas` statements in place of our measurements. These search each output edge from the start of the transient, which is right because every output edge of these decks happens once. The 1 ps decks are rendered from a copy of the points file whose `MAXSTEP`, `PRINT_STEP`, `RELTOL` and `TRTOL` are those of the reference run of `drivedelay steps` (`doc/transient_steps.md`), so they differ from the other decks in the `.option` and `.tran` lines only.
+
+The script fails unless every delay and slew of our sweep agrees within 0.1 % with plain ngspice at identical settings, and it fails when any figure of any run can't be read. It prints each run's CPU time (user and system, children included) and, for our sweep and for plain ngspice at identical settings, the largest delay gap and the largest slew gap against the 1 ps run. Two ratios follow. Plain ngspice over ours at identical settings is the driver's overhead, since the transient is the cost of both. The 1 ps decks over ours is the saving against the field's practice of a fine fixed step.
+
+The aim is a tenth of the CPU time of the 1 ps decks, with every delay within 0.1 % and every slew within 0.5 % of them, and the last line says whether it is met. Two runs on core 7 of the shared machine printed the figures below, and both met the aim. The first ran at commit 261887e and the second at a38715c, which adds only tests. Between the runs the sweep's CPU time moved by 27 %, that of plain ngspice by 39 % and that of the 1 ps decks by 2 %, while every gap repeated to the last digit.
+
+| run | drivedelay sweep | plain ngspice | plain ngspice at 1 ps | plain / ours | 1 ps / ours |
+|---|---|---|---|---|---|
+| first | 62.0 s | 75.2 s | 652.0 s | 1.21 | 10.52 |
+| second | 48.9 s | 54.1 s | 637.1 s | 1.11 | 13.03 |
+
+Against the 1 ps run, the largest delay gap of our sweep is +0.0177 % (Q_N fall at 18.6 ps and 0.3 pF) and its largest slew gap +0.2703 % (Q rise at 1.263 ns and 1 fF). Plain ngspice at identical settings gives +0.0177 % and +0.2705 %, and it agrees with our sweep within 0.0005 %. One core takes about 13 minutes. The benchmark is run by hand and is no part of CI or the tests. Its files stay in `build/bench`.
