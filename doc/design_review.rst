@@ -642,3 +642,73 @@ Found while the device benches, the driver waveform and the primitive decks were
      - Devices.FanoutLoadOfAnInverterInPlace, Devices.CapacitanceAgainstSmallSignal.
      - partly: the misses stand as case:fanout-load rows
 
+
+Findings of the third review
+----------------------------
+
+A run at review with decks written apart from the project, a review of the plan and a bad-input probe of
+commit 4f50711 (278 probes) found the cases below. Each fix has a test that fails on that commit's behaviour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 22 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - R1
+     - The rise_transition of CLK to Q of sg13g2_sdfbbp_1 at 0.7604 ns and 7.635 fF was written as 44.32 ps
+       against 41.80 ps in our run (+6.03 %, 1.21 times the bound), in the first load interval (1 to 23.4 fF)
+       of a cell whose centre passed at 0.78 of the bound. The bound follows the slew, which is smallest at the
+       small end of the interval, so the error over the bound peaked away from the centre.
+     - high
+     - Refinement predicts the worst point of every cell from the centre's error, spread over the cell by the
+       curvature of each axis, and simulates that point where the prediction passes half the bound; a miss
+       there past 0.8 of the bound splits the cell as a centre does. Probes are judged by the gate, and the
+       review's point is a named case of both CLK to Q arcs (2.76 % after the fix).
+     - Refine.PredictionFindsTheWorstPointOfACellWhoseCentrePasses, Refine.PredictionInTheLastIntervalOfBothAxes,
+       GateRun.ProbePointPastTheBoundIsAMiss, GateRun.NamedCaseIsPrintedOnItsOwn; the cases in every CI run.
+     - yes
+   * - R2
+     - PrimFallA, PrimFallB, PrimRiseA and PrimRiseB realised the lumped slot as two devices of 2 weq, a
+       three-high stack, where nearly every stack of the six cells is two high. Against one device of weq the
+       pair ran 1.4 % to 5.2 % fast in PrimFallA and 13.5 % to 49.5 % slow in the B stacks, whose switch had
+       two internal nodes to discharge (550 nm devices, 15 and 200 ps, 2 and 10 fF).
+     - high
+     - The slot of the four stack primitives is one device of width weq. The clock-mode sequential primitives
+       keep their pass and driver devices, which are the cell's own two devices.
+     - PrimitiveRuns.StackSlotAgainstOneExplicitDevice (within 0.001 %),
+       PrimitiveRuns.OneDeviceSlotAgainstTheFormerPair, PrimitiveRuns.SeriesEquivalentWidthAgainstExplicitDevices
+       on SeqFallClock for finding P3.
+     - yes
+   * - R3
+     - ``primitives tables`` took the configured draw on trust: a seed or range changed after the sweep, a point
+       edited outside its class, a result copied over its neighbour, two results swapped or a changed
+       ``CORNER`` passed with exit 0, and a table listed variables beside figures measured at another point.
+     - high
+     - Every result of ``sweep`` carries its point's label, stepped values and the SHA-256 of its point, and
+       the tables step compares every point with a fresh draw and with its result, naming each difference.
+     - The five PrimitiveTables.*IsRefused tests, Command.SweepResultsNameTheirPoints,
+       Compare.ResultsFileNeedsOneResultAPoint.
+     - yes
+   * - R4
+     - ``primitives tables`` wrote each table in place, so a bad row cut one table to its header and a
+       read-only table left new tables beside old ones.
+     - medium
+     - Every row is checked before any table is written, and the tables are written into a new folder that
+       replaces the old one. The table folder holds tables only.
+     - PrimitiveTables.BadRowLeavesTheOldTables, PrimitiveTables.UnwritableOutputLeavesTheOldTables,
+       PrimitiveTables.TableFolderHoldsTablesOnly.
+     - yes
+   * - R5
+     - ``sweep`` checked only TR and CL: TSTART of -1 ns gave a wrong delay with exit 0, and a negative WOP
+       crashed the worker.
+     - high
+     - Every width, TSTART and TSTOP is checked before any run, and a primitive's point outside its class is
+       refused as ``primitives points`` refuses it.
+     - Sweep.WidthsAndWindowJustPastTheirLimitsAreRefused, Command.SweepRefusesUnusableValuesBeforeAnyRun,
+       PrimitiveRanges.SweepRefusesPrimitivePointsOutsideTheirClass.
+     - yes

@@ -29,16 +29,16 @@ Both install the missing Debian packages first (`scripts/setup`). The main job m
 
 | command | does |
 |---|---|
-| `drivedelay characterise [--cells A,B]` | side-state probes, NLDM grids with refinement, validation points, pin capacitance |
+| `drivedelay characterise [--cells A,B]` | side-state probes, NLDM grids refined at cell centres and at each cell's predicted worst point, validation points with the named cases of `config/characterisation.toml`, pin capacitance |
 | `drivedelay lib --method nldm` | one Liberty library a cell |
 | `drivedelay gate --method nldm` | unseen-point gate and pending-list gate |
 | `drivedelay paths` | STA arrivals of the small designs against transistor-level runs |
 | `drivedelay primitives points -o OUT` | every fit and validation point of every primitive and range class, as a points file for `sweep` (`doc/primitives.md`) |
-| `drivedelay primitives tables POINTS RESULTS` | the sweep's results as `build/data/primitives/NAME-CLASS.csv` |
-| `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached |
+| `drivedelay primitives tables POINTS RESULTS` | the sweep's results, checked against a fresh draw, as `build/data/primitives/NAME-CLASS.csv`; the folder is replaced whole and holds tables only |
+| `drivedelay sweep POINTS -o OUT` | any list of deck points on N workers, cached; every result names its point |
 | `drivedelay points --cell C --related PIN -o OUT` | the grid points of one cell's arcs from one pin, as characterise runs them |
 | `drivedelay decks POINTS -o FOLDER` | each point as a deck with `.meas` statements for plain ngspice |
-| `drivedelay compare POINTS RESULTS FOLDER` | sweep results against the `.meas` printouts of plain ngspice, within 0.1 % |
+| `drivedelay compare POINTS RESULTS FOLDER [--within P] [--slew-within P]` | sweep results, or a folder of printouts, against the `.meas` printouts in FOLDER: delays within P % (0.1), slews within their own limit (P); exit 1 when a figure is beyond its limit, 2 when one can't be read |
 | `drivedelay shape [-o decks/driver_shape.csv]` | the normalised driver waveform, from the fourth inverter of a chain of the cells' common size on mid-range loads |
 | `drivedelay devices [--corner tt] [-j N]` | gate and diffusion capacitance and effective resistance of sg13_lv_nmos and sg13_lv_pmos, written to `build/data/devices/CORNER.json` |
 | `drivedelay steps --candidate KEY=VALUE,...` | time points and delay and slew gaps of transient step settings against a 1 ps run (`doc/transient_steps.md`) |
