@@ -355,6 +355,7 @@ int main(int argc, char** argv) {
       dd::spice::Session session(fs::absolute("build/run/shape"), kit, true);
       dd::primitive::ShapeGeneration generation = dd::primitive::generate_driver_shape(session, kit);
       dd::primitive::write_driver_shape(shape_out, generation);
+      dd::primitive::read_driver_shape(shape_out);
       std::fprintf(stderr, "shape: %zu rise and %zu fall points in %s\n", generation.shape.rise.time.size(),
                    generation.shape.fall.time.size(), shape_out.c_str());
       return 0;

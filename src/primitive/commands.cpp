@@ -42,7 +42,7 @@ SweepSetup read_setup(const PrimitiveOptions& options) {
   auto rule = netlist::device_rule(netlist::read_spice_subckt(kit.stdcell_spice(), "sg13g2_inv_1"));
   setup.context = {deck.corner.section, deck.corner.vdd, deck.corner.temperature, rule.length, rule.diffusion,
                    deck.thresholds};
-  setup.shape = read_driver_shape(options.shape_file);
+  setup.shape = read_driver_shape(options.shape_file, options.config_dir);
   return setup;
 }
 

@@ -3,7 +3,10 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
+#include <functional>
 #include <sstream>
+#include <unistd.h>
 
 #include "cell/config.h"
 #include "common/error.h"
@@ -155,16 +158,159 @@ TEST(Shape, ReaderRefusesBrokenFiles) {
   EXPECT_TRUE(test::contains(message, "cannot read tests/cases/shape/missing.csv")) << message;
 
   message = test::error_of([] { primitive::read_driver_shape("tests/cases/shape/garbled.csv"); });
-  EXPECT_TRUE(test::contains(message, "tests/cases/shape/garbled.csv, line 7")) << message;
+  EXPECT_TRUE(test::contains(message, "tests/cases/shape/garbled.csv, line 8")) << message;
   EXPECT_TRUE(test::contains(message, "rise,-0.271217,0.1,0.4")) << message;
 
   message = test::error_of([] { primitive::read_driver_shape("tests/cases/shape/not_rising.csv"); });
-  EXPECT_TRUE(test::contains(message, "tests/cases/shape/not_rising.csv: the fall edge")) << message;
-  EXPECT_TRUE(test::contains(message, "levels do not rise")) << message;
+  EXPECT_TRUE(test::contains(message, "tests/cases/shape/not_rising.csv, line 39: the fall edge")) << message;
+  EXPECT_TRUE(test::contains(message, "has level 0.45 where drivedelay shape writes level 0.4")) << message;
 
   message = test::error_of([] { primitive::read_driver_shape("tests/cases/shape/no_exact_points.csv"); });
-  EXPECT_TRUE(test::contains(message, "tests/cases/shape/no_exact_points.csv: the fall edge")) << message;
-  EXPECT_TRUE(test::contains(message, "lacks its 20 % point at time 0 or its 80 % point at time 1")) << message;
+  EXPECT_TRUE(test::contains(message, "tests/cases/shape/no_exact_points.csv, line 35: the fall edge")) << message;
+  EXPECT_TRUE(test::contains(message, "has level 0.25 where drivedelay shape writes level 0.2")) << message;
+}
+
+namespace {
+
+// Reads the committed file after `edit` has changed its lines (line 1 at index 0), in a folder of its own
+std::string edited_shape_error(const std::string& name, const std::function<void(std::vector<std::string>&)>& edit) {
+  std::vector<std::string> lines;
+  std::istringstream text(test::read_text("decks/driver_shape.csv"));
+  for (std::string line; std::getline(text, line);) lines.push_back(line);
+  edit(lines);
+  fs::path folder = fs::temp_directory_path() / ("dd_shape_" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  fs::path file = folder / (name + ".csv");
+  std::ofstream out(file);
+  for (const auto& line : lines) out << line << "\n";
+  out.close();
+  try {
+    primitive::read_driver_shape(file);
+  } catch (const Error& error) {
+    std::string message = error.what();
+    EXPECT_TRUE(test::contains(message, file.string() + ", line ")) << message;
+    return message;
+  }
+  return "";
+}
+
+// Line index of an edge's row at a level, as the committed file holds them
+size_t row_of(const std::vector<std::string>& lines, const std::string& edge, const std::string& level) {
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (lines[i].rfind(edge + ",", 0) == 0 && lines[i].substr(lines[i].rfind(',') + 1) == level) return i;
+  ADD_FAILURE() << "no " << edge << " row at level " << level;
+  return 0;
+}
+
+void set_time(std::vector<std::string>& lines, const std::string& edge, const std::string& level, const std::string& time) {
+  lines[row_of(lines, edge, level)] = edge + "," + time + "," + level;
+}
+
+}  // namespace
+
+TEST(Shape, ReaderRefusesADamagedCommittedFile) {
+  EXPECT_EQ(edited_shape_error("unchanged", [](auto&) {}), "");
+
+  // LEVELS
+  std::string message = edited_shape_error("missing-level", [](auto& lines) {
+    lines.erase(lines.begin() + static_cast<long>(row_of(lines, "rise", "0.5")));
+  });
+  EXPECT_TRUE(test::contains(message, ", line 15: the rise edge has level 0.55 where drivedelay shape writes level 0.5"))
+      << message;
+
+  message = edited_shape_error("cut-fall", [](auto& lines) { lines.resize(lines.size() - 3); });
+  EXPECT_TRUE(test::contains(message, ", line 49: the fall edge ends at level 0.95, after 22 of the 25 levels"))
+      << message;
+
+  message = edited_shape_error("cut-rise", [](auto& lines) {
+    size_t last = row_of(lines, "rise", "1");
+    lines.erase(lines.begin() + static_cast<long>(last) - 2, lines.begin() + static_cast<long>(last) + 1);
+  });
+  EXPECT_TRUE(test::contains(message, ", line 24: the rise edge ends at level 0.95, after 22 of the 25 levels"))
+      << message;
+
+  message = edited_shape_error("fall-first", [](auto& lines) {
+    std::rotate(lines.begin() + 2, lines.begin() + 2 + 25, lines.end());
+  });
+  EXPECT_TRUE(test::contains(message, ", line 28: a rise row follows the fall edge")) << message;
+
+  // SPAN
+  message = edited_shape_error("end-1e12", [](auto& lines) { set_time(lines, "rise", "1", "1000000000000.000000"); });
+  EXPECT_TRUE(test::contains(message, ", line 27: the rise edge has its last point at time 1e+12, outside 1.160242 to "
+                                      "4.821928"))
+      << message;
+
+  message = edited_shape_error("start-far-before", [](auto& lines) { set_time(lines, "fall", "0", "-1000.000000"); });
+  EXPECT_TRUE(test::contains(message, ", line 28: the fall edge has its first point at time -1000, outside -3.821928 "
+                                      "to -0.160242"))
+      << message;
+
+  // COMMENT LINE
+  message = edited_shape_error("other-load", [](auto& lines) {
+    size_t at = lines[0].find("load_ff 3.9,");
+    ASSERT_NE(at, std::string::npos);
+    lines[0].replace(at, 12, "load_ff 5,");
+  });
+  EXPECT_TRUE(test::contains(message, ", line 1: the file was made with other settings than [shape] of "
+                                      "config/primitives.toml and its corner in config/corners.toml (load_ff 5 "
+                                      "against 3.9); run drivedelay shape"))
+      << message;
+
+  message = edited_shape_error("other-corner", [](auto& lines) {
+    size_t at = lines[0].find("(mos_tt, 1.2 V, 25 C)");
+    ASSERT_NE(at, std::string::npos);
+    lines[0].replace(at, 21, "(mos_ff, 1.32 V, -40 C)");
+  });
+  EXPECT_TRUE(test::contains(message, "(section mos_ff against mos_tt, vdd 1.32 against 1.2, temperature -40 against 25)"))
+      << message;
+
+  message = edited_shape_error("other-text", [](auto& lines) { lines[0] += " Edited."; });
+  EXPECT_TRUE(test::contains(message, ", line 1: the comment line differs from the one that drivedelay shape writes"))
+      << message;
+
+  message = edited_shape_error("no-comment", [](auto& lines) { lines.erase(lines.begin()); });
+  EXPECT_TRUE(test::contains(message, ", line 1: 'edge,time,level' is not the comment line of drivedelay shape"))
+      << message;
+}
+
+// Each bound holds a point on it and refuses one a millionth past it. The rows between the moved point
+// and the 20 % or 80 % point are squeezed in beside it so that the times still rise.
+TEST(Shape, SpanBoundsHoldTheirEdges) {
+  using primitive::shape_first_earliest, primitive::shape_first_latest, primitive::shape_last_earliest,
+      primitive::shape_last_latest;
+  auto first_at = [](const std::string& time, bool squeeze) {
+    return [=](std::vector<std::string>& lines) {
+      set_time(lines, "rise", "0", time);
+      if (!squeeze) return;
+      const char* levels[] = {"0.01", "0.025", "0.05", "0.1", "0.15"};
+      for (int k = 0; k < 5; ++k) set_time(lines, "rise", levels[k], "-0.1" + std::to_string(5 - k) + "0000");
+    };
+  };
+  auto last_at = [](const std::string& time, bool squeeze) {
+    return [=](std::vector<std::string>& lines) {
+      set_time(lines, "fall", "1", time);
+      if (!squeeze) return;
+      const char* levels[] = {"0.85", "0.9", "0.95", "0.975", "0.99"};
+      for (int k = 0; k < 5; ++k) set_time(lines, "fall", levels[k], "1.1" + std::to_string(k + 1) + "0000");
+    };
+  };
+  char text[32];
+  auto six = [&](double value) {
+    std::snprintf(text, sizeof text, "%.6f", value);
+    return std::string(text);
+  };
+  EXPECT_EQ(edited_shape_error("first-earliest", first_at(six(shape_first_earliest), false)), "");
+  EXPECT_TRUE(test::contains(edited_shape_error("past-first-earliest", first_at(six(shape_first_earliest - 1e-6), false)),
+                             "first point at time -3.82193"));
+  EXPECT_EQ(edited_shape_error("first-latest", first_at(six(shape_first_latest), true)), "");
+  EXPECT_TRUE(test::contains(edited_shape_error("past-first-latest", first_at(six(shape_first_latest + 1e-6), true)),
+                             "first point at time -0.160241"));
+  EXPECT_EQ(edited_shape_error("last-earliest", last_at(six(shape_last_earliest), true)), "");
+  EXPECT_TRUE(test::contains(edited_shape_error("past-last-earliest", last_at(six(shape_last_earliest - 1e-6), true)),
+                             "last point at time 1.16024"));
+  EXPECT_EQ(edited_shape_error("last-latest", last_at(six(shape_last_latest), false)), "");
+  EXPECT_TRUE(test::contains(edited_shape_error("past-last-latest", last_at(six(shape_last_latest + 1e-6), false)),
+                             "last point at time 4.82193"));
 }
 
 TEST(Shape, EdgeShapeCutsTheMillerBump) {
