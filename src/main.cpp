@@ -54,11 +54,12 @@ void write_text(const fs::path& file, const std::string& text) {
 }
 
 int sweep_command(const fs::path& points_file, const fs::path& out_file, int workers, const fs::path& cache_dir,
-                  const fs::path& run_root) {
+                  const fs::path& run_root, long time_points) {
   dd::spice::check_sweep_files(points_file, out_file);
   std::vector<dd::spice::Point> points = read_points(points_file);
   dd::spice::SweepOptions options;
   options.workers = workers;
+  options.time_points = time_points > 0 ? time_points : dd::spice::read_time_point_limit();
   options.cache_dir = cache_dir;
   options.run_root = run_root;
   options.phase = "sweep";
@@ -133,6 +134,7 @@ int devices_command(const std::string& corner, int workers) {
   dd::primitive::BenchSetup setup = dd::primitive::bench_setup("config", corner);
   dd::spice::SweepOptions options;
   options.workers = workers;
+  options.time_points = dd::spice::read_time_point_limit();
   options.corner = corner;
   options.phase = "devices";
   dd::spice::SweepStats stats;
@@ -155,7 +157,8 @@ int devices_command(const std::string& corner, int workers) {
   return 0;
 }
 
-// Every subcommand but sweep and worker reads config/, decks/ and signoff/ below the working folder
+// Every subcommand but sweep and worker reads config/, decks/ and signoff/ below the working folder. Sweep
+// reads config/runs.toml unless --time-points is given.
 void require_project_root() {
   for (const char* file : {"config/cells.toml", "decks/arc.sp", "signoff/pending"})
     if (!fs::exists(file))
@@ -189,6 +192,10 @@ int main(int argc, char** argv) {
   sweep->add_option("--cache", cache_dir, "cache folder");
   sweep->add_flag("--no-cache", no_cache, "run every point");
   sweep->add_option("--run-root", run_root, "folder of the workers' run folders");
+  long sweep_time_points = 0;
+  sweep->add_option("--time-points", sweep_time_points,
+                    "time points at which a run stops and fails (default: [run] time_points of config/runs.toml)")
+      ->check(CLI::PositiveNumber);
 
   // POINTS
   dd::cell::CharacteriseOptions points_options;
@@ -234,6 +241,8 @@ int main(int argc, char** argv) {
   worker->add_option("--cache", worker_settings.cache_dir, "cache folder that results are stored in (default: none)");
   worker->add_option("--corner", worker_settings.corner, "corner of the cache context");
   worker->add_option("--simulator", worker_settings.simulator, "simulator of the cache context");
+  worker->add_option("--time-points", worker_settings.time_points, "time points at which a run stops and fails")
+      ->required();
   worker->add_option("--loads", worker_settings.loads, "deck loads after which the worker starts afresh (0: never)")
       ->check(CLI::NonNegativeNumber);
   worker->add_option("--reported", worker_settings.reported, "CPU seconds that an earlier image already reported")
@@ -305,7 +314,8 @@ int main(int argc, char** argv) {
   for (int i = 0; i < argc; ++i) command_line += (i ? " " : "") + std::string(i ? argv[i] : "drivedelay");
   try {
     if (*worker) return dd::spice::worker_main(worker_settings);
-    if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
+    if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root,
+                                       sweep_time_points);
     if (*decks) return decks_command(points_file, deck_folder);
     if (*compare) return compare_command(points_file, results_file, log_folder);
     require_project_root();
@@ -352,7 +362,7 @@ int main(int argc, char** argv) {
     if (*paths) return dd::paths::paths_command(paths_options);
     if (*shape) {
       dd::Kit kit = dd::Kit::from_environment();
-      dd::spice::Session session(fs::absolute("build/run/shape"), kit, true);
+      dd::spice::Session session(fs::absolute("build/run/shape"), kit, dd::spice::read_time_point_limit(), true);
       dd::primitive::ShapeGeneration generation = dd::primitive::generate_driver_shape(session, kit);
       dd::primitive::write_driver_shape(shape_out, generation);
       dd::primitive::read_driver_shape(shape_out);

@@ -25,6 +25,7 @@
 #include "report/gate.h"
 #include "report/pending.h"
 #include "spice/deck.h"
+#include "spice/session.h"
 #include "spice/sweep.h"
 
 namespace dd::cell {
@@ -323,6 +324,7 @@ void characterise(const CharacteriseOptions& options) {
   auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
   spice::SweepOptions sweep;
   sweep.workers = options.workers;
+  sweep.time_points = spice::read_time_point_limit(options.config_dir);
   sweep.cache_dir = options.cache_dir;
   sweep.run_root = options.run_root;
   sweep.corner = options.corner;
@@ -617,6 +619,7 @@ void transient_steps(const StepsOptions& options) {
   Context context = make_context(options.config_dir, options.corner);
   spice::SweepOptions sweep_options;
   sweep_options.workers = options.workers;
+  sweep_options.time_points = spice::read_time_point_limit(options.config_dir);
   sweep_options.cache_dir = options.cache_dir;
   sweep_options.run_root = options.run_root;
   sweep_options.corner = options.corner;

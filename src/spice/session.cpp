@@ -3,6 +3,7 @@
 #include <ngspice/sharedspice.h>
 #include <unistd.h>
 
+#include <atomic>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -11,6 +12,7 @@
 #include <mutex>
 
 #include "common/error.h"
+#include "common/toml_file.h"
 
 namespace dd::spice {
 
@@ -58,7 +60,13 @@ int on_exit(int status, NG_BOOL, NG_BOOL, int, void*) {
   return 0;
 }
 
-int on_data(pvecvaluesall, int, int, void*) { return 0; }
+// accepted time points of the current run
+std::atomic<long> sent_points{0};
+
+int on_data(pvecvaluesall, int, int, void*) {
+  ++sent_points;
+  return 0;
+}
 int on_init_data(pvecinfoall, int, void*) { return 0; }
 int on_thread(NG_BOOL, int, void*) { return 0; }
 
@@ -71,8 +79,10 @@ int reset_errors() {
 
 }  // namespace
 
-Session::Session(const fs::path& run_dir, const Kit& kit, bool return_after_start) : run_dir_(run_dir) {
+Session::Session(const fs::path& run_dir, const Kit& kit, long time_points, bool return_after_start)
+    : run_dir_(run_dir), time_points_(time_points) {
   if (session_alive) throw Error("only one ngspice session may exist in a process");
+  if (time_points < 1) throw Error("a session needs a limit of one or more time points a run");
   fs::create_directories(run_dir_);
   fs::copy_file(kit.spiceinit(), run_dir_ / ".spiceinit", fs::copy_options::overwrite_existing);
   setenv("PDK", "ihp-sg13g2", 1);
@@ -135,7 +145,23 @@ void Session::reset() {
 void Session::run() {
   if (!loaded_) throw Error("no deck is loaded");
   reset_errors();
+
+  // RUN LIMIT
+  // A breakpoint belongs to the circuit, and a reset after alterparam builds the circuit anew, so the
+  // stop is set again before every run. At the limit ngspice pauses the analysis.
+  command("delete all");
+  command("stop after " + std::to_string(time_points_));
+  sent_points = 0;
   command("run");
+  if (sent_points >= time_points_) {
+    // a paused analysis would resume on the next run, so its circuit goes
+    command("destroy all");
+    command("remcirc");
+    loaded_ = false;
+    reset_errors();
+    throw Error("the run reached the limit of " + std::to_string(time_points_) +
+                " time points ([run] time_points of runs.toml) and was stopped");
+  }
   if (reset_errors() > 0) throw Error("ngspice reported an error during the run:\n" + output_tail());
 }
 
@@ -170,5 +196,14 @@ std::string Session::output_tail() const {
 }
 
 std::string ngspice_version() { return NGSPICE_PACKAGE_VERSION; }
+
+long read_time_point_limit(const fs::path& config_dir) {
+  fs::path file = config_dir / "runs.toml";
+  const toml::table table = toml_file::parse(file);
+  toml_file::View view = toml_file::View(table)["run"];
+  std::string where = file.string() + ": [run]";
+  toml_file::known_keys(toml_file::table_at(view, where), {"time_points"}, where);
+  return static_cast<long>(toml_file::count_in_range(view["time_points"], where + " time_points", 1, 100000000));
+}
 
 }  // namespace dd::spice

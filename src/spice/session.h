@@ -15,7 +15,8 @@ class Session {
  public:
   // The process works in the run folder from then on, unless `return_after_start` takes it back to
   // where it was once ngspice has read the .spiceinit (tests share one process with other work).
-  Session(const std::filesystem::path& run_dir, const Kit& kit, bool return_after_start = false);
+  // Every run stops and fails once it has `time_points` accepted time points.
+  Session(const std::filesystem::path& run_dir, const Kit& kit, long time_points, bool return_after_start = false);
   ~Session();
   Session(const Session&) = delete;
   Session& operator=(const Session&) = delete;
@@ -23,7 +24,7 @@ class Session {
   void load(const std::string& deck_text);  // replaces any loaded circuit
   void alter_param(const std::string& name, double value);
   void reset();
-  void run();  // runs the deck's analysis; throws when ngspice reports an error or stops early
+  void run();  // runs the deck's analysis; throws when ngspice reports an error, stops early or reaches the limit
 
   // Copies of the named vectors of the current plot, read one at a time.
   std::map<std::string, std::vector<double>> vectors(const std::vector<std::string>& names);
@@ -34,8 +35,12 @@ class Session {
 
  private:
   std::filesystem::path run_dir_;
+  long time_points_ = 0;
   bool loaded_ = false;
 };
+
+// time_points of [run] in CONFIG_DIR/runs.toml, the limit of accepted time points a run
+long read_time_point_limit(const std::filesystem::path& config_dir = "config");
 
 // Number of the libngspice release that this binary was built against.
 std::string ngspice_version();

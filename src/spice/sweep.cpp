@@ -386,7 +386,8 @@ namespace {
 std::vector<std::string> worker_arguments(const fs::path& executable, const WorkerSettings& settings) {
   std::vector<std::string> args{executable.string(), "worker", "--index", std::to_string(settings.index), "--run-dir",
                                 settings.run_dir.string(), "--corner", settings.corner, "--simulator", settings.simulator,
-                                "--loads", std::to_string(settings.loads)};
+                                "--loads", std::to_string(settings.loads), "--time-points",
+                                std::to_string(settings.time_points)};
   if (!settings.cache_dir.empty()) {
     args.push_back("--cache");
     args.push_back(settings.cache_dir.string());
@@ -420,7 +421,7 @@ int worker_main(const WorkerSettings& settings) {
     context.simulator = settings.simulator;
     cache = std::make_unique<Cache>(settings.cache_dir, context);
   }
-  Session session(fs::absolute(settings.run_dir), kit);
+  Session session(fs::absolute(settings.run_dir), kit, settings.time_points);
 
   std::string loaded;
   int loads = 0;
@@ -602,6 +603,7 @@ void WorkerPool::State::start_worker() {
   settings.corner = context.corner;
   settings.simulator = context.simulator;
   settings.loads = options.loads_per_worker;
+  settings.time_points = options.time_points;
   std::vector<std::string> args = worker_arguments(executable, settings);
   std::vector<char*> argv;
   for (auto& arg : args) argv.push_back(arg.data());
@@ -651,6 +653,7 @@ std::vector<std::string> WorkerPool::State::end_workers() {
 
 WorkerPool::WorkerPool(const SweepOptions& options) : state_(std::make_unique<State>()) {
   State& state = *state_;
+  if (options.time_points < 1) throw Error("the workers need a limit of one or more time points a run");
   state.options = options;
   Kit kit = Kit::from_environment();
   state.context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};

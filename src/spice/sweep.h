@@ -36,6 +36,7 @@ struct SweepOptions {
   std::filesystem::path executable;  // drivedelay itself; empty: this process's binary
   bool progress = true;
   int loads_per_worker = 40;  // a worker starts afresh after this many deck loads; 0: never
+  long time_points = 0;       // a run stops and fails at this many time points (read_time_point_limit); must be set
 };
 
 struct SweepStats {
@@ -106,6 +107,7 @@ struct WorkerSettings {
   std::string corner;
   std::string simulator;
   int loads = 0;
+  long time_points = 0;  // limit of every run
   double reported = 0;  // CPU seconds already reported by an earlier image of this process
 };
 int worker_main(const WorkerSettings& settings);

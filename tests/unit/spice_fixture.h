@@ -24,7 +24,7 @@ namespace dd::test {
 // One ngspice session serves every test of the process, since libngspice allows one.
 inline spice::Session& session() {
   static spice::Session instance(std::filesystem::absolute("build/test/session-" + std::to_string(getpid())),
-                                 Kit::from_environment(), true);
+                                 Kit::from_environment(), spice::read_time_point_limit(), true);
   return instance;
 }
 
@@ -53,6 +53,7 @@ using dd::read_text;
 inline spice::SweepOptions sweep_options(int workers, const std::string& name) {
   spice::SweepOptions options;
   options.workers = workers;
+  options.time_points = spice::read_time_point_limit();
   options.cache_dir.clear();
   options.run_root = "build/test/sweep-" + name + "-" + std::to_string(getpid());
   options.executable = DD_BINARY;

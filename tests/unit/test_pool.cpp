@@ -12,6 +12,7 @@
 #include "cell/stimulus.h"
 #include "common/error.h"
 #include "helpers.h"
+#include "spice/session.h"
 #include "spice/sweep.h"
 #include "spice_fixture.h"
 
@@ -23,6 +24,7 @@ namespace {
 spice::SweepOptions pool_options(int workers, const std::string& name, const std::string& script = "") {
   spice::SweepOptions options;
   options.workers = workers;
+  options.time_points = spice::read_time_point_limit();
   options.cache_dir.clear();
   options.run_root = "build/test/pool-" + name + "-" + std::to_string(getpid());
   options.executable = script.empty() ? fs::path(DD_BINARY) : fs::path("tests/cases/sweep") / script;
@@ -353,3 +355,4 @@ TEST(Pool, WorkerStartsAfreshAfterItsLoadsAndKeepsItsAccount) {
     EXPECT_EQ(second[k], fresh[k]) << "point " << k;
   }
 }
+

@@ -11,6 +11,7 @@
 #include "cell/stimulus.h"
 #include "common/error.h"
 #include "spice/deck.h"
+#include "spice/session.h"
 #include "spice/sweep.h"
 #include "helpers.h"
 #include "spice_fixture.h"
@@ -96,6 +97,22 @@ TEST(Session, ThousandTransientsKeepMemoryFlat) {
   long growth = test::resident_kib() - after_warmup;
   // one kept plot of this deck is about 100 kB, so 900 kept plots would add some 90 MB
   EXPECT_LT(growth, 8 * 1024) << "resident memory grew by " << growth << " KiB over 900 transients";
+}
+
+// CL 0.1 mF stretches the deck's window to about 1 s at its 5 ps maximum step
+TEST(Session, RunStopsAtItsTimePointLimit) {
+  auto& session = test::session();
+  long limit = spice::read_time_point_limit();
+  session.load(spice::render_point(inverter_point(96.6e-12, 1e-4)));
+  std::string message = test::error_of([] { test::session().run(); });
+  EXPECT_TRUE(test::contains(message, "the run reached the limit of " + std::to_string(limit) + " time points")) << message;
+
+  // the stopped circuit is gone, and the next deck runs in full
+  EXPECT_THROW(session.run(), Error);
+  spice::Point point = inverter_point(96.6e-12, 1e-15);
+  session.load(spice::render_point(point));
+  spice::Result result = run_loaded(point);
+  EXPECT_GT(result.at("y.fall.delay"), 0);
 }
 
 TEST(Session, RefusedDeckNamesTheProblem) {

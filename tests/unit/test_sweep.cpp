@@ -341,6 +341,59 @@ TEST(Sweep, SameResultsWithOneAndThreeWorkers) {
   for (size_t k = 0; k < points.size(); ++k) EXPECT_EQ(one[k], three[k]) << "point " << k;
 }
 
+namespace {
+
+spice::Point counted_inverter(double load, const std::string& label) {
+  spice::Point point;
+  point.deck = "tests/cases/decks/inverter.sp";
+  point.fixed = {{"CORNER", "mos_tt"}, {"SUBCKT", test::subckt_text("sg13g2_inv_1")}, {"VDD", "1.2"}};
+  point.parameters = {{"TR", 100e-12}, {"CL", load}};
+  point.request = {{"vdd", 1.2},
+                   {"thresholds", cell::thresholds_to_json(measure::Thresholds{})},
+                   {"measures",
+                    {{{"name", "y.fall"}, {"kind", "arc"}, {"input", "a"}, {"input_edge", "rise"}, {"occurrence", 1},
+                      {"output", "y"}, {"output_edge", "fall"}},
+                     {{"name", "run"}, {"kind", "time_points"}}}}};
+  point.label = label;
+  return point;
+}
+
+}  // namespace
+
+// CL 0.1 mF stretches the deck's window to about 1 s at its 5 ps maximum step
+TEST(Sweep, AbsurdWindowFailsAtTheRunLimit) {
+  spice::SweepOptions options = test::sweep_options(1, "absurd-window");
+  std::string message = test::error_of(
+      [&] { spice::run_sweep({counted_inverter(1e-4, "inverter on 0.1 mF")}, options); });
+  EXPECT_TRUE(test::contains(message, "1 of 1 runs failed")) << message;
+  EXPECT_TRUE(test::contains(message, "inverter.sp, inverter on 0.1 mF: the run reached the limit of " +
+                                          std::to_string(options.time_points) + " time points"))
+      << message;
+}
+
+// A run of exactly the limit's time points fails, and one point more lets it through
+TEST(Sweep, RunLimitTakesTheCountItself) {
+  spice::Point point = counted_inverter(5e-15, "inverter on 5 fF");
+  spice::Result full = spice::run_sweep({point}, test::sweep_options(1, "limit-count"))[0];
+  long count = std::lround(full.at("run.time_points"));
+  ASSERT_GT(count, 10);
+
+  spice::SweepOptions options = test::sweep_options(1, "limit-above");
+  options.time_points = count + 1;
+  EXPECT_EQ(spice::run_sweep({point}, options)[0], full);
+
+  options = test::sweep_options(1, "limit-at");
+  options.time_points = count;
+  std::string message = test::error_of([&] { spice::run_sweep({point}, options); });
+  EXPECT_TRUE(test::contains(message, "inverter on 5 fF: the run reached the limit of " + std::to_string(count) +
+                                          " time points"))
+      << message;
+
+  options.time_points = 0;
+  message = test::error_of([&] { spice::WorkerPool pool(options); });
+  EXPECT_TRUE(test::contains(message, "the workers need a limit of one or more time points a run")) << message;
+}
+
 TEST(Sweep, FailedRunNamesDeckAndPoint) {
   spice::Point point;
   point.deck = "tests/cases/decks/inverter.sp";
