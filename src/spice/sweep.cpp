@@ -3,6 +3,8 @@
 #include <fcntl.h>
 #include <poll.h>
 #include <sched.h>
+#include <signal.h>
+#include <sys/prctl.h>
 #include <sys/resource.h>
 #include <sys/socket.h>
 #include <sys/wait.h>
@@ -613,6 +615,7 @@ void WorkerPool::State::start_worker() {
   int fds[2];
   if (socketpair(AF_UNIX, SOCK_STREAM | SOCK_CLOEXEC, 0, fds) != 0)
     throw Error(std::string("cannot open a socket to a worker (") + std::strerror(errno) + ")");
+  pid_t driver = getpid();
   pid_t pid = fork();
   if (pid < 0) {
     close(fds[0]);
@@ -620,6 +623,12 @@ void WorkerPool::State::start_worker() {
     throw Error(std::string("cannot start a worker (") + std::strerror(errno) + ")");
   }
   if (pid == 0) {
+    // A worker busy in a long run reads no commands, so it would outlive a killed driver. The kernel
+    // kills it with its driver instead, and the setting holds across the worker's own fresh images.
+    // The signal comes when the forking thread ends, and the driver forks from its one thread. A
+    // driver that died before the setting took leaves the worker under another parent.
+    if (prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || getppid() != driver) _exit(126);
+
     // commands and results travel on descriptor 3, so whatever a library prints on stdout can't mix with them
     if (fds[1] == 3) fcntl(3, F_SETFD, 0);
     else dup2(fds[1], 3);

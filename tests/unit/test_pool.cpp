@@ -1,4 +1,6 @@
 #include <gtest/gtest.h>
+#include <signal.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <cstdio>
@@ -6,6 +8,7 @@
 #include <fstream>
 #include <limits>
 #include <set>
+#include <sstream>
 
 #include "cell/config.h"
 #include "cell/deck_point.h"
@@ -99,6 +102,40 @@ std::vector<size_t> hand_out_order(const std::vector<double>& costs, const std::
     loaded = decks[*next];
   }
   return order;
+}
+
+// State, parent and CPU ticks of a process from /proc; false once it is gone or a zombie
+struct ProcessState {
+  char state = '?';
+  int parent = 0;
+  long ticks = 0;
+};
+
+bool process_state(int process, ProcessState* found) {
+  std::ifstream stat("/proc/" + std::to_string(process) + "/stat");
+  std::string text((std::istreambuf_iterator<char>(stat)), std::istreambuf_iterator<char>());
+  size_t close = text.rfind(')');
+  if (!stat.good() && text.empty()) return false;
+  if (close == std::string::npos) return false;
+  std::istringstream fields(text.substr(close + 2));
+  std::vector<std::string> field;
+  for (std::string word; fields >> word;) field.push_back(word);
+  if (field.size() < 13) return false;
+  found->state = field[0][0];
+  found->parent = std::stoi(field[1]);
+  found->ticks = std::stol(field[11]) + std::stol(field[12]);
+  return found->state != 'Z' && found->state != 'X';
+}
+
+// The first live child of a process, or 0
+int child_of(int parent) {
+  for (const auto& entry : fs::directory_iterator("/proc")) {
+    std::string name = entry.path().filename().string();
+    if (name.find_first_not_of("0123456789") != std::string::npos) continue;
+    ProcessState state;
+    if (process_state(std::stoi(name), &state) && state.parent == parent) return std::stoi(name);
+  }
+  return 0;
 }
 
 long worker_resident_kib(int process) {
@@ -356,3 +393,74 @@ TEST(Pool, WorkerStartsAfreshAfterItsLoadsAndKeepsItsAccount) {
   }
 }
 
+// A worker that is busy in a run reads no commands, so only the kernel can end it with its driver.
+// The driver is `drivedelay sweep` on one worker. Its 40 quick points on 40 decks make the worker
+// start its second image, in which it runs a point whose window is about 1 s at a 5 ps step under a
+// limit that it never reaches.
+TEST(Pool, WorkerEndsWithItsKilledDriver) {
+  fs::path folder = fs::absolute("build/test/pool-driver-killed-" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  std::string subckt = test::subckt_text("sg13g2_inv_1");
+  nlohmann::json list = nlohmann::json::array();
+  for (int k = 0; k <= 40; ++k) {
+    spice::Point point;
+    point.deck = "tests/cases/decks/inverter.sp";
+    point.fixed = {{"CORNER", "mos_tt"}, {"SUBCKT", "* deck " + std::to_string(k) + "\n" + subckt}, {"VDD", "1.2"}};
+    point.parameters = {{"TR", 100e-12}, {"CL", k < 40 ? 1e-15 : 1e-4}};
+    point.request = {{"vdd", 1.2}, {"measures", {{{"name", "run"}, {"kind", "time_points"}}}}};
+    point.label = k < 40 ? "quick point " + std::to_string(k) : "endless point";
+    list.push_back(spice::point_to_json(point));
+  }
+  std::ofstream(folder / "points.json") << list.dump(1) << "\n";
+
+  // DRIVER
+  std::string log = (folder / "driver.log").string();
+  pid_t driver = fork();
+  ASSERT_GE(driver, 0);
+  if (driver == 0) {
+    FILE* out = std::freopen(log.c_str(), "w", stderr);
+    if (out) dup2(fileno(out), 1);
+    execl(DD_BINARY, DD_BINARY, "sweep", (folder / "points.json").c_str(), "-o", (folder / "results.json").c_str(),
+          "-j", "1", "--no-cache", "--run-root", (folder / "run").c_str(), "--time-points", "1000000000",
+          static_cast<char*>(nullptr));
+    _exit(127);
+  }
+
+  int worker = 0;
+  for (int poll = 0; poll < 2000 && worker == 0; ++poll)
+    if ((worker = child_of(driver)) == 0) usleep(10000);
+  ASSERT_NE(worker, 0) << "the driver started no worker";
+
+  // the last progress line before the endless point, then three seconds of its CPU time
+  bool late = false;
+  for (int poll = 0; poll < 20000 && !late; ++poll) {
+    late = test::contains(test::read_text(log), "sweep: 37/41 runs");
+    if (!late) usleep(10000);
+  }
+  ProcessState state;
+  bool busy = false;
+  if (late && process_state(worker, &state)) {
+    long start = state.ticks;
+    for (int poll = 0; poll < 20000 && !busy && process_state(worker, &state); ++poll) {
+      busy = state.ticks >= start + 3 * sysconf(_SC_CLK_TCK);
+      if (!busy) usleep(10000);
+    }
+  }
+
+  kill(driver, SIGKILL);
+  int status = 0;
+  waitpid(driver, &status, 0);
+  ASSERT_TRUE(late && busy) << "the worker did not reach the endless point:\n" << test::read_text(log);
+
+  bool gone = false;
+  int polls = 0;
+  for (; polls < 500 && !gone; ++polls) {
+    gone = !process_state(worker, &state);
+    if (!gone) usleep(10000);
+  }
+  if (!gone) kill(worker, SIGKILL);
+  EXPECT_TRUE(gone) << "worker " << worker << " still runs " << polls << " polls after its driver was killed, under "
+                    << state.parent;
+  if (gone) std::printf("worker %d was gone after %d polls\n", worker, polls);
+}
