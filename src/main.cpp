@@ -59,7 +59,10 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
   std::vector<dd::spice::Point> points = read_points(points_file);
   dd::spice::SweepOptions options;
   options.workers = workers;
-  options.time_points = time_points > 0 ? time_points : dd::spice::read_time_point_limit();
+  if (time_points == 0 && !fs::exists("config/runs.toml"))
+    throw dd::Error("no config/runs.toml in " + fs::current_path().string() +
+                    " gives the run limit; give it as --time-points or run drivedelay from the project's root");
+  options.time_points = time_points > 0 ? time_points : dd::spice::read_run_limits().time_points;
   options.cache_dir = cache_dir;
   options.run_root = run_root;
   options.phase = "sweep";
@@ -134,7 +137,7 @@ int devices_command(const std::string& corner, int workers) {
   dd::primitive::BenchSetup setup = dd::primitive::bench_setup("config", corner);
   dd::spice::SweepOptions options;
   options.workers = workers;
-  options.time_points = dd::spice::read_time_point_limit();
+  options.time_points = dd::spice::read_run_limits().time_points;
   options.corner = corner;
   options.phase = "devices";
   dd::spice::SweepStats stats;
@@ -362,7 +365,7 @@ int main(int argc, char** argv) {
     if (*paths) return dd::paths::paths_command(paths_options);
     if (*shape) {
       dd::Kit kit = dd::Kit::from_environment();
-      dd::spice::Session session(fs::absolute("build/run/shape"), kit, dd::spice::read_time_point_limit(), true);
+      dd::spice::Session session(fs::absolute("build/run/shape"), kit, dd::spice::read_run_limits().time_points, true);
       dd::primitive::ShapeGeneration generation = dd::primitive::generate_driver_shape(session, kit);
       dd::primitive::write_driver_shape(shape_out, generation);
       dd::primitive::read_driver_shape(shape_out);

@@ -324,7 +324,7 @@ void characterise(const CharacteriseOptions& options) {
   auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
   spice::SweepOptions sweep;
   sweep.workers = options.workers;
-  sweep.time_points = spice::read_time_point_limit(options.config_dir);
+  sweep.time_points = spice::read_run_limits(options.config_dir).time_points;
   sweep.cache_dir = options.cache_dir;
   sweep.run_root = options.run_root;
   sweep.corner = options.corner;
@@ -619,7 +619,7 @@ void transient_steps(const StepsOptions& options) {
   Context context = make_context(options.config_dir, options.corner);
   spice::SweepOptions sweep_options;
   sweep_options.workers = options.workers;
-  sweep_options.time_points = spice::read_time_point_limit(options.config_dir);
+  sweep_options.time_points = spice::read_run_limits(options.config_dir).reference_time_points;  // 1 ps references
   sweep_options.cache_dir = options.cache_dir;
   sweep_options.run_root = options.run_root;
   sweep_options.corner = options.corner;

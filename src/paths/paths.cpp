@@ -351,7 +351,7 @@ int paths_command(const PathsOptions& options) {
   for (const auto& check : checks) points.push_back(check.point);
   spice::SweepOptions sweep;
   sweep.workers = options.workers;
-  sweep.time_points = spice::read_time_point_limit("config");
+  sweep.time_points = spice::read_run_limits("config").time_points;
   sweep.cache_dir = options.cache_dir;
   sweep.run_root = options.run_root;
   sweep.corner = options.corner;

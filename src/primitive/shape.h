@@ -26,8 +26,8 @@ struct DriverShape {
   ShapeEdge fall;
 };
 
-// Bounds of an edge's first and last point, in 20 % to 80 % spans from its 20 % point. A single-pole
-// edge meets the 0.1 % and 99.9 % cuts at -0.160 and 4.822, and the same edge reversed in time at -3.822 and 1.160.
+// Bounds of an edge's first and last point, in spans from its 20 % point
+// A single-pole edge meets the 0.1 % and 99.9 % cuts at -0.160 and 4.822, and reversed in time at -3.822 and 1.160.
 inline constexpr double shape_first_earliest = -3.821928;  // -ln(200) / ln(4)
 inline constexpr double shape_first_latest = -0.160242;    // (ln(1 / 0.999) - ln(1.25)) / ln(4)
 inline constexpr double shape_last_earliest = 1.160242;

@@ -160,7 +160,7 @@ void Session::run() {
     loaded_ = false;
     reset_errors();
     throw Error("the run reached the limit of " + std::to_string(time_points_) +
-                " time points ([run] time_points of runs.toml) and was stopped");
+                " time points a run ([run] of runs.toml) and was stopped");
   }
   if (reset_errors() > 0) throw Error("ngspice reported an error during the run:\n" + output_tail());
 }
@@ -197,13 +197,17 @@ std::string Session::output_tail() const {
 
 std::string ngspice_version() { return NGSPICE_PACKAGE_VERSION; }
 
-long read_time_point_limit(const fs::path& config_dir) {
+RunLimits read_run_limits(const fs::path& config_dir) {
   fs::path file = config_dir / "runs.toml";
   const toml::table table = toml_file::parse(file);
   toml_file::View view = toml_file::View(table)["run"];
   std::string where = file.string() + ": [run]";
-  toml_file::known_keys(toml_file::table_at(view, where), {"time_points"}, where);
-  return static_cast<long>(toml_file::count_in_range(view["time_points"], where + " time_points", 1, 100000000));
+  toml_file::known_keys(toml_file::table_at(view, where), {"time_points", "reference_time_points"}, where);
+  RunLimits limits;
+  limits.time_points = toml_file::count_in_range(view["time_points"], where + " time_points", 1, 100000000);
+  limits.reference_time_points =
+      toml_file::count_in_range(view["reference_time_points"], where + " reference_time_points", 1, 100000000);
+  return limits;
 }
 
 }  // namespace dd::spice

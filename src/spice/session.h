@@ -39,8 +39,12 @@ class Session {
   bool loaded_ = false;
 };
 
-// time_points of [run] in CONFIG_DIR/runs.toml, the limit of accepted time points a run
-long read_time_point_limit(const std::filesystem::path& config_dir = "config");
+// [run] of CONFIG_DIR/runs.toml: accepted time points at which a run stops and fails
+struct RunLimits {
+  long time_points = 0;            // runs at the configured steps
+  long reference_time_points = 0;  // runs at a 1 ps step
+};
+RunLimits read_run_limits(const std::filesystem::path& config_dir = "config");
 
 // Number of the libngspice release that this binary was built against.
 std::string ngspice_version();

@@ -36,7 +36,7 @@ struct SweepOptions {
   std::filesystem::path executable;  // drivedelay itself; empty: this process's binary
   bool progress = true;
   int loads_per_worker = 40;  // a worker starts afresh after this many deck loads; 0: never
-  long time_points = 0;       // a run stops and fails at this many time points (read_time_point_limit); must be set
+  long time_points = 0;       // a run stops and fails at this many time points (read_run_limits); must be set
 };
 
 struct SweepStats {

@@ -24,7 +24,7 @@ namespace dd::test {
 // One ngspice session serves every test of the process, since libngspice allows one.
 inline spice::Session& session() {
   static spice::Session instance(std::filesystem::absolute("build/test/session-" + std::to_string(getpid())),
-                                 Kit::from_environment(), spice::read_time_point_limit(), true);
+                                 Kit::from_environment(), spice::read_run_limits().time_points, true);
   return instance;
 }
 
@@ -53,13 +53,20 @@ using dd::read_text;
 inline spice::SweepOptions sweep_options(int workers, const std::string& name) {
   spice::SweepOptions options;
   options.workers = workers;
-  options.time_points = spice::read_time_point_limit();
+  options.time_points = spice::read_run_limits().time_points;
   options.cache_dir.clear();
   options.run_root = "build/test/sweep-" + name + "-" + std::to_string(getpid());
   options.executable = DD_BINARY;
   options.progress = false;
   options.phase = "test " + name;
   std::filesystem::remove_all(options.run_root);
+  return options;
+}
+
+// The same for runs at a 1 ps step, under their own limit of time points
+inline spice::SweepOptions reference_sweep_options(int workers, const std::string& name) {
+  spice::SweepOptions options = sweep_options(workers, name);
+  options.time_points = spice::read_run_limits().reference_time_points;
   return options;
 }
 

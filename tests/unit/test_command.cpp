@@ -69,12 +69,20 @@ TEST(Command, OutsideTheProjectRootSaysSo) {
   }
 }
 
+// Sweep reads its run limit from config/runs.toml only when no --time-points is given
 TEST(Command, SweepReadsNoProjectConfiguration) {
   fs::path folder = scratch("sweep");
   std::ofstream(folder / "points.json") << "[]\n";
-  Outcome outcome = run("sweep points.json -o results.json --cache cache --run-root run", folder);
+  Outcome outcome = run("sweep points.json -o results.json --cache cache --run-root run --time-points 50000", folder);
   EXPECT_EQ(outcome.status, 0) << outcome.output;
   EXPECT_EQ(dd::read_text(folder / "results.json"), "[]\n");
+
+  fs::remove(folder / "results.json");
+  outcome = run("sweep points.json -o results.json --cache cache --run-root run", folder);
+  EXPECT_EQ(outcome.status, 1) << outcome.output;
+  EXPECT_TRUE(contains(outcome.output, "config/runs.toml")) << outcome.output;
+  EXPECT_TRUE(contains(outcome.output, "--time-points")) << outcome.output;
+  EXPECT_FALSE(fs::exists(folder / "results.json"));
 }
 
 TEST(Command, GarbledPointsFileNamesThePoint) {

@@ -27,7 +27,7 @@ namespace {
 spice::SweepOptions pool_options(int workers, const std::string& name, const std::string& script = "") {
   spice::SweepOptions options;
   options.workers = workers;
-  options.time_points = spice::read_time_point_limit();
+  options.time_points = spice::read_run_limits().time_points;
   options.cache_dir.clear();
   options.run_root = "build/test/pool-" + name + "-" + std::to_string(getpid());
   options.executable = script.empty() ? fs::path(DD_BINARY) : fs::path("tests/cases/sweep") / script;

@@ -102,7 +102,7 @@ TEST(Session, ThousandTransientsKeepMemoryFlat) {
 // CL 0.1 mF stretches the deck's window to about 1 s at its 5 ps maximum step
 TEST(Session, RunStopsAtItsTimePointLimit) {
   auto& session = test::session();
-  long limit = spice::read_time_point_limit();
+  long limit = spice::read_run_limits().time_points;
   session.load(spice::render_point(inverter_point(96.6e-12, 1e-4)));
   std::string message = test::error_of([] { test::session().run(); });
   EXPECT_TRUE(test::contains(message, "the run reached the limit of " + std::to_string(limit) + " time points")) << message;
@@ -113,6 +113,32 @@ TEST(Session, RunStopsAtItsTimePointLimit) {
   session.load(spice::render_point(point));
   spice::Result result = run_loaded(point);
   EXPECT_GT(result.at("y.fall.delay"), 0);
+}
+
+TEST(Session, RunLimitsOfTheConfigAreChecked) {
+  spice::RunLimits limits = spice::read_run_limits();
+  EXPECT_GT(limits.time_points, 0);
+  EXPECT_GT(limits.reference_time_points, limits.time_points);
+
+  fs::path folder = fs::absolute("build/test/run-limits-" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  auto error_for = [&](const std::string& text) {
+    std::ofstream(folder / "runs.toml") << "[run]\n" << text;
+    return test::error_of([&] { spice::read_run_limits(folder); });
+  };
+  std::string message = error_for("time_points = 0\nreference_time_points = 250000\n");
+  EXPECT_TRUE(test::contains(message, "runs.toml: [run] time_points is 0, outside [1, 100000000]")) << message;
+  message = error_for("time_points = 50000\nreference_time_points = 100000001\n");
+  EXPECT_TRUE(test::contains(message, "[run] reference_time_points is 100000001, outside [1, 100000000]")) << message;
+  message = error_for("time_points = 50000\n");
+  EXPECT_TRUE(test::contains(message, "[run] reference_time_points is missing")) << message;
+  message = error_for("time_points = 5e4\nreference_time_points = 250000\n");
+  EXPECT_TRUE(test::contains(message, "[run] time_points is missing or not a whole number")) << message;
+  message = error_for("time_points = 50000\nreference_time_points = 250000\ntime_point = 1\n");
+  EXPECT_TRUE(test::contains(message, "time_point")) << message;
+  fs::remove(folder / "runs.toml");
+  message = test::error_of([&] { spice::read_run_limits(folder); });
+  EXPECT_TRUE(test::contains(message, "runs.toml")) << message;
 }
 
 TEST(Session, RefusedDeckNamesTheProblem) {

@@ -436,7 +436,7 @@ TEST(Sweep, CellDelayAtGridCornersAgainstOnePicosecondStep) {
     points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "5e-12")));
     points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "1e-12")));
   }
-  auto results = spice::run_sweep(points, test::sweep_options(2, "step"));
+  auto results = spice::run_sweep(points, test::reference_sweep_options(2, "step"));
   for (size_t k = 0; k < points.size(); k += 2) {
     for (const auto& [name, value] : results[k + 1]) {
       double gap = results[k].at(name) - value;
@@ -461,7 +461,7 @@ TEST(Sweep, ClockToQAtConfiguredStepsAgainstOnePicosecondStep) {
     points.push_back(reference_tolerances(clock_to_q(deck, transition, load, "1e-12")));
   }
   for (auto& point : points) point.request["measures"].push_back({{"name", "run"}, {"kind", "time_points"}});
-  auto results = spice::run_sweep(points, test::sweep_options(2, "configured-step"));
+  auto results = spice::run_sweep(points, test::reference_sweep_options(2, "configured-step"));
   for (size_t k = 0; k < points.size(); k += 2) {
     std::printf("corner %zu: %.0f time points configured, %.0f at 1 ps\n", k / 2, results[k].at("run.time_points"),
                 results[k + 1].at("run.time_points"));
