@@ -98,7 +98,7 @@ double setting_value(const std::string& text) {
   return parse_number(text, &value) ? value : std::nan("");
 }
 
-// Differences between the settings in the comment line and the configured ones
+// Refuses a comment line made with other settings than the configured ones
 void check_origin(const std::string& line, const std::string& where, const fs::path& settings_file,
                   const ShapeSettings& settings, const fs::path& corners_file, const cell::CornerConfig& corner) {
   static const std::regex pattern(
@@ -155,7 +155,7 @@ DriverShape read_driver_shape(const fs::path& file, const fs::path& config_dir) 
   bool header = false;
   std::string line;
   int number = 0;
-  for (; std::getline(lines, line);) {
+  while (std::getline(lines, line)) {
     ++number;
     if (!line.empty() && line.back() == '\r') line.pop_back();
     std::string where = file.string() + ", line " + std::to_string(number);
@@ -185,7 +185,7 @@ DriverShape read_driver_shape(const fs::path& file, const fs::path& config_dir) 
     edge.level.push_back(level);
     (rise ? rise_lines : fall_lines).push_back(number);
   }
-  if (number == 0) throw Error(file.string() + " is empty");
+  if (number == 0) throw Error(file.string() + ", line 1: the file is empty");
   if (!header) throw Error(file.string() + ", line " + std::to_string(number) + ": no 'edge,time,level' header");
 
   for (auto [name, edge, rows] : {std::tuple{"rise", &shape.rise, &rise_lines}, std::tuple{"fall", &shape.fall, &fall_lines}}) {

@@ -268,6 +268,9 @@ TEST(Shape, ReaderRefusesADamagedCommittedFile) {
   EXPECT_TRUE(test::contains(message, ", line 1: the comment line differs from the one that drivedelay shape writes"))
       << message;
 
+  message = edited_shape_error("empty", [](auto& lines) { lines.clear(); });
+  EXPECT_TRUE(test::contains(message, ", line 1: the file is empty")) << message;
+
   message = edited_shape_error("no-comment", [](auto& lines) { lines.erase(lines.begin()); });
   EXPECT_TRUE(test::contains(message, ", line 1: 'edge,time,level' is not the comment line of drivedelay shape"))
       << message;
