@@ -367,8 +367,11 @@ int main(int argc, char** argv) {
       dd::Kit kit = dd::Kit::from_environment();
       dd::spice::Session session(fs::absolute("build/run/shape"), kit, dd::spice::read_run_limits().time_points, true);
       dd::primitive::ShapeGeneration generation = dd::primitive::generate_driver_shape(session, kit);
-      dd::primitive::write_driver_shape(shape_out, generation);
-      dd::primitive::read_driver_shape(shape_out);
+      // the file replaces the old one only once the reader takes it
+      fs::path fresh = shape_out.string() + ".new";
+      dd::primitive::write_driver_shape(fresh, generation);
+      dd::primitive::read_driver_shape(fresh);
+      fs::rename(fresh, shape_out);
       std::fprintf(stderr, "shape: %zu rise and %zu fall points in %s\n", generation.shape.rise.time.size(),
                    generation.shape.fall.time.size(), shape_out.c_str());
       return 0;
