@@ -47,7 +47,7 @@ The pin class's widths run from half the smallest to twice the largest width of 
 
 ## Input waveform
 
-Pin-class points are driven by the straight ramp with which the cells' pins are characterised, rail to rail in TR / 0.6. Internal-class points are driven by the normalised driver waveform in `decks/driver_shape.csv`, scaled in time so that its 20 % to 80 % span is TR. The shape is the output of the fourth inverter (0.74 um NMOS, 1.12 um PMOS) of a chain in which every stage carries 3.9 fF beside the next stage's gate, so it includes the push-back of a real driven gate. Each edge is cut at its last 0.1 % crossing before 20 % and its first 99.9 % crossing and kept at 25 levels of the swing, which include 20 % and 80 % exactly. In units of its own 20 % to 80 % span the rising edge runs from -0.397 to 3.608 and the falling edge from -0.462 to 3.580. `drivedelay shape` writes the file from `decks/driver_shape.sp`, and a unit test reruns the generator against the committed file.
+Pin-class points are driven by the straight ramp with which the cells' pins are characterised, rail to rail in TR / 0.6. Internal-class points are driven by the normalised driver waveform in `decks/driver_shape.csv`, scaled in time so that its 20 % to 80 % span is TR. The shape is the output of the fourth inverter (0.74 um NMOS, 1.12 um PMOS) of a chain in which every stage carries 3.9 fF beside the next stage's gate, so it includes the push-back of a real driven gate. Each edge is cut at its last 0.1 % crossing before 20 % and its first 99.9 % crossing and kept at 25 levels of the swing, which include 20 % and 80 % exactly. In units of its own 20 % to 80 % span the rising edge runs from -0.397 to 3.608 and the falling edge from -0.462 to 3.580. `drivedelay shape` writes the file from `decks/driver_shape.sp`, and a unit test reruns the generator against the committed file. The reader takes only the generator's 25 levels of each edge in order, a first point from -3.822 to -0.160 and a last point from 1.160 to 4.822 spans (where a single-pole edge and the same edge reversed in time meet the two cuts), and a comment line whose settings are those of `[shape]` and its corner. Anything else fails with the file and line.
 
 The shape is a compromise. An inverter driven by the shape lands 0.2 % to 3.1 % from the same inverter driven by a real inverter of the same output transition, up to 5.8 % off when that real driver itself sees a 78 ps ramp, and 9.1 % off at 43 ps and 5 fF when it sees a 100 ps ramp (`Shape.InverterDelayMatchesARealDriver`, rows `case:driver-shape/...` of `signoff/pending`). One shape cannot follow how much slower a driver's own input is than its output. The same test prints a straight ramp of the same transition at -3.2 % to -6.7 % against the driver of like speed, and at -4.6 % to +0.9 % against the driver on a 78 ps ramp, where it beats the shape at 40 ps. A shape taken from a single inverter on a 78 ps ramp, which the chain replaced, was 2.9 % to 8.8 % off against the driver on a 78 ps ramp (the same test at commit 811f879).
 
