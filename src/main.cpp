@@ -36,7 +36,7 @@ void write_text(const fs::path& file, const std::string& text) {
 }
 
 // Every subcommand but sweep and worker, and a sweep with primitive points, reads config/, decks/ and
-// signoff/ below the working folder
+// signoff/ below the working folder. Sweep reads config/runs.toml unless --time-points is given.
 void require_project_root() {
   for (const char* file : {"config/cells.toml", "decks/arc.sp", "signoff/pending"})
     if (!fs::exists(file))
@@ -45,7 +45,7 @@ void require_project_root() {
 }
 
 int sweep_command(const fs::path& points_file, const fs::path& out_file, int workers, const fs::path& cache_dir,
-                  const fs::path& run_root) {
+                  const fs::path& run_root, long time_points) {
   dd::spice::check_sweep_files(points_file, out_file);
   std::vector<dd::spice::Point> points = dd::spice::read_points(points_file);
   dd::spice::check_stepped_values(points);
@@ -57,6 +57,10 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
   }
   dd::spice::SweepOptions options;
   options.workers = workers;
+  if (time_points == 0 && !fs::exists("config/runs.toml"))
+    throw dd::Error("no config/runs.toml in " + fs::current_path().string() +
+                    " gives the run limit; give it as --time-points or run drivedelay from the project's root");
+  options.time_points = time_points > 0 ? time_points : dd::spice::read_run_limits().time_points;
   options.cache_dir = cache_dir;
   options.run_root = run_root;
   options.phase = "sweep";
@@ -111,6 +115,7 @@ int devices_command(const std::string& corner, int workers) {
   dd::primitive::BenchSetup setup = dd::primitive::bench_setup("config", corner);
   dd::spice::SweepOptions options;
   options.workers = workers;
+  options.time_points = dd::spice::read_run_limits().time_points;
   options.corner = corner;
   options.phase = "devices";
   dd::spice::SweepStats stats;
@@ -159,6 +164,10 @@ int main(int argc, char** argv) {
   sweep->add_option("--cache", cache_dir, "cache folder");
   sweep->add_flag("--no-cache", no_cache, "run every point");
   sweep->add_option("--run-root", run_root, "folder of the workers' run folders");
+  long sweep_time_points = 0;
+  sweep->add_option("--time-points", sweep_time_points,
+                    "time points at which a run stops and fails (default: [run] time_points of config/runs.toml)")
+      ->check(CLI::PositiveNumber);
 
   // POINTS
   dd::cell::CharacteriseOptions points_options;
@@ -209,6 +218,8 @@ int main(int argc, char** argv) {
   worker->add_option("--cache", worker_settings.cache_dir, "cache folder that results are stored in (default: none)");
   worker->add_option("--corner", worker_settings.corner, "corner of the cache context");
   worker->add_option("--simulator", worker_settings.simulator, "simulator of the cache context");
+  worker->add_option("--time-points", worker_settings.time_points, "time points at which a run stops and fails")
+      ->required();
   worker->add_option("--loads", worker_settings.loads, "deck loads after which the worker starts afresh (0: never)")
       ->check(CLI::NonNegativeNumber);
   worker->add_option("--reported", worker_settings.reported, "CPU seconds that an earlier image already reported")
@@ -280,7 +291,8 @@ int main(int argc, char** argv) {
   for (int i = 0; i < argc; ++i) command_line += (i ? " " : "") + std::string(i ? argv[i] : "drivedelay");
   try {
     if (*worker) return dd::spice::worker_main(worker_settings);
-    if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root);
+    if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root,
+                                       sweep_time_points);
     if (*decks) return decks_command(points_file, deck_folder);
     if (*compare) {
       if (slew_option->count() == 0) slew_within = within;
@@ -330,9 +342,13 @@ int main(int argc, char** argv) {
     if (*paths) return dd::paths::paths_command(paths_options);
     if (*shape) {
       dd::Kit kit = dd::Kit::from_environment();
-      dd::spice::Session session(fs::absolute("build/run/shape"), kit, true);
+      dd::spice::Session session(fs::absolute("build/run/shape"), kit, dd::spice::read_run_limits().time_points, true);
       dd::primitive::ShapeGeneration generation = dd::primitive::generate_driver_shape(session, kit);
-      dd::primitive::write_driver_shape(shape_out, generation);
+      // the file replaces the old one only once the reader takes it
+      fs::path fresh = shape_out.string() + ".new";
+      dd::primitive::write_driver_shape(fresh, generation);
+      dd::primitive::read_driver_shape(fresh);
+      fs::rename(fresh, shape_out);
       std::fprintf(stderr, "shape: %zu rise and %zu fall points in %s\n", generation.shape.rise.time.size(),
                    generation.shape.fall.time.size(), shape_out.c_str());
       return 0;

@@ -25,6 +25,7 @@
 #include "report/gate.h"
 #include "report/pending.h"
 #include "spice/deck.h"
+#include "spice/session.h"
 #include "spice/sweep.h"
 
 namespace dd::cell {
@@ -353,6 +354,7 @@ void characterise(const CharacteriseOptions& options) {
   auto left_out = report::left_out_arcs(pending_rows, options.pending.string());
   spice::SweepOptions sweep;
   sweep.workers = options.workers;
+  sweep.time_points = spice::read_run_limits(options.config_dir).time_points;
   sweep.cache_dir = options.cache_dir;
   sweep.run_root = options.run_root;
   sweep.corner = options.corner;
@@ -682,6 +684,7 @@ void transient_steps(const StepsOptions& options) {
   Context context = make_context(options.config_dir, options.corner);
   spice::SweepOptions sweep_options;
   sweep_options.workers = options.workers;
+  sweep_options.time_points = spice::read_run_limits(options.config_dir).reference_time_points;  // 1 ps references
   sweep_options.cache_dir = options.cache_dir;
   sweep_options.run_root = options.run_root;
   sweep_options.corner = options.corner;

@@ -3,6 +3,8 @@
 #include <fcntl.h>
 #include <poll.h>
 #include <sched.h>
+#include <signal.h>
+#include <sys/prctl.h>
 #include <sys/resource.h>
 #include <sys/socket.h>
 #include <sys/wait.h>
@@ -386,7 +388,8 @@ namespace {
 std::vector<std::string> worker_arguments(const fs::path& executable, const WorkerSettings& settings) {
   std::vector<std::string> args{executable.string(), "worker", "--index", std::to_string(settings.index), "--run-dir",
                                 settings.run_dir.string(), "--corner", settings.corner, "--simulator", settings.simulator,
-                                "--loads", std::to_string(settings.loads)};
+                                "--loads", std::to_string(settings.loads), "--time-points",
+                                std::to_string(settings.time_points)};
   if (!settings.cache_dir.empty()) {
     args.push_back("--cache");
     args.push_back(settings.cache_dir.string());
@@ -420,7 +423,7 @@ int worker_main(const WorkerSettings& settings) {
     context.simulator = settings.simulator;
     cache = std::make_unique<Cache>(settings.cache_dir, context);
   }
-  Session session(fs::absolute(settings.run_dir), kit);
+  Session session(fs::absolute(settings.run_dir), kit, settings.time_points);
 
   std::string loaded;
   int loads = 0;
@@ -618,6 +621,7 @@ void WorkerPool::State::start_worker() {
   settings.corner = context.corner;
   settings.simulator = context.simulator;
   settings.loads = options.loads_per_worker;
+  settings.time_points = options.time_points;
   std::vector<std::string> args = worker_arguments(executable, settings);
   std::vector<char*> argv;
   for (auto& arg : args) argv.push_back(arg.data());
@@ -627,6 +631,7 @@ void WorkerPool::State::start_worker() {
   int fds[2];
   if (socketpair(AF_UNIX, SOCK_STREAM | SOCK_CLOEXEC, 0, fds) != 0)
     throw Error(std::string("cannot open a socket to a worker (") + std::strerror(errno) + ")");
+  pid_t driver = getpid();
   pid_t pid = fork();
   if (pid < 0) {
     close(fds[0]);
@@ -634,6 +639,12 @@ void WorkerPool::State::start_worker() {
     throw Error(std::string("cannot start a worker (") + std::strerror(errno) + ")");
   }
   if (pid == 0) {
+    // A worker busy in a long run reads no commands, so it would outlive a killed driver. The kernel
+    // kills it with its driver instead, and the setting holds across the worker's own fresh images.
+    // The signal comes when the forking thread ends, and the driver forks from its one thread. A
+    // driver that died before the setting took leaves the worker under another parent.
+    if (prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || getppid() != driver) _exit(126);
+
     // commands and results travel on descriptor 3, so whatever a library prints on stdout can't mix with them
     if (fds[1] == 3) fcntl(3, F_SETFD, 0);
     else dup2(fds[1], 3);
@@ -667,6 +678,7 @@ std::vector<std::string> WorkerPool::State::end_workers() {
 
 WorkerPool::WorkerPool(const SweepOptions& options) : state_(std::make_unique<State>()) {
   State& state = *state_;
+  if (options.time_points < 1) throw Error("the workers need a limit of one or more time points a run");
   state.options = options;
   Kit kit = Kit::from_environment();
   state.context.source_path = {kit.models_dir(), kit.stdcell_spice().parent_path()};

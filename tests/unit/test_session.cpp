@@ -11,6 +11,7 @@
 #include "cell/stimulus.h"
 #include "common/error.h"
 #include "spice/deck.h"
+#include "spice/session.h"
 #include "spice/sweep.h"
 #include "helpers.h"
 #include "spice_fixture.h"
@@ -96,6 +97,48 @@ TEST(Session, ThousandTransientsKeepMemoryFlat) {
   long growth = test::resident_kib() - after_warmup;
   // one kept plot of this deck is about 100 kB, so 900 kept plots would add some 90 MB
   EXPECT_LT(growth, 8 * 1024) << "resident memory grew by " << growth << " KiB over 900 transients";
+}
+
+// CL 0.1 mF stretches the deck's window to about 1 s at its 5 ps maximum step
+TEST(Session, RunStopsAtItsTimePointLimit) {
+  auto& session = test::session();
+  long limit = spice::read_run_limits().time_points;
+  session.load(spice::render_point(inverter_point(96.6e-12, 1e-4)));
+  std::string message = test::error_of([] { test::session().run(); });
+  EXPECT_TRUE(test::contains(message, "the run reached the limit of " + std::to_string(limit) + " time points")) << message;
+
+  // the stopped circuit is gone, and the next deck runs in full
+  EXPECT_THROW(session.run(), Error);
+  spice::Point point = inverter_point(96.6e-12, 1e-15);
+  session.load(spice::render_point(point));
+  spice::Result result = run_loaded(point);
+  EXPECT_GT(result.at("y.fall.delay"), 0);
+}
+
+TEST(Session, RunLimitsOfTheConfigAreChecked) {
+  spice::RunLimits limits = spice::read_run_limits();
+  EXPECT_GT(limits.time_points, 0);
+  EXPECT_GT(limits.reference_time_points, limits.time_points);
+
+  fs::path folder = fs::absolute("build/test/run-limits-" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  auto error_for = [&](const std::string& text) {
+    std::ofstream(folder / "runs.toml") << "[run]\n" << text;
+    return test::error_of([&] { spice::read_run_limits(folder); });
+  };
+  std::string message = error_for("time_points = 0\nreference_time_points = 250000\n");
+  EXPECT_TRUE(test::contains(message, "runs.toml: [run] time_points is 0, outside [1, 100000000]")) << message;
+  message = error_for("time_points = 50000\nreference_time_points = 100000001\n");
+  EXPECT_TRUE(test::contains(message, "[run] reference_time_points is 100000001, outside [1, 100000000]")) << message;
+  message = error_for("time_points = 50000\n");
+  EXPECT_TRUE(test::contains(message, "[run] reference_time_points is missing")) << message;
+  message = error_for("time_points = 5e4\nreference_time_points = 250000\n");
+  EXPECT_TRUE(test::contains(message, "[run] time_points is missing or not a whole number")) << message;
+  message = error_for("time_points = 50000\nreference_time_points = 250000\ntime_point = 1\n");
+  EXPECT_TRUE(test::contains(message, "time_point")) << message;
+  fs::remove(folder / "runs.toml");
+  message = test::error_of([&] { spice::read_run_limits(folder); });
+  EXPECT_TRUE(test::contains(message, "runs.toml")) << message;
 }
 
 TEST(Session, RefusedDeckNamesTheProblem) {
