@@ -36,7 +36,10 @@ awk -v points="$count" '
   { print }
   END { if (changed != 4 * points) { print "set " changed + 0 " step settings for " points " points" >"/dev/stderr"; exit 1 } }
 ' "$bench/points.json" >"$bench/fine.json" || fail "the step settings of $bench/points.json were not all found"
-build/drivedelay decks "$bench/fine.json" -o "$bench/fine"
+# 1 ps runs take more time points than the configured limit, as the references of drivedelay steps do
+reference_limit=$(awk '$1 == "reference_time_points" { print $3 }' config/runs.toml)
+[[ $reference_limit =~ ^[0-9]+$ ]] || fail "no reference_time_points in config/runs.toml"
+build/drivedelay decks "$bench/fine.json" -o "$bench/fine" --time-points "$reference_limit"
 
 # DRIVEDELAY SWEEP
 read_cpu

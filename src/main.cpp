@@ -71,12 +71,17 @@ int sweep_command(const fs::path& points_file, const fs::path& out_file, int wor
   return 0;
 }
 
-int decks_command(const fs::path& points_file, const fs::path& folder) {
+int decks_command(const fs::path& points_file, const fs::path& folder, long time_points) {
   std::vector<dd::spice::Point> points = dd::spice::read_points(points_file);
+  if (time_points == 0 && !fs::exists("config/runs.toml"))
+    throw dd::Error("no config/runs.toml in " + fs::current_path().string() +
+                    " gives the run limit; give it as --time-points or run drivedelay from the project's root");
+  if (time_points == 0) time_points = dd::spice::read_run_limits().time_points;
   dd::require_writable_folder(folder, "deck folder");
   for (size_t k = 0; k < points.size(); ++k)
-    write_text(folder / dd::spice::deck_name(k), dd::spice::render_point_with_measures(points[k]));
-  std::fprintf(stderr, "decks: %zu decks in %s\n", points.size(), folder.c_str());
+    write_text(folder / dd::spice::deck_name(k), dd::spice::render_point_with_measures(points[k], time_points));
+  std::fprintf(stderr, "decks: %zu decks in %s, each stopped after %ld time points\n", points.size(), folder.c_str(),
+               time_points);
   return 0;
 }
 
@@ -184,6 +189,10 @@ int main(int argc, char** argv) {
   auto* decks = app.add_subcommand("decks", "render a points file into decks with .meas statements, point-K.sp");
   decks->add_option("points", points_file, "JSON list of points")->required();
   decks->add_option("-o,--out", deck_folder, "deck folder")->required();
+  long deck_time_points = 0;
+  decks->add_option("--time-points", deck_time_points,
+                    "time points at which each run stops and fails (default: time_points of config/runs.toml)")
+      ->check(CLI::PositiveNumber);
 
   // COMPARE
   fs::path results_file, log_folder;
@@ -293,7 +302,7 @@ int main(int argc, char** argv) {
     if (*worker) return dd::spice::worker_main(worker_settings);
     if (*sweep) return sweep_command(points_file, out_file, workers, no_cache ? fs::path() : cache_dir, run_root,
                                        sweep_time_points);
-    if (*decks) return decks_command(points_file, deck_folder);
+    if (*decks) return decks_command(points_file, deck_folder, deck_time_points);
     if (*compare) {
       if (slew_option->count() == 0) slew_within = within;
       return compare_command(points_file, results_file, log_folder, {slew_within / 100, within / 100});

@@ -250,7 +250,8 @@ std::vector<std::string> measure_statements(const json& request) {
   return lines;
 }
 
-std::string render_point_with_measures(const Point& point) {
+std::string render_point_with_measures(const Point& point, long time_points) {
+  if (time_points < 1) throw Error(point.label + ": a plain deck needs a limit of one or more time points");
   std::string text = render_point(point);
   size_t end_line = std::string::npos;
   for (size_t start = 0; start < text.size();) {
@@ -263,11 +264,16 @@ std::string render_point_with_measures(const Point& point) {
   if (end_line == std::string::npos) throw Error(point.deck + ": no .end line to put the .meas statements before");
   std::string statements;
   for (const auto& line : measure_statements(point.request)) statements += line + "\n";
+  // a batch run with a control block of its own runs only what that block says, and quit keeps the
+  // analysis that the breakpoint paused from resuming
+  statements += ".control\nstop after " + std::to_string(time_points) + "\nrun\nquit\n.endc\n";
   return text.insert(end_line, statements);
 }
 
 Result read_measure_printout(const json& request, const std::string& printout, const std::string& label) {
   std::vector<std::string> names = requested_values(request);
+  if (printout.find("condition met: stop") != std::string::npos)
+    throw Error(label + ": the run reached the limit of time points of its deck and was stopped");
   std::map<std::string, std::string> wanted;  // ngspice prints names in lower case
   for (const auto& name : names) wanted[lower(name)] = name;
 

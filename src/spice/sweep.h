@@ -144,11 +144,13 @@ std::vector<std::string> requested_values(const nlohmann::json& request);
 // edge, so they hold for decks in which each output edge happens once. Only arc measures have them.
 std::vector<std::string> measure_statements(const nlohmann::json& request);
 
-// The rendered deck with the request's .meas statements before its .end line
-std::string render_point_with_measures(const Point& point);
+// The rendered deck with the request's .meas statements before its .end line, and a control block
+// that stops the run after `time_points` accepted time points
+std::string render_point_with_measures(const Point& point, long time_points);
 
 // The requested values from what ngspice printed for the .meas statements of the request. A value
-// that is missing, failed or printed twice differently throws dd::Error naming the label and value.
+// that is missing, failed or printed twice differently, or a run stopped at its limit of time points,
+// throws dd::Error naming the label and value.
 Result read_measure_printout(const nlohmann::json& request, const std::string& printout, const std::string& label);
 
 // Cores that this process may run on

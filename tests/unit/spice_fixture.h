@@ -72,14 +72,15 @@ inline spice::SweepOptions reference_sweep_options(int workers, const std::strin
 
 // What plain ngspice -b prints for the point's deck with its .meas statements, in a folder that
 // holds the kit's .spiceinit and sets one thread, as the worker's session starts
-inline std::string run_plain(const spice::Point& point, const std::string& name) {
+inline std::string run_plain(const spice::Point& point, const std::string& name,
+                             long time_points = spice::read_run_limits().time_points) {
   namespace fs = std::filesystem;
   fs::path folder = fs::absolute("build/test/plain-" + name + "-" + std::to_string(getpid()));
   fs::remove_all(folder);
   fs::create_directories(folder);
   fs::copy_file(Kit::from_environment().spiceinit(), folder / ".spiceinit");
   std::ofstream(folder / ".spiceinit", std::ios::app) << "set num_threads=1\n";
-  std::ofstream(folder / "deck.sp") << spice::render_point_with_measures(point);
+  std::ofstream(folder / "deck.sp") << spice::render_point_with_measures(point, time_points);
 
   std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b deck.sp";
   int status = 0;

@@ -647,3 +647,23 @@ TEST(Sweep, ResistanceAndIntegralOverAVoltageRange) {
       [&] { spice::measure_run(request, {{"time", time}, {"x", voltage}, {"i(vx)", current}}, "short sweep"); });
   EXPECT_TRUE(test::contains(message, "short sweep sweep: the sweep covers 0.6 V of the 0.7 V")) << message;
 }
+
+// A plain deck stops at its limit, and the printout of a stopped run is refused although ngspice still
+// prints .meas values from the part that ran
+TEST(Sweep, PlainDeckStopsAtItsRunLimit) {
+  spice::Point point = counted_inverter(5e-15, "inverter on 5 fF");
+  point.request["measures"].erase(1);
+  long count = std::lround(spice::run_sweep({counted_inverter(5e-15, "counted")}, test::sweep_options(1, "plain-limit"))[0]
+                               .at("run.time_points"));
+  std::string text = spice::render_point_with_measures(point, count);
+  EXPECT_TRUE(test::contains(text, ".control\nstop after " + std::to_string(count) + "\nrun\nquit\n.endc\n.end")) << text;
+
+  spice::Result whole = spice::read_measure_printout(point.request, test::run_plain(point, "limit-above", 10 * count),
+                                                     point.label);
+  EXPECT_GT(whole.at("y.fall.delay"), 0);
+  std::string message = test::error_of([&] {
+    spice::read_measure_printout(point.request, test::run_plain(point, "limit-below", count / 2), point.label);
+  });
+  EXPECT_TRUE(test::contains(message, "inverter on 5 fF: the run reached the limit of time points of its deck")) << message;
+  EXPECT_TRUE(test::contains(test::error_of([&] { spice::render_point_with_measures(point, 0); }), "one or more time points"));
+}
