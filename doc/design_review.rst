@@ -712,3 +712,27 @@ commit 4f50711 (278 probes) found the cases below. Each fix has a test that fail
      - Sweep.WidthsAndWindowJustPastTheirLimitsAreRefused, Command.SweepRefusesUnusableValuesBeforeAnyRun,
        PrimitiveRanges.SweepRefusesPrimitivePointsOutsideTheirClass.
      - yes
+   * - R6
+     - A damaged ``decks/driver_shape.csv`` (a missing level, a cut edge, an end time of 1e12, which gave
+       transients of 15 s to 399 s) was accepted; ngspice 45 ignores ``itl5``, so nothing bounded a run; and a
+       killed driver left its worker running under PID 1.
+     - high
+     - The reader takes exactly the generator's levels, a span inside what the generator's cuts allow and the
+       settings of ``[shape]`` and the corner from the file's comment. Every run stops and fails at the time
+       points of ``config/runs.toml`` (``stop after`` in the session, and in a control block of every plain
+       deck, whose stopped printout is refused). Workers end with their driver by the parent-death signal.
+     - Shape.ReaderRefusesADamagedCommittedFile, Shape.SpanBoundsHoldTheirEdges,
+       Sweep.AbsurdWindowFailsAtTheRunLimit, Sweep.RunLimitTakesTheCountItself,
+       Sweep.PlainDeckStopsAtItsRunLimit, Pool.WorkerEndsWithItsKilledDriver.
+     - yes
+   * - R7
+     - The benchmark set our sweep against plain ngspice at identical settings (1.20 and 0.97), which measures
+       only the driver, since the transient is the cost of both.
+     - medium
+     - The benchmark also runs the 49 decks at a fixed 1 ps step, the setting of the reference runs, and
+       prints every run's CPU time and delay and slew gaps against it. The aim is a tenth of the CPU of the
+       1 ps decks at delays within 0.1 % and slews within 0.5 %; the identical-settings ratio is the driver's
+       overhead. ``compare`` gives delay and slew gaps with limits of their own.
+     - bench/plain_ngspice.sh, run by hand (README, Benchmark); Compare.FigureJustPastItsLimitIsApart,
+       Compare.LargestGapIsTakenInEitherOrder, Command.CompareTellsFiguresApartFromFiguresUnread.
+     - yes
