@@ -569,18 +569,22 @@ Found while the device benches, the driver waveform and the primitive decks were
        up. A precharge timed by each point's own settling would give every point another node voltage.
      - medium
      - PrimFallB, PrimRiseB, PrimCoFall and PrimCoRise start from a sharp opposite edge and hold 40 ns for every
-       point (0.85 V and 0.87 V at that point). A point whose generous settling estimate exceeds the hold is
+       point (0.85 V and 0.87 V at that point with the former two-device slot, 0.87 V with the one device of
+       R2). A point whose generous settling estimate exceeds the hold is
        refused; the slowest point of the configured draw needs 38 ns.
      - PrimitiveRanges.PrechargeLongerThanTheHoldIsRefused; plain ngspice on the rendered deck at commit
        1999140 for the node voltages.
      - yes
    * - P3
      - A lumped width weq realised as two equal devices of 2 weq stands in for two unequal series devices. At
-       w1 = 3 w2 (either order) PrimFallA is 1.8 % to 1.9 % off in delay and 1.6 % to 1.8 % in slew.
+       w1 = 3 w2 (either order) PrimFallA was 1.8 % to 1.9 % off in delay and 1.6 % to 1.8 % in slew. Since R2
+       only the clock-mode sequential primitives lump two devices: with the pass device three times the
+       driver, or the reverse, SeqFallClock is 1.5 % and 4.5 % off in delay and 4.2 % and 5.3 % in slew.
      - low
-     - None in the primitive; the plan lumps series devices this way. The gap is printed so that the
-       decomposition can weigh it.
-     - PrimitiveRuns.SeriesEquivalentWidthAgainstExplicitDevices, which holds equal widths to 1 %.
+     - None in the primitive; the cells' clock-mode pairs are equal (XN9 and XN8 of sg13g2_dfrbp_1, 740 nm).
+       The gap is printed so that the decomposition can weigh it.
+     - PrimitiveRuns.SeriesEquivalentWidthAgainstExplicitDevices on SeqFallClock, which holds equal widths to
+       0.001 %.
      - yes
    * - P4
      - The device decks have no output statement, so plain ``ngspice -b deck.sp`` refuses them with "no
