@@ -137,11 +137,8 @@ void check_origin(const std::string& line, const std::string& where, const fs::p
     throw Error(where + ": the comment line differs from the one that drivedelay shape writes, '" + expected + "'");
 }
 
-}  // namespace
-
-// SHAPE FILE
-DriverShape read_driver_shape(const fs::path& file, const fs::path& config_dir) {
-  std::istringstream lines(read_text(file));
+// [shape] of config/primitives.toml and its corner of config/corners.toml
+std::pair<ShapeSettings, cell::CornerConfig> shape_configuration(const fs::path& config_dir) {
   fs::path settings_file = config_dir / "primitives.toml";
   fs::path corners_file = config_dir / "corners.toml";
   ShapeSettings settings = read_shape_settings(settings_file);
@@ -149,6 +146,16 @@ DriverShape read_driver_shape(const fs::path& file, const fs::path& config_dir) 
   auto corner = corners.find(settings.corner);
   if (corner == corners.end())
     throw Error(settings_file.string() + ": [shape] corner " + settings.corner + " is not in " + corners_file.string());
+  return {settings, corner->second};
+}
+
+}  // namespace
+
+// SHAPE FILE
+DriverShape read_driver_shape(const fs::path& file, const fs::path& config_dir) {
+  std::istringstream lines(read_text(file));
+  fs::path settings_file = config_dir / "primitives.toml", corners_file = config_dir / "corners.toml";
+  auto [settings, corner] = shape_configuration(config_dir);
 
   DriverShape shape;
   std::vector<int> rise_lines, fall_lines;
@@ -160,7 +167,7 @@ DriverShape read_driver_shape(const fs::path& file, const fs::path& config_dir) 
     if (!line.empty() && line.back() == '\r') line.pop_back();
     std::string where = file.string() + ", line " + std::to_string(number);
     if (number == 1) {
-      check_origin(line, where, settings_file, settings, corners_file, corner->second);
+      check_origin(line, where, settings_file, settings, corners_file, corner);
       continue;
     }
     if (line.empty() || line[0] == '#') continue;
@@ -326,19 +333,14 @@ DriverShape run_driver_shape(spice::Session& session, const spice::Point& point,
 
 ShapeGeneration generate_driver_shape(spice::Session& session, const Kit& kit, const fs::path& config_dir,
                                       const std::string& deck) {
-  fs::path settings_file = config_dir / "primitives.toml";
-  fs::path corners_file = config_dir / "corners.toml";
-  ShapeSettings settings = read_shape_settings(settings_file);
-  auto corners = cell::read_corners(corners_file);
-  auto corner = corners.find(settings.corner);
-  if (corner == corners.end())
-    throw Error(settings_file.string() + ": [shape] corner " + settings.corner + " is not in " + corners_file.string());
+  fs::path settings_file = config_dir / "primitives.toml", corners_file = config_dir / "corners.toml";
+  auto [settings, corner] = shape_configuration(config_dir);
   netlist::DeviceRule rule = netlist::device_rule(netlist::read_spice_subckt(kit.stdcell_spice(), "sg13g2_inv_1"));
 
   ShapeGeneration generation;
-  generation.shape = run_driver_shape(session, driver_shape_point(settings, corner->second, rule, deck), corner->second.vdd);
+  generation.shape = run_driver_shape(session, driver_shape_point(settings, corner, rule, deck), corner.vdd);
 
-  generation.origin = shape_origin(deck, settings_file, settings, corners_file, corner->second);
+  generation.origin = shape_origin(deck, settings_file, settings, corners_file, corner);
   return generation;
 }
 
