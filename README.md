@@ -65,11 +65,12 @@ The plain runs use a folder that holds the kit's `.spiceinit` and sets one threa
 
 The script fails unless every delay and slew of our sweep agrees within 0.1 % with plain ngspice at identical settings, and it fails when any figure of any run can't be read. It prints each run's CPU time (user and system, children included) and, for our sweep and for plain ngspice at identical settings, the largest delay gap and the largest slew gap against the 1 ps run. Two ratios follow. Plain ngspice over ours at identical settings is the driver's overhead, since the transient is the cost of both. The 1 ps decks over ours is the saving against the field's practice of a fine fixed step.
 
-The aim is a tenth of the CPU time of the 1 ps decks, with every delay within 0.1 % and every slew within 0.5 % of them, and the last line says whether it is met. Two runs on core 7 of the shared machine printed the figures below, and both met the aim. The first ran at commit 261887e and the second at a38715c, which adds only tests. Between the runs the sweep's CPU time moved by 27 %, that of plain ngspice by 39 % and that of the 1 ps decks by 2 %, while every gap repeated to the last digit.
+The aim is a tenth of the CPU time of the 1 ps decks, with every delay within 0.1 % and every slew within 0.5 % of them, and the last line says whether it is met. Three runs on core 7 of the shared machine printed the figures below, and all three met the aim. The first ran at commit 261887e, the second at a38715c, which adds only tests, and the third at 33aa570, whose plain decks stop at the run limit of `config/runs.toml` (250,000 time points for the 1 ps decks). Between runs the CPU times moved by up to 39 % while every gap repeated to the last digit.
 
 | run | drivedelay sweep | plain ngspice | plain ngspice at 1 ps | plain / ours | 1 ps / ours |
 |---|---|---|---|---|---|
 | first | 62.0 s | 75.2 s | 652.0 s | 1.21 | 10.52 |
 | second | 48.9 s | 54.1 s | 637.1 s | 1.11 | 13.03 |
+| third | 47.8 s | 50.5 s | 668.6 s | 1.06 | 13.99 |
 
 Against the 1 ps run, the largest delay gap of our sweep is +0.0177 % (Q_N fall at 18.6 ps and 0.3 pF) and its largest slew gap +0.2703 % (Q rise at 1.263 ns and 1 fF). Plain ngspice at identical settings gives +0.0177 % and +0.2705 %, and it agrees with our sweep within 0.0005 %. One core takes about 13 minutes. The benchmark is run by hand and is no part of CI or the tests. Its files stay in `build/bench`.
