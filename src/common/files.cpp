@@ -52,18 +52,25 @@ void require_writable_folder(const fs::path& folder, const std::string& what) {
                 (error ? " (" + error.message() + ")" : std::string()));
 }
 
+namespace {
+
+// The whole text written and the file closed, or false
+bool write_whole(const fs::path& file, const std::string& text) {
+  std::ofstream out(file, std::ios::binary | std::ios::trunc);
+  out << text;
+  out.close();
+  return static_cast<bool>(out);
+}
+
+}  // namespace
+
 void write_replacing(const fs::path& file, const std::string& text) {
   fs::path fresh = file;
   fresh += ".new-" + std::to_string(getpid());
-  {
-    std::ofstream out(fresh, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) {
-      std::error_code ignored;
-      fs::remove(fresh, ignored);
-      throw Error("cannot write " + file.string());
-    }
+  if (!write_whole(fresh, text)) {
+    std::error_code ignored;
+    fs::remove(fresh, ignored);
+    throw Error("cannot write " + file.string());
   }
   std::error_code error;
   fs::rename(fresh, file, error);
@@ -92,10 +99,7 @@ void replace_folder(const fs::path& folder, const std::map<std::string, std::str
     throw Error(named + " is left as it was, as " + fresh.string() + " cannot be created" +
                 (error ? " (" + error.message() + ")" : std::string()));
   for (const auto& [name, text] : files) {
-    std::ofstream out(fresh / name, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) {
+    if (!write_whole(fresh / name, text)) {
       fs::remove_all(fresh, ignored);
       throw Error(named + " is left as it was, as " + (fresh / name).string() + " cannot be written");
     }

@@ -16,6 +16,7 @@
 #include "common/toml_file.h"
 #include "netlist/netlist.h"
 #include "spice/deck.h"
+#include "spice/sweep_files.h"
 
 namespace dd::primitive {
 
@@ -309,9 +310,9 @@ void check_primitive_points(const std::vector<spice::Point>& points, const Primi
     }
   }
   if (refused.empty()) return;
-  std::string message = std::to_string(refused.size()) + " primitive points are not points of their class, so nothing ran:";
-  for (const auto& line : refused) message += "\n  " + line;
-  throw Error(message);
+  throw Error(spice::refusal_list(std::to_string(refused.size()) +
+                                      " primitive points are not points of their class, so nothing ran",
+                                  refused));
 }
 
 std::vector<PrimitivePoint> all_points(const PrimitiveSettings& settings) {
